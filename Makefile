@@ -1,0 +1,44 @@
+# ankle-clamp: sizing, netlists, layouts and sign-off of the supply clamps
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH := tclsh
+
+BLOCKS := clamp_1v2
+
+.PHONY: all build netlist layout check-guard-ring signoff unit test pending clean
+
+all: build signoff
+
+# Build runs from scratch every time: faults patch sources in a copy and
+# rebuild there, and the whole build takes seconds.
+build: netlist layout
+
+netlist:
+	$(TCLSH) bin/clampsize --sizing sizing/clamp_1v2_first.tcl --out build/clamp_1v2
+
+layout: netlist
+	rm -rf build/layout
+	TILE_COUNTS=build/clamp_1v2/counts.tcl TILE_OUT=build/layout \
+		$(MAGIC) layout/tile.tcl </dev/null
+
+check-guard-ring:
+	$(MAGIC) layout/check_guard_ring.tcl build/layout/clamp_1v2.mag </dev/null
+
+signoff:
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit build check-guard-ring signoff
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,14 @@
+clamp_1v2 standby supply current
+
+* The nodeset starts the op on the latched state (timer high, clamp off),
+* the one a slow power-up leaves; an op from zero can land on either state.
+Xdut vdd 0 clamp_1v2
+Vdd vdd 0 {vdd}
+.nodeset v(xdut.timer)={vdd} v(xdut.gate)=0
+
+.control
+op
+let idd_ua = -i(Vdd) * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

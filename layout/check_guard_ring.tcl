@@ -1,0 +1,546 @@
+# Guard-ring check of a built layout, run under Magic
+
+namespace eval guard_ring {
+    variable required_width_um 1.0
+    variable finger_cell clamp_finger
+    variable tap_types {psubdiff psubdiffcont}
+    variable ground_label VSS
+    variable work_folder ""
+}
+
+proc guard_ring::report {text} {
+    puts $text
+    flush stdout
+}
+
+proc guard_ring::finish {failures} {
+    variable work_folder
+    if {$work_folder ne "" && [file isdirectory $work_folder]} {
+        file delete -force $work_folder
+    }
+    if {[llength $failures] == 0} {
+        report "guard ring: PASS"
+        exit 0
+    }
+    report "guard ring: FAIL [join $failures {; }]"
+    exit 1
+}
+
+# Layout argument
+
+# Magic leaves its whole command line in argv; the layout is the word after this script.
+proc guard_ring::layout_argument {} {
+    global argv
+    set script [file tail [info script]]
+    set position -1
+    for {set i 0} {$i < [llength $argv]} {incr i} {
+        if {[file tail [lindex $argv $i]] eq $script} {
+            set position $i
+        }
+    }
+    if {$position < 0} {
+        error "cannot find [file tail [info script]] on the Magic command line"
+    }
+    set words [lrange $argv [expr {$position + 1}] end]
+    if {[llength $words] != 1} {
+        error "expected one layout file after the script, got [llength $words]: $words"
+    }
+    return [lindex $words 0]
+}
+
+# Magic reads junk as an empty cell without an error, so the file is looked at first.
+proc guard_ring::problem_in_mag_file {path} {
+    if {![file exists $path]} {
+        return "$path: no such file"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        return "$path: not a readable file"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    if {[string trim [lindex $lines 0]] ne "magic"} {
+        return "$path: not a Magic layout (first line is not \"magic\")"
+    }
+    set keywords {magic tech magscale timestamp << rect tri use array transform box
+        rlabel flabel label port string #}
+    set last ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        set last $line
+        set keyword [lindex [split $line] 0]
+        if {$keyword ni $keywords && [string index $line 0] ne "#"} {
+            return "$path: garbled line $number: [string range $line 0 59]"
+        }
+        if {[regexp {^tech\s+(\S+)$} $line -> technology] && $technology ne [tech name]} {
+            return "$path: drawn in technology $technology, not [tech name]"
+        }
+    }
+    if {$last ne "<< end >>"} {
+        return "$path: truncated or garbled (no closing \"<< end >>\")"
+    }
+    return ""
+}
+
+# Rectangles of a saved layout
+
+# Coordinates come back in Magic internal units, whatever magscale the file was written with.
+proc guard_ring::read_rectangles {path types} {
+    lassign [tech lambda] lambda_units internal_units
+    set numerator 1
+    set denominator 1
+    set section ""
+    set rectangles {}
+    set channel [open $path r]
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^magscale\s+(\d+)\s+(\d+)} $line -> numerator denominator]} {
+            continue
+        }
+        if {[regexp {^<<\s*(\S+)\s*>>} $line -> section]} {
+            continue
+        }
+        if {$section in $types && [regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s*$} $line -> x1 y1 x2 y2]} {
+            foreach coordinate {x1 y1 x2 y2} {
+                set scaled [expr {[set $coordinate] * $internal_units * $numerator}]
+                set divisor [expr {$lambda_units * $denominator}]
+                if {$scaled % $divisor != 0} {
+                    close $channel
+                    error "$path: coordinate [set $coordinate] is off the internal grid"
+                }
+                set $coordinate [expr {$scaled / $divisor}]
+            }
+            lappend rectangles [list $x1 $y1 $x2 $y2]
+        } elseif {$section in $types && [string trim $line] ne ""} {
+            close $channel
+            error "$path: cannot parse \"$line\" in section $section"
+        }
+    }
+    close $channel
+    return $rectangles
+}
+
+# Erosion by a square
+
+# The square is the product of two segments, so the union is eroded across, then up.
+proc guard_ring::merge_intervals {intervals} {
+    set merged {}
+    foreach interval [lsort -integer -index 0 $intervals] {
+        lassign $interval low high
+        if {[llength $merged] > 0 && $low <= [lindex $merged end 1]} {
+            if {$high > [lindex $merged end 1]} {
+                lset merged end 1 $high
+            }
+        } else {
+            lappend merged [list $low $high]
+        }
+    }
+    return $merged
+}
+
+proc guard_ring::erode_across {rectangles half} {
+    set edges {}
+    foreach rectangle $rectangles {
+        lappend edges [lindex $rectangle 1] [lindex $rectangle 3]
+    }
+    set edges [lsort -integer -unique $edges]
+    set eroded {}
+    for {set k 0} {$k < [llength $edges] - 1} {incr k} {
+        set bottom [lindex $edges $k]
+        set top [lindex $edges [expr {$k + 1}]]
+        set intervals {}
+        foreach rectangle $rectangles {
+            lassign $rectangle x1 y1 x2 y2
+            if {$y1 <= $bottom && $y2 >= $top} {
+                lappend intervals [list $x1 $x2]
+            }
+        }
+        foreach interval [merge_intervals $intervals] {
+            lassign $interval low high
+            if {$low + $half < $high - $half} {
+                lappend eroded [list [expr {$low + $half}] $bottom [expr {$high - $half}] $top]
+            }
+        }
+    }
+    return $eroded
+}
+
+proc guard_ring::transpose {rectangles} {
+    set flipped {}
+    foreach rectangle $rectangles {
+        lassign $rectangle x1 y1 x2 y2
+        lappend flipped [list $y1 $x1 $y2 $x2]
+    }
+    return $flipped
+}
+
+proc guard_ring::erode {rectangles half} {
+    set across [erode_across $rectangles $half]
+    return [transpose [erode_across [transpose $across] $half]]
+}
+
+# Enclosure on a compressed grid
+
+# Finger boxes are cleared of tap first: a ring must enclose the whole box, and tap drawn
+# inside a finger must not pass for the ring. Open cells that touch only at a corner count
+# as connected, so a ring whose pieces meet at a point is taken as open.
+proc guard_ring::enclosure {rectangles fingers} {
+    set xs {}
+    set ys {}
+    foreach rectangle [concat $rectangles $fingers] {
+        lassign $rectangle x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set xs [concat [expr {[lindex $xs 0] - 4}] $xs [expr {[lindex $xs end] + 4}]]
+    set ys [concat [expr {[lindex $ys 0] - 4}] $ys [expr {[lindex $ys end] + 4}]]
+    set columns [expr {[llength $xs] - 1}]
+    set rows [expr {[llength $ys] - 1}]
+    set i 0
+    foreach x $xs {
+        set column_of($x) $i
+        incr i
+    }
+    set j 0
+    foreach y $ys {
+        set row_of($y) $j
+        incr j
+    }
+
+    # covered cells
+    set grid [lrepeat $rows [lrepeat $columns 0]]
+    foreach rectangle $rectangles {
+        lassign $rectangle x1 y1 x2 y2
+        for {set j $row_of($y1)} {$j < $row_of($y2)} {incr j} {
+            for {set i $column_of($x1)} {$i < $column_of($x2)} {incr i} {
+                lset grid $j $i 1
+            }
+        }
+    }
+    foreach finger $fingers {
+        lassign $finger x1 y1 x2 y2
+        for {set j $row_of($y1)} {$j < $row_of($y2)} {incr j} {
+            for {set i $column_of($x1)} {$i < $column_of($x2)} {incr i} {
+                lset grid $j $i 0
+            }
+        }
+    }
+
+    # regions of open cells, the outside first
+    set region_count 0
+    for {set j 0} {$j < $rows} {incr j} {
+        for {set i 0} {$i < $columns} {incr i} {
+            if {[lindex $grid $j $i] != 0} {
+                continue
+            }
+            incr region_count
+            set label [expr {-$region_count}]
+            lset grid $j $i $label
+            set stack [list $i $j]
+            while {[llength $stack] > 0} {
+                set cj [lindex $stack end]
+                set ci [lindex $stack end-1]
+                set stack [lreplace $stack end-1 end]
+                foreach {di dj} {-1 0 1 0 0 -1 0 1 -1 -1 -1 1 1 -1 1 1} {
+                    set ni [expr {$ci + $di}]
+                    set nj [expr {$cj + $dj}]
+                    if {$ni >= 0 && $nj >= 0 && $ni < $columns && $nj < $rows
+                            && [lindex $grid $nj $ni] == 0} {
+                        lset grid $nj $ni $label
+                        lappend stack $ni $nj
+                    }
+                }
+            }
+        }
+    }
+
+    # result per finger
+    set results {}
+    foreach finger $fingers {
+        lassign $finger x1 y1
+        set region [lindex $grid $row_of($y1) $column_of($x1)]
+        if {$region == -1} {
+            lappend results open
+        } else {
+            lappend results [ring_point $grid $region $xs $ys]
+        }
+    }
+    return $results
+}
+
+# The cell left of the leftmost cell of an enclosed region lies on the region's outer boundary.
+proc guard_ring::ring_point {grid region xs ys} {
+    set best ""
+    set j 0
+    foreach row $grid {
+        set i [lsearch -exact $row $region]
+        if {$i >= 0 && ($best eq "" || $i < [lindex $best 0])} {
+            set best [list $i $j]
+        }
+        incr j
+    }
+    lassign $best i j
+    return [list [lindex $xs [expr {$i - 1}]] [lindex $ys $j]]
+}
+
+# Top cell facts from Magic
+
+proc guard_ring::unreadable_cells {} {
+    set problems {}
+    foreach cell [cellname list allcells] {
+        if {$cell eq "(UNNAMED)"} {
+            continue
+        }
+        set flags [cellname list flags $cell]
+        if {"not-found" in $flags || "available" ni $flags} {
+            lappend problems "cell $cell could not be read"
+            continue
+        }
+        set path [cellname list filepath $cell]
+        if {[file extension $path] ne ".mag"} {
+            append path .mag
+        }
+        if {[file exists $path]} {
+            set problem [problem_in_mag_file $path]
+            if {$problem ne ""} {
+                lappend problems $problem
+            }
+        }
+    }
+    return $problems
+}
+
+# An arrayed use is listed once per selection, so its elements are laid out from its
+# count and pitch.
+proc guard_ring::finger_boxes {top} {
+    variable finger_cell
+    select clear
+    select top cell
+    select area subcell
+    set uses {}
+    foreach use [lindex [what -list] 2] {
+        lassign $use identifier cell
+        if {$cell ne $finger_cell} {
+            continue
+        }
+        regsub {\[.*\]$} [string map {\\ {}} $identifier] {} base
+        if {$base ni $uses} {
+            lappend uses $base
+        }
+    }
+    set boxes {}
+    foreach base [lsort -dictionary $uses] {
+        select clear
+        select cell $base
+        set selected [lindex [what -list] 2]
+        if {[llength $selected] != 1 || [lindex $selected 0 1] ne $finger_cell} {
+            error "cannot select instance $base of $finger_cell in $top"
+        }
+        lassign [select bbox] x1 y1 x2 y2
+        lassign [array -list count] x_low x_high y_low y_high
+        lassign [array -list pitch] x_pitch y_pitch
+        set columns [expr {abs($x_high - $x_low) + 1}]
+        set rows [expr {abs($y_high - $y_low) + 1}]
+        if {$columns * $rows == 1} {
+            lappend boxes $base [list $x1 $y1 $x2 $y2]
+            continue
+        }
+        set x_pitch [expr {abs($x_pitch)}]
+        set y_pitch [expr {abs($y_pitch)}]
+        set width [expr {$x2 - $x1 - ($columns - 1) * $x_pitch}]
+        set height [expr {$y2 - $y1 - ($rows - 1) * $y_pitch}]
+        for {set j 0} {$j < $rows} {incr j} {
+            for {set i 0} {$i < $columns} {incr i} {
+                set left [expr {$x1 + $i * $x_pitch}]
+                set bottom [expr {$y1 + $j * $y_pitch}]
+                lappend boxes "$base\[$i,$j\]" \
+                    [list $left $bottom [expr {$left + $width}] [expr {$bottom + $height}]]
+            }
+        }
+    }
+    select clear
+    return $boxes
+}
+
+proc guard_ring::labels_on_net {x y} {
+    variable tap_types
+    select clear
+    box values $x $y [expr {$x + 1}] [expr {$y + 1}]
+    select net [join $tap_types ,]
+    set labels {}
+    foreach label [lindex [what -list] 1] {
+        lappend labels [lindex $label 0]
+    }
+    select clear
+    return [lsort -unique $labels]
+}
+
+# Check
+
+proc guard_ring::check {} {
+    variable required_width_um
+    variable tap_types
+    variable ground_label
+    variable finger_cell
+    variable work_folder
+
+    set layout [layout_argument]
+    report "layout: $layout"
+    if {[file extension $layout] ne ".mag"} {
+        return [list "$layout: not a .mag file"]
+    }
+    set problem [problem_in_mag_file $layout]
+    if {$problem ne ""} {
+        return [list $problem]
+    }
+    if {![file isdirectory layout/leaf]} {
+        return [list "layout/leaf not found under [pwd]; run from the repository root"]
+    }
+
+    # work folder
+    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    set work_folder [file join $base guard_ring.[pid]]
+    file delete -force $work_folder
+    file mkdir $work_folder
+
+    # load and read every cell
+    addpath layout/leaf
+    units internal
+    set top [file rootname [file tail $layout]]
+    load [file rootname $layout]
+    if {[cellname list self] ne $top} {
+        return [list "Magic did not load $layout as cell $top"]
+    }
+    # Expanded instances drop out of area selections, so the fingers are listed first.
+    set finger_boxes [finger_boxes $top]
+    select top cell
+    expand
+    set problems [unreadable_cells]
+    if {[llength $problems] > 0} {
+        return $problems
+    }
+
+    # units
+    set micron_per_unit [cif scale out]
+    set required_units [expr {round($required_width_um / $micron_per_unit)}]
+    if {abs($required_units * $micron_per_unit - $required_width_um) > 1e-6} {
+        return [list "required width $required_width_um um is off the internal grid of $micron_per_unit um"]
+    }
+    report [format "required ring width: %.3f um (%d internal units of %.4f um)" \
+        $required_width_um $required_units $micron_per_unit]
+
+    # fingers
+    set finger_count [expr {[llength $finger_boxes] / 2}]
+    report "$finger_cell instances in $top: $finger_count"
+    if {$finger_count == 0} {
+        return [list "no $finger_cell instance in $top"]
+    }
+
+    # flat copy of the tap
+    set flat_cell guard_ring_flat_[pid]
+    flatten $flat_cell
+    load $flat_cell
+    save [file join $work_folder $flat_cell]
+    set flat_path [file join $work_folder $flat_cell.mag]
+    set tap [read_rectangles $flat_path $tap_types]
+    if {[llength $tap] == 0} {
+        return [list "no p+ tap ([join $tap_types {, }]) in $top"]
+    }
+
+    # merged tap
+    # Magic merges the tap as it paints it back, so contacts no longer cut it into thousands
+    # of pieces.
+    set merge_cell guard_ring_tap_[pid]
+    set channel [open [file join $work_folder $merge_cell.mag] w]
+    puts $channel "magic\ntech [tech name]\nmagscale [join [tech lambda]]\ntimestamp [file mtime $flat_path]"
+    puts $channel "<< [lindex $tap_types 0] >>"
+    foreach rectangle $tap {
+        puts $channel "rect [join $rectangle]"
+    }
+    puts $channel "<< end >>"
+    close $channel
+    load [file join $work_folder $merge_cell]
+    save [file join $work_folder ${merge_cell}_merged]
+    set tap [read_rectangles [file join $work_folder ${merge_cell}_merged.mag] [lindex $tap_types 0]]
+    report "p+ tap rectangles after merging: [llength $tap]"
+    load [file join $work_folder $flat_cell]
+
+    # eroded tap
+    # In quarter units the erosion square is a hair (half a grid step) under the required width.
+    set tap_quarters {}
+    foreach rectangle $tap {
+        lappend tap_quarters [lmap value $rectangle {expr {4 * $value}}]
+    }
+    set finger_quarters {}
+    foreach {identifier bounds} $finger_boxes {
+        lappend finger_quarters [lmap value $bounds {expr {4 * $value}}]
+    }
+    set half [expr {2 * $required_units - 1}]
+    set eroded [erode $tap_quarters $half]
+
+    # enclosure per finger
+    set drawn [enclosure $tap_quarters $finger_quarters]
+    set wide [enclosure $eroded $finger_quarters]
+    set failures {}
+    set open_count 0
+    set narrow_count 0
+    set ring_points {}
+    foreach {identifier bounds} $finger_boxes drawn_ring $drawn wide_ring $wide {
+        set where [format "(%.3f %.3f) to (%.3f %.3f) um" \
+            {*}[lmap value $bounds {expr {$value * $micron_per_unit}}]]
+        if {$drawn_ring eq "open"} {
+            report "$identifier $where: not enclosed by a closed ring of p+ tap"
+            incr open_count
+            continue
+        }
+        if {$wide_ring eq "open"} {
+            report "$identifier $where: ring narrower than $required_width_um um"
+            incr narrow_count
+        } else {
+            report "$identifier $where: inside the ring"
+        }
+        if {$drawn_ring ni $ring_points} {
+            lappend ring_points $drawn_ring
+        }
+    }
+    if {$open_count > 0} {
+        lappend failures "$open_count of $finger_count fingers not inside a closed p+ ring"
+    }
+    if {$narrow_count > 0} {
+        lappend failures "$narrow_count of $finger_count fingers inside a ring narrower than $required_width_um um"
+    }
+
+    # tie to ground
+    set untied 0
+    foreach point $ring_points {
+        lassign [lmap value $point {expr {$value / 4}}] x y
+        set labels [labels_on_net $x $y]
+        set where [format "(%.3f %.3f) um" [expr {$x * $micron_per_unit}] [expr {$y * $micron_per_unit}]]
+        if {$ground_label in $labels} {
+            report "ring at $where: on the net labelled $ground_label"
+        } else {
+            set others [expr {[llength $labels] ? "labels on its net: [join $labels {, }]" : "no label on its net"}]
+            report "ring at $where: not on the net labelled $ground_label ($others)"
+            incr untied
+        }
+    }
+    if {$untied > 0} {
+        lappend failures "$untied of [llength $ring_points] rings not tied to $ground_label"
+    }
+    return $failures
+}
+
+# An error escaping a Magic script still exits 0, so nothing may escape.
+if {[catch {guard_ring::check} result]} {
+    set result [list "check error: $result"]
+}
+if {[catch {guard_ring::finish $result} message]} {
+    puts "guard ring: FAIL check error: $message"
+    exit 1
+}

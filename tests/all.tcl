@@ -1,0 +1,80 @@
+# Runs every tests/*.test file in its own tclsh and sums the results
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+# Failing cases that signoff/pending lists as tests:NAME rows
+proc listed_misses {} {
+    set misses {}
+    if {![file readable signoff/pending]} {
+        return $misses
+    }
+    set channel [open signoff/pending r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^tests:([^\s*]+)\s} $line -> name]} {
+            lappend misses $name
+        }
+    }
+    close $channel
+    return $misses
+}
+
+set files [lsort [glob -nocomplain -directory tests *.test]]
+if {[llength $argv]} {
+    set files $argv
+}
+if {![llength $files]} {
+    puts "no test files found"
+    exit 1
+}
+
+set passed 0
+set failed 0
+set failures {}
+set broken {}
+foreach file $files {
+    set status [catch {exec [info nameofexecutable] $file 2>@1} output]
+    puts $output
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+        lappend broken $file
+        continue
+    }
+    if {$skip > 0} {
+        # A skipped case is reported as a failure: nothing here may pass by not running
+        lappend broken "$file ($skip skipped)"
+    }
+    incr passed $pass
+    incr failed $fail
+    set names [regexp -all -inline {==== (\S+) FAILED} $output]
+    foreach {-> name} $names {
+        lappend failures $name
+    }
+    if {$fail != [llength $names] / 2} {
+        lappend broken "$file (failures without names)"
+    }
+}
+
+set misses [listed_misses]
+set unlisted {}
+foreach name $failures {
+    if {$name ni $misses} {
+        lappend unlisted $name
+    }
+}
+set stale {}
+foreach name $misses {
+    if {$name ni $failures} {
+        lappend stale $name
+    }
+}
+
+foreach name $failures {
+    puts "failed: $name[expr {$name in $misses ? " (listed in signoff/pending)" : ""}]"
+}
+foreach name $stale {
+    puts "listed in signoff/pending but not failing: tests:$name"
+}
+foreach file $broken {
+    puts "did not run to its summary: $file"
+}
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unlisted] || [llength $stale] || [llength $broken]}]

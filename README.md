@@ -1,0 +1,52 @@
+# ankle-clamp
+
+ankle-clamp builds RC-triggered ESD supply clamps on SKY130. A Tcl sizing engine turns a sizing into whole leaf cells, writes the schematic netlist, and a Magic tiler arrays our own drawn leaf cells into the layout. The project's sign-off command, `signoff`, then runs DRC, LVS, resistance and capacitance extraction and our testbenches over corners and mismatch.
+
+| block | what it is | state |
+|---|---|---|
+| clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | laid out from the first sizing in sizing/clamp_1v2_first.tcl |
+| stack_clamp_3v3 | two-stack single-RC clamp of 1.8 V devices on a 3.3 V rail | not built yet |
+
+What is not met or not built yet is listed in signoff/pending, one row each.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds the netlists and layouts, then signs every block off |
+| `make test` | runs the unit tests, builds, runs the guard ring check on the built layout, signs every block off, and prints signoff/pending |
+| `make build` | netlists and layouts only, into build/ |
+| `make check-guard-ring` | checks that a closed p+ ring tied to VSS, at least as wide as drawn, surrounds every clamp finger of build/layout/clamp_1v2.mag |
+
+`make test` is what CI runs through .ci/run.
+
+## Sign-off
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/NAME.toml` means a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, so the block is not signed off yet. The limits and the first pending list are locked by the specification and copied into signoff/ unchanged.
+
+## Requirements
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, benches, faults |
+| tclsh 8.6 with tcllib | the sizing engine, its tests and the test runner |
+| Magic 8.3 | the leaf cells, the tiler and the guard ring check |
+| ngspice | the testbenches (run by `signoff`) |
+| Netgen, KLayout | LVS and DRC inside `signoff` |
+| sky130A under `$PDK_ROOT` | models, Magic technology, DRC decks (default /opt/pdk) |
+
+.ci/run installs the Debian packages it finds missing and stops with a message when `signoff` or the kit is absent.
+
+## Repository
+
+| path | contents |
+|---|---|
+| bin/clampsize, lib/clampsize/ | the engine: sizing checks, quantisation to leaf cells, netlist writer |
+| sizing/ | committed sizings (the first sizing of clamp_1v2) |
+| layout/leaf/ | leaf cells drawn in Magic |
+| layout/tile.tcl | the tiler |
+| layout/check_guard_ring.tcl | the guard ring check |
+| benches/ | testbenches, one folder a block |
+| signoff/ | configurations, the locked limits, the pending list |
+| tests/ | tcltest files, tests/cases (our inputs), tests/faults (deliberate test bugs that `signoff` plants) |
+| docs/ | design notes and the review table |
