@@ -12,7 +12,7 @@ package require clampsize
 # the full width of its leaf; x ranges are given only for strips and pads.
 set bands {
     clamp_finger {
-        vss {0.0 10.04} vdd {10.44 20.24} gate {20.47 20.84} overhang 0.29
+        vss {0.0 10.04} vdd {10.44 20.24} gate {20.47 20.84} overhang 0.635
     }
     ring_straight {width 1.0 length 2.0}
     res_segment {pad_x {0.38 0.89} bottom_pad {0.33 2.43} top_pad {15.33 17.43}}
@@ -27,6 +27,7 @@ set gate_clearance 1.5
 set section_gap 2.0
 set stage_gap 1.0
 set spine_width 0.5
+set block_fingers 16
 
 proc band {leaf name} {
     return [dict get $::bands $leaf $name]
@@ -104,23 +105,48 @@ proc label_at {text layer x0 y0 x1 y1} {
 }
 
 # Clamp array
+# A row is blocks of at most block_fingers fingers with a tap column between
+# blocks, so no finger is further than LU.2 allows from a p+ tap. Returns the
+# x offsets of the finger and tap slots of a full row and the row's length.
+proc clamp_slots {count} {
+    set pitch [lindex [fixed_size clamp_finger] 0]
+    set tap [lindex [fixed_size clamp_tap] 0]
+    set blocks [expr {int(ceil(double($count) / $::block_fingers))}]
+    set fingers {}
+    set taps {}
+    set x 0.0
+    for {set block 0} {$block < $blocks} {incr block} {
+        set size [expr {$count / $blocks + ($block < $count % $blocks)}]
+        for {set index 0} {$index < $size} {incr index} {
+            lappend fingers $x
+            set x [expr {$x + $pitch}]
+        }
+        if {$block < $blocks - 1} {
+            lappend taps $x
+            set x [expr {$x + $tap}]
+        }
+    }
+    return [list $fingers $taps [expr {$x + [dict get $::bands clamp_finger overhang]}]]
+}
+
 # Rows come in pairs: the second row of a pair is mirrored about the shared
-# gate bus, the next pair meets it at the VSS bands. Returns the array box
-# and the y of every gate bus.
+# gate bus, the next pair meets it at the VSS bands. Returns the array box,
+# the row count, the y of every gate bus and the painted end of every row.
 proc clamp_array {count x0 y0} {
-    lassign [fixed_size clamp_finger] pitch height
-    set overhang [dict get $::bands clamp_finger overhang]
+    set height [lindex [fixed_size clamp_finger] 1]
     set rows 2
     set best ""
     for {set pairs 1} {2 * $pairs <= $count} {incr pairs} {
         set per_row [expr {int(ceil($count / (2.0 * $pairs)))}]
-        set shape [expr {abs($per_row * $pitch - 2 * $pairs * $height)}]
+        set shape [expr {abs([lindex [clamp_slots $per_row] 2] - 2 * $pairs * $height)}]
         if {$best eq "" || $shape < $best} {
             set best $shape
             set rows [expr {2 * $pairs}]
         }
     }
     set per_row [expr {int(ceil(double($count) / $rows))}]
+    lassign [clamp_slots $per_row] fingers taps length
+    set overhang [dict get $::bands clamp_finger overhang]
 
     set left $count
     set gates {}
@@ -129,17 +155,22 @@ proc clamp_array {count x0 y0} {
         set y [expr {$y0 + $row * $height}]
         set orientation [expr {$row % 2 ? "v" : "0"}]
         set here [expr {min($per_row, $left)}]
-        for {set index 0} {$index < $here} {incr index} {
-            place clamp_finger $orientation [expr {$x0 + $index * $pitch}] $y
+        foreach x [lrange $fingers 0 $here-1] {
+            place clamp_finger $orientation [expr {$x0 + $x}] $y
+        }
+        set last [lindex $fingers $here-1]
+        foreach x $taps {
+            if {$x < $last} {
+                place clamp_tap $orientation [expr {$x0 + $x}] $y
+            }
         }
         incr left -$here
-        lappend ends [expr {$x0 + $here * $pitch + $overhang}]
+        lappend ends [expr {$x0 + $last + [lindex [fixed_size clamp_finger] 0] + $overhang}]
         if {$row % 2 == 0} {
             lappend gates [expr {$y + $height}]
         }
     }
-    set x1 [expr {$x0 + $per_row * $pitch + $overhang}]
-    return [list $x0 $y0 $x1 [expr {$y0 + $rows * $height}] $rows $gates $ends]
+    return [list $x0 $y0 [expr {$x0 + $length}] [expr {$y0 + $rows * $height}] $rows $gates $ends]
 }
 
 # Band of a clamp row in top coordinates
@@ -267,8 +298,10 @@ proc resistor_chain {count x0 y0} {
     return [list $start $end]
 }
 
-# Capacitor units in mirrored rows; returns the timer and VSS strap ranges
-proc capacitor_array {count columns x0 y0} {
+# Capacitor units in mirrored rows, each row filled from the right so that
+# every timer strap reaches the timer spine over the rightmost column. Returns
+# the timer and VSS strap ranges and the array's top.
+proc capacitor_array {count columns right y0} {
     lassign [fixed_size cap_unit] width height
     set rows [expr {int(ceil(double($count) / $columns))}]
     set timers {}
@@ -277,11 +310,10 @@ proc capacitor_array {count columns x0 y0} {
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$y0 + $row * $height}]
         set here [expr {min($columns, $left)}]
-        for {set index 0} {$index < $here} {incr index} {
-            place cap_unit [expr {$row % 2 ? "v" : "0"}] [expr {$x0 + $index * $width}] $y
+        for {set index 1} {$index <= $here} {incr index} {
+            place cap_unit [expr {$row % 2 ? "v" : "0"}] [expr {$right - $index * $width}] $y
         }
         incr left -$here
-        set right [expr {$x0 + $here * $width}]
         foreach {name list} {timer timers vss grounds} {
             lassign [band cap_unit $name] low high
             if {$row % 2} {
@@ -290,7 +322,7 @@ proc capacitor_array {count columns x0 y0} {
             lappend $list [list $right [expr {$y + $low}] [expr {$y + $high}]]
         }
     }
-    return [list $timers $grounds [expr {$y0 + $rows * $height}] [expr {$x0 + $columns * $width}]]
+    return [list $timers $grounds [expr {$y0 + $rows * $height}]]
 }
 
 proc tile {counts out} {
@@ -310,12 +342,14 @@ proc tile {counts out} {
     set array_y0 [expr {$ring_width + $::ring_clearance}]
     lassign [clamp_array [dict get $counts clamp_finger] $array_x0 $array_y0] \
         - - array_x1 array_y1 rows gates ends
-    set row_width [inverter_row_width [dict get $counts inv_unit] [dict get $counts restorer]]
-    set inner_width [expr {max($array_x1 + $::ring_clearance - $trunk, $row_width + 2.0)}]
-    set columns [expr {int(ceil($inner_width / $ring_length))}]
+    set columns [expr {int(ceil(($array_x1 + $::ring_clearance - $trunk) / $ring_length))}]
     set ring_rows [expr {int(ceil(($array_y1 + $::ring_clearance - $ring_width) / $ring_length))}]
     lassign [guard_ring $ring_x0 0 $columns $ring_rows] - - ring_x1 ring_y1
-    set inner_right [expr {$ring_x1 - $ring_width}]
+
+    # The VSS trunk starts at the ring's right side, or further out where the
+    # inverter chain is wider than the ring.
+    set row_width [inverter_row_width [dict get $counts inv_unit] [dict get $counts restorer]]
+    set inner_right [expr {max($ring_x1 - $ring_width, $trunk + $row_width + 2.0)}]
     set right_edge [expr {$inner_right + $trunk}]
 
     # Timer section above the ring
@@ -334,9 +368,8 @@ proc tile {counts out} {
     }
 
     set cap_y [expr {$chain_top + 1.0}]
-    set cap_columns [expr {max(1, int(($inner_right - $trunk - 1.0) / [lindex [fixed_size cap_unit] 0]))}]
-    lassign [capacitor_array [dict get $counts cap_unit] $cap_columns [expr {$trunk + 1.0}] $cap_y] \
-        timers grounds cap_top cap_right
+    set cap_columns [expr {max(1, int(($row_right - $trunk - 1.0) / [lindex [fixed_size cap_unit] 0]))}]
+    lassign [capacitor_array [dict get $counts cap_unit] $cap_columns $row_right $cap_y] timers grounds cap_top
     set top [expr {$cap_top + 1.0}]
 
     # Trunks: VDD on the left, VSS on the right, met3 and met4
@@ -357,7 +390,7 @@ proc tile {counts out} {
     }
 
     # Ring tied to VSS along its right side
-    via_stack $inner_right $ring_width $ring_x1 [expr {$ring_y1 - $ring_width}] 1 3
+    via_stack [expr {$ring_x1 - $ring_width}] $ring_width $ring_x1 [expr {$ring_y1 - $ring_width}] 1 3
 
     # Clamp gate: each gate bus to the gate spine left of the ring
     set gate_x [expr {$ring_x0 - 0.8}]
