@@ -63,8 +63,8 @@ proc via_stack {x0 y0 x1 y1 from to} {
 }
 
 # FIXED_BBOX of a leaf, read from its file rather than by loading the cell,
-# which would make it the edit cell. A file without "magscale 1 2" is in
-# lambda, twice the internal unit.
+# which would make it the edit cell. Magic writes the property unscaled into
+# a file saved in lambda, so only files in internal units are taken.
 proc fixed_size {leaf} {
     variable sizes
     if {![info exists sizes($leaf)]} {
@@ -75,8 +75,10 @@ proc fixed_size {leaf} {
         if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text -> x0 y0 x1 y1]} {
             error "leaf $leaf has no FIXED_BBOX"
         }
-        set unit [expr {[regexp -line {^magscale 1 2$} $text] ? 0.005 : 0.01}]
-        set sizes($leaf) [list [expr {($x1 - $x0) * $unit}] [expr {($y1 - $y0) * $unit}]]
+        if {![regexp -line {^magscale 1 2$} $text]} {
+            error "leaf $leaf is not saved with magscale 1 2"
+        }
+        set sizes($leaf) [list [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
     }
     return $sizes($leaf)
 }
@@ -334,7 +336,6 @@ proc tile {counts out} {
     set trunk $::trunk_width
     set ring_width [dict get $::bands ring_straight width]
     set ring_length [dict get $::bands ring_straight length]
-    lassign [fixed_size clamp_finger] pitch height
 
     # Clamp array and guard ring
     set ring_x0 [expr {$trunk - $ring_width}]
@@ -396,7 +397,6 @@ proc tile {counts out} {
     set gate_x [expr {$ring_x0 - 0.8}]
     lassign [band inverter out] out_low out_high
     set out_y [expr {$row_y + $out_low}]
-    set half [expr {[lindex [band clamp_finger gate] 1] - [lindex [band clamp_finger gate] 0]}]
     foreach y $gates {
         paint_box metal1 [expr {$array_x0 - 1.1}] [expr {$y - 0.3}] $array_x0 [expr {$y + 0.3}]
         via_stack [expr {$array_x0 - 1.1}] [expr {$y - 0.3}] [expr {$array_x0 - 0.5}] [expr {$y + 0.3}] 1 2

@@ -4,7 +4,7 @@ The design review of the plan raised eleven findings (DR1 to DR11, in the design
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| DR1 | sign-off would simulate the clamp without bus resistance | signoff/clamp_1v2.toml sets `parasitics = "rc"`; the pex item of the `signoff` run reports the wiring resistors of build/signoff/clamp_1v2/netlists/clamp_1v2.spice | partly: the resistors are extracted and simulated; the unit test of the bus-resistance hand check and the peak-VDD check against it need the hbm bench and the engine, not built yet |
+| DR1 | sign-off would simulate the clamp without bus resistance | signoff/clamp_1v2.toml sets `parasitics = "rc"`; the pex item of the `signoff` run reports the wiring resistors of build/signoff/clamp_1v2/netlists/clamp_1v2.spice (3,652 of them at commit 119574e) | partly: the resistors are extracted and simulated; the unit test of the bus-resistance hand check and the peak-VDD check against it need the hbm bench and the engine, not built yet |
 | DR2 | a one-stage chain leaves a probed net without a name | the netlist writer names stage outputs stage1, stage2 and so on and the last one gate (tests/netlist.test, first-netlist and three-stage-nets); the tiler labels timer and gate, and stage outputs only where they are nets of their own | partly: the step and trip benches that must probe only timer and gate are not written yet |
 | DR3 | the shorted-resistor fault gives no on-time figure | the LVS half of the fault is planted (timer_resistor_shorted_lvs) | open: the step bench and the on-time half of the fault are not built yet |
 | DR4 | cold standby current looks like a missing unit prefix | the standby bench lists idd_ua in `as_printed` in signoff/clamp_1v2.toml; the row passes at -40 C in the `signoff` run | partly: the cold point against the engine's tables needs the device tables, not built yet |
@@ -22,3 +22,17 @@ The budget is 50 minutes for .ci/run on 2 cores and 20 minutes on 8.
 
 | run | machine | time | date | commit |
 |---|---|---|---|---|
+| .ci/run on a clean clone, HOME pointing at no folder | 8 cores | 34 s | 2026-12-24 | 119574e |
+| .ci/run on a clean clone, `taskset -c 0,1` | 2 cores | 43 s | 2026-12-24 | 119574e |
+
+These runs sign off the layout with the standby bench alone; the other benches of clamp_1v2 are not written yet, so the times will grow.
+
+## Bus resistance of the layout
+
+The discharge path matters because 1 ohm in series with the clamp costs about 1.3 V at 2 kV. We measured it once with an ngspice run outside the tests: in the extracted netlist of the `signoff` run at commit 119574e, every clamp device was replaced by a 1 milliohm resistor, the other devices and the capacitors were dropped, and ngspice drove 1 A from the VDD port to the VSS port. The ports sat 0.21 ohm apart. Two findings from such runs shaped the layout:
+
+- Magic's sky130A technology charges 185 ohm for each licon cut on n+ diffusion, so each source and drain of the clamp finger has two contact columns. A single extracted row of 50 fingers, labelled at its middle, measured 0.22 ohm with one column and 0.14 ohm with two.
+- In the first layout, with the ports labelled on metal 5 over trunks joined by via4 arrays, the extraction put 0.65 ohm more in the path than with the same ports on metal 4, so the trunks are metal 3 and metal 4 and the ports are labelled on metal 4.
+
+The unit test that repeats this measurement comes with the hbm bench.
+
