@@ -4,6 +4,8 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file join [pwd] [info script]]]]
 cd $root
 set cases tests/cases/guard_ring
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
 
 # Magic run
 
@@ -126,5 +128,14 @@ test guard_ring-6.1 {the required width is the tap width of ring_straight} -body
     set drawn [leaf_tap_width_um layout/leaf/ring_straight.mag]
     expr {abs($required - $drawn) < 1e-6 ? "equal" : "required $required um, drawn $drawn um"}
 } -result equal
+
+test guard_ring-7.1 {the layout built from the first sizing passes} -body {
+    set out [makeDirectory built]
+    exec tclsh bin/clampsize --sizing sizing/clamp_1v2_first.tcl --out $out
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    exec env TILE_COUNTS=[file join $out counts.tcl] TILE_OUT=$out \
+        magic -dnull -noconsole -rcfile $rcfile layout/tile.tcl </dev/null >/dev/null 2>@1
+    outcome [file join $out clamp_1v2.mag]
+} -result {0 {guard ring: PASS}}
 
 tcltest::cleanupTests

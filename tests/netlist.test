@@ -5,6 +5,8 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require clampsize
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
 
 set first [file join $root sizing clamp_1v2_first.tcl]
 set cases [file join $root tests cases sizing]
