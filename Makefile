@@ -7,6 +7,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH := tclsh
 
 BLOCKS := clamp_1v2
+JOBS ?= $(shell nproc)
+
+include sim/tables.mk
 
 .PHONY: all build netlist layout check-guard-ring signoff unit test pending clean
 
@@ -17,7 +20,8 @@ all: build signoff
 build: netlist layout
 
 netlist:
-	$(TCLSH) bin/clampsize --sizing sizing/clamp_1v2_first.tcl --out build/clamp_1v2
+	$(MAKE) --no-print-directory -j$(JOBS) table-files
+	$(TCLSH) bin/clampsize spec/clamp_1v2.tcl --out build/clamp_1v2
 
 layout: netlist
 	rm -rf build/layout

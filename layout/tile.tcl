@@ -62,23 +62,10 @@ proc via_stack {x0 y0 x1 y1 from to} {
     }
 }
 
-# FIXED_BBOX of a leaf, read from its file rather than by loading the cell,
-# which would make it the edit cell. Magic writes the property unscaled into
-# a file saved in lambda, so only files in internal units are taken.
 proc fixed_size {leaf} {
     variable sizes
     if {![info exists sizes($leaf)]} {
-        set path [file join $::root layout leaf $leaf.mag]
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        if {![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text -> x0 y0 x1 y1]} {
-            error "leaf $leaf has no FIXED_BBOX"
-        }
-        if {![regexp -line {^magscale 1 2$} $text]} {
-            error "leaf $leaf is not saved with magscale 1 2"
-        }
-        set sizes($leaf) [list [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
+        set sizes($leaf) [clampsize::leaf_box $leaf]
     }
     return $sizes($leaf)
 }
@@ -348,9 +335,15 @@ proc tile {counts out} {
     lassign [guard_ring $ring_x0 0 $columns $ring_rows] - - ring_x1 ring_y1
 
     # The VSS trunk starts at the ring's right side, or further out where the
-    # inverter chain is wider than the ring.
+    # inverter chain or the capacitor array is wider than the ring.
     set row_width [inverter_row_width [dict get $counts inv_unit] [dict get $counts restorer]]
-    set inner_right [expr {max($ring_x1 - $ring_width, $trunk + $row_width + 2.0)}]
+    set cap_width [lindex [fixed_size cap_unit] 0]
+    set units [dict get $counts cap_unit]
+    set cap_columns [expr {max(int(($ring_x1 - $ring_width - $trunk - 2.0) / $cap_width),
+        int(ceil(sqrt($units / 2.0))))}]
+    set cap_columns [expr {min($cap_columns, $units)}]
+    set inner_right [expr {max($ring_x1 - $ring_width, $trunk + $row_width + 2.0,
+        $trunk + $cap_columns * $cap_width + 2.0)}]
     set right_edge [expr {$inner_right + $trunk}]
 
     # Timer section above the ring
@@ -369,7 +362,6 @@ proc tile {counts out} {
     }
 
     set cap_y [expr {$chain_top + 1.0}]
-    set cap_columns [expr {max(1, int(($row_right - $trunk - 1.0) / [lindex [fixed_size cap_unit] 0]))}]
     lassign [capacitor_array [dict get $counts cap_unit] $cap_columns $row_right $cap_y] timers grounds cap_top
     set top [expr {$cap_top + 1.0}]
 

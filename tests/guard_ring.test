@@ -131,7 +131,7 @@ test guard_ring-6.1 {the required width is the tap width of ring_straight} -body
 
 test guard_ring-7.1 {the layout built from the first sizing passes} -body {
     set out [makeDirectory built]
-    exec tclsh bin/clampsize --sizing sizing/clamp_1v2_first.tcl --out $out
+    exec tclsh bin/clampsize --sizing tests/cases/sizing/first_sizing.tcl --out $out
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     exec env TILE_COUNTS=[file join $out counts.tcl] TILE_OUT=$out \
         magic -dnull -noconsole -rcfile $rcfile layout/tile.tcl </dev/null >/dev/null 2>@1

@@ -8,7 +8,7 @@ package require clampsize
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
 
-set first [file join $root sizing clamp_1v2_first.tcl]
+set first [file join $root tests cases sizing first_sizing.tcl]
 set cases [file join $root tests cases sizing]
 
 proc first_sizing {} {

@@ -4,8 +4,9 @@ package provide clampsize 0.1
 
 namespace eval clampsize {
     variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
 }
 
-source [file join $clampsize::here leaves.tcl]
-source [file join $clampsize::here sizing.tcl]
-source [file join $clampsize::here netlist.tcl]
+foreach part {leaves sizing netlist spec hbm simulate tables engine report} {
+    source [file join $clampsize::here $part.tcl]
+}

@@ -64,7 +64,9 @@ namespace eval clampsize {
         return $nets
     }
 
-    proc netlist {counts {source ""}} {
+    # A bus resistance splits each rail into its port and the devices' side,
+    # for the engine's own runs on the schematic; signed-off netlists have none.
+    proc netlist {counts {source ""} {bus 0}} {
         check_counts $counts
         set cell [dict get $counts cell]
         set lines [list "* $cell: RC-triggered supply clamp"]
@@ -72,6 +74,11 @@ namespace eval clampsize {
             lappend lines "* Written by bin/clampsize from $source; edit the sizing, not this file."
         }
         lappend lines "" ".subckt $cell VDD VSS"
+        if {$bus > 0} {
+            lappend lines "* bus resistance of the engine's runs" \
+                "Rbus_vdd VDD vdd_devices [expr {$bus / 2.0}]" "Rbus_vss vss_devices VSS [expr {$bus / 2.0}]"
+            set first [llength $lines]
+        }
 
         lappend lines "* clamp"
         set clamp [leaf clamp_finger clamp]
@@ -113,6 +120,17 @@ namespace eval clampsize {
         lappend lines [device_line Mrestorer timer [lindex $outputs 0] VDD VDD $restorer \
             [expr {[dict get $counts restorer] * [dict get $restorer fingers]}]]
 
+        if {$bus > 0} {
+            set devices {}
+            foreach line [lrange $lines $first end] {
+                if {[string match X* $line]} {
+                    set line [regsub -all {\mVDD\M} $line vdd_devices]
+                    set line [regsub -all {\mVSS\M} $line vss_devices]
+                }
+                lappend devices $line
+            }
+            set lines [concat [lrange $lines 0 $first-1] $devices]
+        }
         lappend lines ".ends $cell" ""
         return [join $lines \n]
     }

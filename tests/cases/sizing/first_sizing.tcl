@@ -1,4 +1,5 @@
-# First sizing of clamp_1v2, chosen on the schematic before the engine existed.
+# First sizing of clamp_1v2, chosen on the schematic before the engine existed;
+# kept as a netlist writer and tiler test input.
 # Widths and lengths in um; the capacitor as gate area in um2.
 cell clamp_1v2
 clamp {w 2000.0 l 0.15}

@@ -1,0 +1,242 @@
+# Sizing of clamp_1v2 from its specification and the device tables
+
+namespace eval clampsize {
+    # Corners of the engine's closing runs, the sign-off's two hot extremes
+    variable closing_corners {
+        ss_hot {process ss res high cap high temp 125}
+        ff_hot {process ff res low cap low temp 125}
+    }
+    variable closing_rounds 8
+    variable growth 1.2
+
+    # Resistance of the xhigh_po body over temperature from its model card
+    # (tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6, tnom 25 C). ngspice leaves
+    # this out, so the engine applies it to the tables' flat R.
+    proc resistor_temperature_factor {res temp} {
+        set sheet [dict get {low 1700.0 nom 2000.0 high 2300.0} $res]
+        set tc1 [expr {-1.47e-3 - 5e-7 * $sheet}]
+        set tc2 2.7e-6
+        set delta [expr {$temp - 25.0}]
+        return [expr {1.0 + $tc1 * $delta + $tc2 * $delta * $delta}]
+    }
+
+    proc segment_resistance_at {res temp} {
+        return [expr {[segment_resistance $res $temp] * [resistor_temperature_factor $res $temp]}]
+    }
+
+    # Time for the timer node to charge from 0 to a threshold through R:
+    # t = R * integral of C(v) / (vdd - v) dv, with C(v) of one capacitor unit.
+    proc charge_time {corner resistance vdd threshold} {
+        set steps 200
+        set sum 0.0
+        for {set index 0} {$index < $steps} {incr index} {
+            set v [expr {($index + 0.5) * $threshold / $steps}]
+            set sum [expr {$sum + [capacitance $corner $v] / ($vdd - $v)}]
+        }
+        return [expr {$resistance * $sum * $threshold / $steps}]
+    }
+
+    # Timer resistor and capacitor
+    # R: the leak across the capacitor must leave the unrestored timer node
+    # above the highest first-stage threshold, with R at res high and -40 C.
+    # C: the on-time at ff, res low and 125 C must meet the specification.
+    proc size_timer {spec} {
+        set vdd [dict get $spec vdd]
+        set leak [expr {[dict get $spec leak_ua] * 1e-6}]
+        set margins [dict get $spec margins]
+        set pfet_length [dict get [leaf inv_unit pfet] l]
+
+        lassign [worst max [list switching_threshold] $pfet_length] threshold threshold_corner
+        set room [expr {$vdd - $threshold - [dict get $margins restorer_v]}]
+        set cold [segment_resistance_at high -40]
+        if {$leak > 0} {
+            set segments [expr {int(floor($room / ($leak * $cold)))}]
+        } else {
+            set segments 20
+        }
+        if {$segments < 1} {
+            fail "the leak of [dict get $spec leak_ua] uA leaves no room for one timer resistor segment ([format %.0f $cold] ohm at res high, -40 C) below the [format %.3f $threshold] V threshold at $threshold_corner"
+        }
+
+        set hot_corner ff_125
+        set hot [expr {$segments * [segment_resistance_at low 125]}]
+        set switching [switching_threshold $hot_corner $pfet_length]
+        set unit_time [charge_time $hot_corner $hot $vdd $switching]
+        set target [expr {[dict get $spec on_time_min_us] * 1e-6 * [dict get $margins on_time]}]
+        set units [expr {int(ceil($target / $unit_time))}]
+
+        return [dict create segments $segments units $units \
+            threshold $threshold threshold_corner $threshold_corner \
+            resistance_cold [expr {$segments * $cold}] resistance_hot $hot \
+            timer_drop [expr {$leak * $segments * $cold}] \
+            on_time_estimate [expr {$units * $unit_time}]]
+    }
+
+    # Restorer: enough pull-up at every corner to hold the timer node within
+    # the specification's drop while the leak flows
+    proc size_restorer {spec} {
+        set vdd [dict get $spec vdd]
+        set drop [expr {$vdd - [dict get $spec timer_min]}]
+        set need [expr {[dict get $spec leak_ua] * 1e-6 * [dict get $spec margins restorer_current]}]
+        set device [leaf restorer restorer]
+        set width [expr {[dict get $device w] * [dict get $device fingers]}]
+        lassign [worst min [list current restorer] [dict get $device l] $vdd $drop] per_um corner
+        set count [expr {max(1, int(ceil($need / ($per_um * $width))))}]
+        return [dict create count $count current [expr {$count * $width * $per_um}] corner $corner]
+    }
+
+    # Clamp width from its drive at ss and 125 C: the HBM peak current at
+    # the allowed drop, less what the bus budget takes
+    proc size_clamp {spec current} {
+        set target [expr {[dict get $spec peak_vdd_max] * [dict get $spec margins peak_vdd]}]
+        set drop [expr {$target - $current * [dict get $spec bus_resistance_ohm]}]
+        set device [leaf clamp_finger clamp]
+        set per_um [current clamp ss_125 [dict get $device l] [expr {min($drop, 4.0)}] [expr {min($drop, 4.0)}]]
+        set width [expr {$current / $per_um}]
+        return [dict create leaves [whole $width [leaf_width clamp_finger clamp]] per_um $per_um drop $drop]
+    }
+
+    # Last stage: the clamp gate charged to 2 V within 2 ns at ss and 125 C
+    proc size_stage {clamp_leaves} {
+        set clamp [leaf clamp_finger clamp]
+        set pfet [leaf inv_unit pfet]
+        set gate [expr {$clamp_leaves * [leaf_width clamp_finger clamp] \
+            * [summary clamp ss_125 [dict get $clamp l] cgg_per_um]}]
+        set per_um [current inv_pfet ss_125 [dict get $pfet l] 2.0 1.0]
+        set width [expr {$gate * 2.0 / ($per_um * 2e-9)}]
+        return [whole $width [leaf_width inv_unit pfet]]
+    }
+
+    # Standby current at ff and 125 C: in steady state the chain's pfets and
+    # nfets alternate off, and the clamp is off with the supply across it
+    proc standby_current {counts} {
+        set corner ff_125
+        set clamp [leaf clamp_finger clamp]
+        set pfet [leaf inv_unit pfet]
+        set nfet [leaf inv_unit nfet]
+        set total [expr {[dict get $counts clamp_finger] * [leaf_width clamp_finger clamp] \
+            * [summary clamp $corner [dict get $clamp l] ioff_per_um]}]
+        set stage 0
+        foreach units [dict get $counts inv_unit] {
+            incr stage
+            if {$stage % 2} {
+                set off [expr {$units * [leaf_width inv_unit pfet] * [summary inv_pfet $corner [dict get $pfet l] ioff_per_um]}]
+            } else {
+                set off [expr {$units * [leaf_width inv_unit nfet] * [summary inv_nfet $corner [dict get $nfet l] ioff_per_um]}]
+            }
+            set total [expr {$total + $off}]
+        }
+        return $total
+    }
+
+    # Peak VDD and on-time of one sizing at the closing corners, from the hbm
+    # and step benches on the schematic with the bus budget in series
+    proc closing_figures {spec counts folder} {
+        variable closing_corners
+        variable root
+        file mkdir $folder
+        set netlist [file join $folder [dict get $counts cell].spice]
+        write_text $netlist [netlist $counts "" [dict get $spec bus_resistance_ohm]]
+        set parameters [dict create vdd [dict get $spec vdd] hbm_kv [dict get $spec hbm level_kv]]
+        set benches [file join $root benches [dict get $counts cell]]
+
+        set peaks {}
+        set on_times {}
+        dict for {name corner} $closing_corners {
+            set hbm [run_bench [file join $benches hbm.spice] $corner $parameters \
+                $netlist [file join $folder hbm_$name] {vdd_peak_v ipeak_a}]
+            set step [run_bench [file join $benches step.spice] $corner $parameters \
+                $netlist [file join $folder step_$name] {on_time_us}]
+            # ngspice's R is flat over temperature; the model card's is not
+            set factor [resistor_temperature_factor [dict get $corner res] [dict get $corner temp]]
+            dict set peaks $name [dict get $hbm vdd_peak_v]
+            dict set on_times $name [expr {[dict get $step on_time_us] * $factor}]
+        }
+        return [dict create peaks $peaks on_times $on_times]
+    }
+
+    # Closing rounds: grow the clamp with its last stage while the peak is
+    # too high, and the capacitor while the on-time is too short
+    proc close_sizing {spec counts folder} {
+        variable closing_rounds
+        variable growth
+        set peak_limit [expr {[dict get $spec peak_vdd_max] * [dict get $spec margins peak_vdd]}]
+        set on_limit [expr {[dict get $spec on_time_min_us] * [dict get $spec margins on_time]}]
+
+        set history {}
+        for {set round 1} {$round <= $closing_rounds} {incr round} {
+            set figures [closing_figures $spec $counts [file join $folder round$round]]
+            lassign [worst_of max [dict get $figures peaks]] peak peak_corner
+            lassign [worst_of min [dict get $figures on_times]] on_time on_corner
+            lappend history [dict create round $round counts $counts peak $peak peak_corner $peak_corner \
+                on_time $on_time on_corner $on_corner]
+
+            set peak_ok [expr {$peak <= $peak_limit}]
+            set on_ok [expr {$on_time >= $on_limit}]
+            if {$peak_ok && $on_ok} {
+                return [dict create counts $counts history $history]
+            }
+            if {!$peak_ok} {
+                dict set counts clamp_finger [expr {int(ceil([dict get $counts clamp_finger] * $growth))}]
+                dict set counts inv_unit [lreplace [dict get $counts inv_unit] end end \
+                    [expr {int(ceil([lindex [dict get $counts inv_unit] end] * $growth))}]]
+            }
+            if {!$on_ok} {
+                dict set counts cap_unit [expr {int(ceil([dict get $counts cap_unit] * $on_limit / $on_time * 1.05))}]
+            }
+        }
+        set last [lindex $history end]
+        fail "closing runs did not converge in $closing_rounds rounds: peak VDD [format %.3f [dict get $last peak]] V at [dict get $last peak_corner] (at most $peak_limit), on-time [format %.3f [dict get $last on_time]] us at [dict get $last on_corner] (at least $on_limit)"
+    }
+
+    proc check_standby {spec counts} {
+        set standby [standby_current $counts]
+        set limit [expr {[dict get $spec standby_max_ua] * 1e-6 * [dict get $spec margins standby]}]
+        if {$standby > $limit} {
+            fail "standby current [format %.4g $standby] A at ff_125 exceeds [format %.4g $limit] A"
+        }
+        return $standby
+    }
+
+    proc check_area {spec counts} {
+        set area [leaf_area $counts]
+        if {$area > [dict get $spec area_max_um2]} {
+            fail "the leaf cells alone take [format %.0f $area] um2, more than [format %.0f [dict get $spec area_max_um2]] um2"
+        }
+        return $area
+    }
+
+    # Least or greatest of a dict of named values, with its name
+    proc worst_of {sense values} {
+        set best ""
+        dict for {name value} $values {
+            if {$best eq "" || ($sense eq "max" ? $value > $best : $value < $best)} {
+                set best $value
+                set where $name
+            }
+        }
+        if {$best eq ""} {
+            error "no values to pick the $sense of"
+        }
+        return [list $best $where]
+    }
+
+    proc size_block {spec folder} {
+        lassign [hbm_current $spec] current current_time
+        set timer [size_timer $spec]
+        set restorer [size_restorer $spec]
+        set clamp [size_clamp $spec $current]
+        set stage [size_stage [dict get $clamp leaves]]
+
+        set counts [dict create cell [dict get $spec block] \
+            clamp_finger [dict get $clamp leaves] res_segment [dict get $timer segments] \
+            cap_unit [dict get $timer units] inv_unit [list $stage] restorer [dict get $restorer count]]
+        set closed [close_sizing $spec $counts [file join $folder closing]]
+        set counts [dict get $closed counts]
+
+        set standby [check_standby $spec $counts]
+        check_area $spec $counts
+        return [dict create counts $counts current $current current_time $current_time timer $timer \
+            restorer $restorer clamp $clamp standby $standby history [dict get $closed history]]
+    }
+}

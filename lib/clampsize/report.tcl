@@ -1,0 +1,94 @@
+# Sizing report and sizing dict of a sized block
+
+namespace eval clampsize {
+    proc leaf_area {counts} {
+        set area 0.0
+        foreach leaf {clamp_finger res_segment cap_unit restorer} {
+            lassign [leaf_box $leaf] width height
+            set area [expr {$area + [dict get $counts $leaf] * $width * $height}]
+        }
+        lassign [leaf_box inv_unit] width height
+        foreach units [dict get $counts inv_unit] {
+            set area [expr {$area + $units * $width * $height}]
+        }
+        return $area
+    }
+
+    # FIXED_BBOX of a leaf in um, read from its .mag file; loading the cell
+    # in Magic would make it the edit cell. Magic writes the property
+    # unscaled into a file saved in lambda, so only internal units are taken.
+    proc leaf_box {leaf} {
+        variable root
+        set path [file join $root layout leaf $leaf.mag]
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        if {![regexp -line {^magscale 1 2$} $text]
+                || ![regexp -line {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $text -> x0 y0 x1 y1]} {
+            error "$path: no FIXED_BBOX in internal units"
+        }
+        return [list [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
+    }
+
+    # The quantised sizing, in the form the netlist writer reads back
+    proc sizing_dict {counts} {
+        set sizes [quantised_sizes $counts]
+        set clamp [leaf clamp_finger clamp]
+        set chain {}
+        foreach stage [dict get $sizes stages] {
+            lappend chain [list pfet [list w [dict get $stage pfet_w] l [dict get [leaf inv_unit pfet] l]] \
+                nfet [list w [dict get $stage nfet_w] l [dict get [leaf inv_unit nfet] l]]]
+        }
+        return [dict create cell [dict get $counts cell] \
+            clamp [list w [dict get $sizes clamp_w] l [dict get $clamp l]] \
+            resistor [list w [dict get [leaf res_segment resistor] w] l [dict get $sizes resistor_l]] \
+            capacitor [list area [dict get $sizes capacitor_area]] \
+            chain $chain \
+            restorer [list w [dict get $sizes restorer_w] l [dict get [leaf restorer restorer] l]]]
+    }
+
+    proc write_sizing {path sizing source} {
+        set lines [list "# Sizing of [dict get $sizing cell], written by bin/clampsize from $source"]
+        dict for {key value} $sizing {
+            lappend lines [list $key $value]
+        }
+        write_text $path [join $lines \n]\n
+    }
+
+    proc report {spec result source} {
+        set counts [dict get $result counts]
+        set sizes [quantised_sizes $counts]
+        set timer [dict get $result timer]
+        set restorer [dict get $result restorer]
+        set history [dict get $result history]
+        set last [lindex $history end]
+        set cell [dict get $counts cell]
+        set stage [lindex [dict get $sizes stages] end]
+
+        set lines [list "# $cell sizing report" "" \
+            "Written by bin/clampsize from $source and the device tables. The engine's closing runs simulate the schematic with [dict get $spec bus_resistance_ohm] ohm of bus in series; they are not a sign-off." "" \
+            "| value | chosen | set by |" "|---|---|---|"]
+        lappend lines "| clamp | [format %.0f [dict get $sizes clamp_w]] um x [dict get [leaf clamp_finger clamp] l] um, [dict get $counts clamp_finger] clamp_finger leaves | drive at ss_125 for [format %.3f [dict get $result current]] A, then peak VDD in the closing runs |"
+        lappend lines "| timer resistor | [dict get $counts res_segment] res_segment ([format %.0f [dict get $sizes resistor_l]] um x 0.35 um), [format %.0f [expr {[dict get $timer resistance_cold] / 1e3}]] kOhm at res high and -40 C | leak across the capacitor against the [format %.3f [dict get $timer threshold]] V threshold at [dict get $timer threshold_corner] |"
+        lappend lines "| timer capacitor | [dict get $counts cap_unit] cap_unit ([format %.0f [dict get $sizes capacitor_area]] um2) | on-time at ff_125 with res low |"
+        lappend lines "| inverter | [llength [dict get $counts inv_unit]] stage of [dict get $counts inv_unit] inv_unit: pfet [format %.0f [dict get $stage pfet_w]] um x [dict get [leaf inv_unit pfet] l] um, nfet [format %.0f [dict get $stage nfet_w]] um x [dict get [leaf inv_unit nfet] l] um | clamp gate charge at ss_125, then the closing runs |"
+        lappend lines "| restorer | [format %.1f [dict get $sizes restorer_w]] um x [dict get [leaf restorer restorer] l] um | drive against the leak at [dict get $restorer corner] |"
+
+        set peak_limit [dict get $spec peak_vdd_max]
+        lappend lines "" "| figure | predicted | limit | where |" "|---|---|---|---|"
+        lappend lines "| HBM peak current, closed form | [format %.3f [dict get $result current]] A at [format %.1f [expr {[dict get $result current_time] * 1e9}]] ns | | [dict get $spec hbm level_kv] kV |"
+        lappend lines "| peak VDD | [format %.3f [dict get $last peak]] V | at most $peak_limit V | [dict get $last peak_corner], closing run [dict get $last round] |"
+        lappend lines "| on-time, model card R over temperature | [format %.3f [dict get $last on_time]] us | at least [dict get $spec on_time_min_us] us | [dict get $last on_corner], closing run [dict get $last round] |"
+        lappend lines "| standby current | [format %.3f [expr {[dict get $result standby] * 1e6}]] uA | at most [dict get $spec standby_max_ua] uA | ff_125, tables |"
+        lappend lines "| timer drop with the leak, no restorer | [format %.3f [dict get $timer timer_drop]] V | below [format %.3f [expr {[dict get $spec vdd] - [dict get $timer threshold]}]] V | res high, -40 C |"
+        lappend lines "| restorer current at [format %.2f [expr {[dict get $spec vdd] - [dict get $spec timer_min]}]] V drop | [format %.2f [expr {[dict get $restorer current] * 1e6}]] uA | at least [dict get $spec leak_ua] uA | [dict get $restorer corner] |"
+        lappend lines "| leaf cell area | [format %.0f [leaf_area $counts]] um2 | at most [format %.0f [dict get $spec area_max_um2]] um2 | without wiring and ring |"
+
+        lappend lines "" "## Closing runs" "" "| round | clamp_finger | inv_unit | cap_unit | peak VDD (V) | on-time (us) |" "|---|---|---|---|---|---|"
+        foreach entry $history {
+            set here [dict get $entry counts]
+            lappend lines "| [dict get $entry round] | [dict get $here clamp_finger] | [dict get $here inv_unit] | [dict get $here cap_unit] | [format %.3f [dict get $entry peak]] | [format %.3f [dict get $entry on_time]] |"
+        }
+        return [join $lines \n]\n
+    }
+}

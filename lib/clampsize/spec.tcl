@@ -1,0 +1,121 @@
+# Block specifications: reading and checking
+
+namespace eval clampsize {
+    # Kits this engine has device tables for
+    variable kits {sky130}
+
+    # Key, kind and bounds of every specification entry
+    variable spec_keys {
+        block                    name    {}
+        kit                      kit     {}
+        vdd                      number  {> 0 < 5}
+        hbm.level_kv             number  {> 0 <= 8}
+        hbm.capacitance_pf       number  {> 0}
+        hbm.resistance_ohm       number  {> 0}
+        hbm.inductance_uh        number  {>= 0}
+        peak_vdd_max             number  {> 0 < 20}
+        on_time_min_us           number  {> 0 < 100}
+        leak_ua                  number  {>= 0 < 1000}
+        timer_min                number  {> 0 < 5}
+        standby_max_ua           number  {> 0}
+        area_max_um2             number  {> 0}
+        bus_resistance_ohm       number  {>= 0 < 10}
+        margins.peak_vdd         number  {> 0 <= 1}
+        margins.on_time          number  {>= 1 < 10}
+        margins.standby          number  {> 0 <= 1}
+        margins.restorer_v       number  {>= 0 < 1}
+        margins.restorer_current number  {>= 1 < 100}
+    }
+
+    proc spec_fail {message} {
+        return -code error -errorcode {CLAMPSIZE SPEC} "spec: $message"
+    }
+
+    proc spec_value {spec path} {
+        set keys [split $path .]
+        set group $spec
+        set where ""
+        foreach key $keys {
+            if {[catch {dict size $group}]} {
+                spec_fail "$where: expected a dict, got '$group'"
+            }
+            if {![dict exists $group $key]} {
+                spec_fail "missing key $path"
+            }
+            set group [dict get $group $key]
+            set where [join [lrange $keys 0 [lsearch $keys $key]] .]
+        }
+        return $group
+    }
+
+    # Keys the schema does not know are refused, so a misspelt margin
+    # cannot pass unnoticed.
+    proc spec_unknown {spec prefix known} {
+        if {[catch {dict size $spec}]} {
+            spec_fail "[string trimright $prefix .]: expected a dict, got '$spec'"
+        }
+        dict for {key value} $spec {
+            set path $prefix$key
+            if {[lsearch -glob $known "$path.*"] >= 0} {
+                spec_unknown $value $path. $known
+            } elseif {$path ni $known} {
+                spec_fail "$path: unknown key"
+            }
+        }
+    }
+
+    proc check_spec {spec} {
+        variable spec_keys
+        variable kits
+        set known {}
+        foreach {path kind range} $spec_keys {
+            lappend known $path
+        }
+        spec_unknown $spec "" $known
+
+        set checked {}
+        foreach {path kind range} $spec_keys {
+            set value [spec_value $spec $path]
+            switch -- $kind {
+                name {
+                    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                        spec_fail "$path: '$value' is not a cell name"
+                    }
+                }
+                kit {
+                    if {$value ni $kits} {
+                        spec_fail "$path: no kit '$value' on this machine; the engine knows [join $kits {, }]"
+                    }
+                }
+                number {
+                    if {![string is double -strict $value]} {
+                        spec_fail "$path: expected a number, got '$value'"
+                    }
+                    set value [expr {double($value)}]
+                    foreach {relation bound} $range {
+                        if {![expr "\$value $relation \$bound"]} {
+                            spec_fail "$path: $value is out of range (it must be $relation $bound)"
+                        }
+                    }
+                }
+            }
+            dict set checked {*}[split $path .] $value
+        }
+
+        # Relations between keys
+        if {[dict get $checked timer_min] >= [dict get $checked vdd]} {
+            spec_fail "timer_min: [dict get $checked timer_min] V must lie below vdd"
+        }
+        if {[dict get $checked peak_vdd_max] <= [dict get $checked vdd]} {
+            spec_fail "peak_vdd_max: [dict get $checked peak_vdd_max] V must lie above vdd"
+        }
+        return $checked
+    }
+
+    proc read_spec {path} {
+        if {[catch {read_dict_file $path} spec]} {
+            spec_fail [string map {"sizing: " ""} $spec]
+        }
+        return [check_spec $spec]
+    }
+}

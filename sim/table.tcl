@@ -1,0 +1,409 @@
+# One device table of one corner: tclsh sim/table.tcl CORNER TABLE OUTPUT RUN_FOLDER
+
+set sim [file dirname [file normalize [info script]]]
+
+# Finger widths are the leaf cells' own, because off current depends on the
+# model bin of the width (lib/clampsize/leaves.tcl).
+set devices {
+    clamp    {model sky130_fd_pr__nfet_01v8     polarity 1  w 20 lengths {0.15 0.18 0.25 0.5}}
+    inv_nfet {model sky130_fd_pr__nfet_01v8_lvt polarity 1  w 5  lengths {0.35 0.5 1.0 2.0}}
+    inv_pfet {model sky130_fd_pr__pfet_01v8_lvt polarity -1 w 5  lengths {0.35 0.5 1.0 2.0}}
+    restorer {model sky130_fd_pr__pfet_01v8_lvt polarity -1 w 1  lengths {0.35 0.5 1.0}}
+}
+set processes {tt ss ff sf fs}
+set temperatures {m40 -40 27 27 125 125}
+set resistor_options {low nom high}
+set inverter_lengths {0.35 0.5 1.0 2.0}
+
+# Grids as the decks sweep them
+set vds_grid {0.05 0.1 0.3 0.6 1.2 2.0 3.0 4.0}
+set vgs_count 41
+set vgs_step 0.1
+set threshold_step 0.001
+set threshold_count 2001
+set capacitor_count 25
+set capacitor_step 0.05
+
+# Below this a drain current is at ngspice's numerical floor and its sign means nothing
+set current_floor 1e-12
+
+proc fail {message} {
+    puts stderr "table: $message"
+    exit 1
+}
+
+proc number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# Corner names
+
+proc parse_corner {corner} {
+    global processes temperatures
+    if {![regexp {^([a-z]+)_([a-z0-9]+)$} $corner -> process temp_name]
+            || $process ni $processes || ![dict exists $temperatures $temp_name]} {
+        fail "unknown corner '$corner'"
+    }
+    return [list $process [dict get $temperatures $temp_name]]
+}
+
+# The kit's rescap files move res and cap together and hold legacy discrete
+# values that res_xhigh_po and the MOS devices do not use, so res low and
+# high take res_low__cap_low and res_high__cap_high. Cap stays nominal.
+proc setup_text {process temp res extra} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set"
+    }
+    set kit [file join $env(PDK_ROOT) sky130A libs.tech combined]
+    if {![file isdirectory $kit]} {
+        fail "no combined sky130 models under $kit"
+    }
+    set rescap_name [dict get {low low nom typical high high} $res]
+    set rescap res_${rescap_name}__cap_$rescap_name
+    set cap nom
+
+    set text "* $process at $temp C, res $res, cap $cap\n"
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
+        append text ".param $name=0\n"
+    }
+    foreach name {corner_factor process_mc_factor mismatch_factor} {
+        append text ".param $name=1\n"
+    }
+    set includes [list \
+        continuous/parameters_fet_$process.spice \
+        continuous/parameters_res_$res.spice \
+        continuous/parameters_cap_$cap.spice \
+        continuous/models_global.spice \
+        continuous/models_fet.spice \
+        continuous/models_bjt.spice \
+        continuous/models_diodes.spice \
+        continuous/models_resistors.spice \
+        continuous/models_capacitors.spice \
+        corners/$process.spice \
+        corners/$process/specialized_cells.spice \
+        rescap/$rescap.spice \
+        rescap/${rescap}__lin.spice]
+    foreach include $includes {
+        set path [file join $kit $include]
+        if {![file readable $path]} {
+            fail "cannot read $path"
+        }
+        append text ".include $path\n"
+    }
+    append text ".temp $temp\n"
+    # The default gmin of 1e-12 S across each junction would add 1.2 pA per
+    # device at 1.2 V, more than the cold off current of most of them.
+    append text ".option gmin=1e-15\n"
+    append text $extra
+    return $text
+}
+
+# One ngspice run
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc run_ngspice {folder deck setup} {
+    global sim env
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $sim $deck] [file join $folder $deck]
+    write_file [file join $folder setup.spice] $setup
+    write_file [file join $folder .spiceinit] \
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+    set env(OMP_NUM_THREADS) 1
+    set env(SPICE_USERINIT_DIR) [file normalize $folder]
+    set log [file join $folder ngspice.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck >ngspice.log 2>@1} message]
+    cd $here
+    if {$status} {
+        set first ""
+        if {[file readable $log]} {
+            set channel [open $log r]
+            regexp -line {^.*[Ee]rror.*$} [read $channel] first
+            close $channel
+        }
+        fail "ngspice failed in $folder: [expr {$first ne "" ? $first : $message}]; see $log"
+    }
+
+    # Anything ngspice complains about fails the table
+    set channel [open $log r]
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        if {[regexp -nocase {error|abort|\mnan\M|\minf\M|too small|singular|converge|stepping failed|warning} $line]} {
+            close $channel
+            fail "$log line $number: $line"
+        }
+    }
+    close $channel
+}
+
+# Rows of numbers that a deck wrote with wrdata
+proc read_data {path columns count} {
+    if {![file readable $path]} {
+        fail "ngspice wrote no $path"
+    }
+    set channel [open $path r]
+    set rows {}
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $columns} {
+            close $channel
+            fail "$path line $number: expected $columns columns: $line"
+        }
+        foreach field $fields {
+            if {![number $field]} {
+                close $channel
+                fail "$path line $number: '$field' is not a finite number"
+            }
+        }
+        lappend rows $fields
+    }
+    close $channel
+    if {[llength $rows] != $count} {
+        fail "$path: expected $count rows, got [llength $rows]"
+    }
+    return $rows
+}
+
+proc near {value expected} {
+    return [expr {abs($value - $expected) < 1e-6}]
+}
+
+# Current of a device in its own direction, as a magnitude
+proc magnitude {current polarity where} {
+    global current_floor
+    set oriented [expr {$polarity * $current}]
+    if {$oriented < 0 && abs($oriented) > $current_floor} {
+        fail "$where: drain current $current flows against the device"
+    }
+    return [expr {abs($current)}]
+}
+
+proc device_setup {process temp device l} {
+    set polarity [dict get $device polarity]
+    set rail [expr {$polarity > 0 ? 0 : 4.0}]
+    set extra ".param polarity=$polarity rail=$rail\n"
+    append extra ".subckt dut drain gate source body\n"
+    append extra "X0 drain gate source body [dict get $device model] w=[dict get $device w] l=$l\n"
+    append extra ".ends dut\n"
+    return [setup_text $process $temp nom $extra]
+}
+
+# Tables
+
+proc current_table {corner key run} {
+    global devices vds_grid vgs_count vgs_step
+    lassign [parse_corner $corner] process temp
+    set device [dict get $devices $key]
+    set w [dict get $device w]
+    set rows {}
+    foreach l [dict get $device lengths] {
+        set folder [file join $run l$l]
+        run_ngspice $folder device.spice [device_setup $process $temp $device $l]
+        set data [read_data [file join $folder current.data] 3 [expr {[llength $vds_grid] * $vgs_count}]]
+        set index 0
+        foreach vds $vds_grid {
+            for {set step 0} {$step < $vgs_count} {incr step} {
+                lassign [lindex $data $index] vgs applied current
+                incr index
+                if {![near $vgs [expr {$step * $vgs_step}]] || ![near $applied $vds]} {
+                    fail "$folder/current.data row $index: expected vgs [expr {$step * $vgs_step}] vds $vds, got $vgs $applied"
+                }
+                set id [magnitude $current [dict get $device polarity] "$folder vgs $vgs vds $vds"]
+                lappend rows [format "%s\t%.2f\t%.2f\t%.6e" $l $vgs $vds [expr {$id / $w}]]
+            }
+        }
+    }
+    return [list \
+        "# $key [dict get $device model] w $w corner $corner, from sim/device.spice" \
+        "# |ID|/W in A/um over |VGS| and |VDS| in V, l in um" \
+        "# source and body on the rail, $process at $temp C, res nom, cap nom, ngspice gmin 1e-15" \
+        "l\tvgs\tvds\tid_per_um" {*}$rows]
+}
+
+# Constant-current threshold: |ID|/W = 0.1 uA x (1 um / L), interpolated in log |ID|
+proc threshold {data w l where} {
+    set target [expr {1e-7 / $l}]
+    set previous ""
+    foreach row $data {
+        lassign $row vgs current
+        set density [expr {abs($current) / $w}]
+        if {$previous ne "" && $density >= $target} {
+            lassign $previous vgs_low density_low
+            if {$density_low <= 0} {
+                fail "$where: zero current at vgs $vgs_low"
+            }
+            set fraction [expr {log($target / $density_low) / log($density / $density_low)}]
+            return [expr {$vgs_low + $fraction * ($vgs - $vgs_low)}]
+        }
+        if {$previous eq "" && $density >= $target} {
+            fail "$where: |ID|/W is above [format %.3g $target] A/um already at vgs 0"
+        }
+        set previous [list $vgs $density]
+    }
+    fail "$where: |ID|/W stays below [format %.3g $target] A/um up to vgs $vgs"
+}
+
+proc summary_table {corner key run} {
+    global devices threshold_count threshold_step
+    lassign [parse_corner $corner] process temp
+    set device [dict get $devices $key]
+    set w [dict get $device w]
+    set rows {}
+    foreach l [dict get $device lengths] {
+        set folder [file join $run l$l]
+        run_ngspice $folder summary.spice [device_setup $process $temp $device $l]
+
+        set sweep [read_data [file join $folder threshold.data] 2 $threshold_count]
+        set index 0
+        foreach row $sweep {
+            if {![near [lindex $row 0] [expr {$index * $threshold_step}]]} {
+                fail "$folder/threshold.data row [expr {$index + 1}]: expected vgs [expr {$index * $threshold_step}]"
+            }
+            magnitude [lindex $row 1] [dict get $device polarity] "$folder vgs [lindex $row 0]"
+            incr index
+        }
+        set vth [threshold $sweep $w $l "$folder/threshold.data"]
+
+        set off [lindex [read_data [file join $folder off.data] 2 1] 0 1]
+        set ioff [expr {[magnitude $off [dict get $device polarity] "$folder off"] / $w}]
+
+        set cgg [lindex [read_data [file join $folder gate.data] 2 1] 0 1]
+        if {$cgg <= 0} {
+            fail "$folder/gate.data: gate capacitance $cgg is not positive"
+        }
+        lappend rows [format "%s\t%.4f\t%.4e\t%.4e" $l $vth $ioff [expr {$cgg / $w}]]
+    }
+    return [list \
+        "# $key [dict get $device model] w $w corner $corner, from sim/summary.spice" \
+        "# vth in V where |ID|/W = 0.1 uA x (1 um / L) at |VDS| 0.05 V, interpolated in log |ID|" \
+        "# ioff_per_um in A/um at VGS 0 and |VDS| 1.2 V" \
+        "# cgg_per_um in F/um from an AC run at 1 MHz, |VGS| 1.2 V and VDS 0" \
+        "# source and body on the rail, $process at $temp C, res nom, cap nom, ngspice gmin 1e-15" \
+        "l\tvth\tioff_per_um\tcgg_per_um" {*}$rows]
+}
+
+proc inverter_table {corner run} {
+    global inverter_lengths
+    lassign [parse_corner $corner] process temp
+    set rows {}
+    foreach lp $inverter_lengths {
+        set folder [file join $run lp$lp]
+        run_ngspice $folder inverter.spice [setup_text $process $temp nom ".param lp=$lp\n"]
+        set data [read_data [file join $folder transfer.data] 2 1201]
+        set crossings {}
+        set previous ""
+        foreach row $data {
+            lassign $row vin vout
+            if {$previous ne ""} {
+                lassign $previous vin_low vout_low
+                if {($vout_low >= 0.6) != ($vout >= 0.6)} {
+                    lappend crossings [expr {$vin_low + ($vout_low - 0.6) / ($vout_low - $vout) * ($vin - $vin_low)}]
+                }
+            }
+            set previous $row
+        }
+        if {[llength $crossings] != 1} {
+            fail "$folder/transfer.data: output crosses 0.6 V [llength $crossings] times"
+        }
+        if {[lindex $data 0 1] < 0.6} {
+            fail "$folder/transfer.data: output starts low"
+        }
+        lappend rows [format "%s\t%.4f" $lp [lindex $crossings 0]]
+    }
+    return [list \
+        "# inverter unit cell corner $corner, from sim/inverter.spice" \
+        "# sky130_fd_pr__pfet_01v8_lvt 2 x w 5 at l lp, sky130_fd_pr__nfet_01v8_lvt w 5 l 0.35, unloaded, on 1.2 V" \
+        "# vm in V is the input at which the output crosses 0.6 V" \
+        "# $process at $temp C, res nom, cap nom, ngspice gmin 1e-15" \
+        "lp\tvm" {*}$rows]
+}
+
+proc capacitor_table {corner run} {
+    global capacitor_count capacitor_step
+    lassign [parse_corner $corner] process temp
+    run_ngspice $run capacitor.spice [setup_text $process $temp nom ""]
+    set data [read_data [file join $run capacitance.data] 3 $capacitor_count]
+    set rows {}
+    set index 0
+    foreach row $data {
+        lassign $row frequency vg capacitance
+        if {![near $vg [expr {$index * $capacitor_step}]]} {
+            fail "$run/capacitance.data row [expr {$index + 1}]: expected vg [expr {$index * $capacitor_step}], got $vg"
+        }
+        if {$capacitance <= 0} {
+            fail "$run/capacitance.data row [expr {$index + 1}]: capacitance $capacitance is not positive"
+        }
+        lappend rows [format "%.2f\t%.5e" $vg $capacitance]
+        incr index
+    }
+    return [list \
+        "# capacitor unit sky130_fd_pr__nfet_01v8 w 10 l 10 corner $corner, from sim/capacitor.spice" \
+        "# small-signal C in F at 1 MHz over gate bias in V, drain, source and body tied to ground" \
+        "# $process at $temp C, res nom, cap nom, ngspice gmin 1e-15" \
+        "vg\tc_farad" {*}$rows]
+}
+
+proc resistor_table {run} {
+    global resistor_options temperatures
+    set rows {}
+    foreach res $resistor_options {
+        foreach {name temp} $temperatures {
+            set folder [file join $run ${res}_$name]
+            run_ngspice $folder resistor.spice [setup_text tt $temp $res ""]
+            set current [lindex [read_data [file join $folder resistor.data] 2 1] 0 1]
+            if {$current >= 0} {
+                fail "$folder/resistor.data: supply current $current does not flow into the segment"
+            }
+            lappend rows [format "%s\t%s\t%.2f" $res $temp [expr {-1.0 / $current}]]
+        }
+    }
+    return [list \
+        "# resistor segment sky130_fd_pr__res_xhigh_po_0p35 l 13 corner rescap, from sim/resistor.spice" \
+        "# r_ohm is 1 V over the op current with r1 and the substrate at 0 V, at tt with cap nom" \
+        "# ngspice leaves the model card's tc1 and tc2 of the body out, so r_ohm is nearly flat over temp" \
+        "res\ttemp\tr_ohm" {*}$rows]
+}
+
+# Command line
+
+if {[llength $argv] != 4} {
+    fail "usage: tclsh sim/table.tcl CORNER TABLE OUTPUT RUN_FOLDER"
+}
+lassign $argv corner table output run
+file delete -force $output $output.partial
+
+if {$corner eq "rescap"} {
+    if {$table ne "resistor"} {
+        fail "corner rescap has only the resistor table, not '$table'"
+    }
+    set lines [resistor_table $run]
+} elseif {$table eq "inverter"} {
+    set lines [inverter_table $corner $run]
+} elseif {$table eq "capacitor"} {
+    set lines [capacitor_table $corner $run]
+} elseif {[dict exists $devices $table]} {
+    set lines [current_table $corner $table $run]
+} elseif {[regexp {^(.+)_summary$} $table -> key] && [dict exists $devices $key]} {
+    set lines [summary_table $corner $key $run]
+} else {
+    fail "unknown table '$table'"
+}
+
+# Written under a temporary name so that a failed run never leaves a table
+file mkdir [file dirname $output]
+set partial $output.partial
+write_file $partial "[join $lines \n]\n"
+file rename -force $partial $output

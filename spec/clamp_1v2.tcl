@@ -1,0 +1,14 @@
+# clamp_1v2: 1.2 V clamp with a level restorer. Limits are the
+# specification's; margins and the bus budget are the engine's own.
+block clamp_1v2
+kit sky130
+vdd 1.2
+hbm {level_kv 2.0 capacitance_pf 100.0 resistance_ohm 1500.0 inductance_uh 7.5}
+peak_vdd_max 4.0
+on_time_min_us 1.0
+leak_ua 1.0
+timer_min 1.1
+standby_max_ua 5.0
+area_max_um2 30000.0
+bus_resistance_ohm 0.25
+margins {peak_vdd 0.9 on_time 1.3 standby 0.5 restorer_v 0.1 restorer_current 2.0}

@@ -1,10 +1,10 @@
 # ankle-clamp
 
-ankle-clamp builds RC-triggered ESD supply clamps on SKY130. A Tcl sizing engine turns a sizing into whole leaf cells, writes the schematic netlist, and a Magic tiler arrays our own drawn leaf cells into the layout. The project's sign-off command, `signoff`, then runs DRC, LVS, resistance and capacitance extraction and our testbenches over corners and mismatch.
+ankle-clamp builds RC-triggered ESD supply clamps on SKY130. A Tcl sizing engine reads a block's specification, measures the kit's devices in ngspice tables over fifteen corners, sizes the timer, inverter, restorer and clamp, closes the sizing with its own HBM and step runs, and writes the schematic netlist in whole leaf cells. A Magic tiler then arrays our own drawn leaf cells into the layout. The project's sign-off command, `signoff`, runs DRC, LVS, resistance and capacitance extraction and our testbenches over corners and mismatch.
 
 | block | what it is | state |
 |---|---|---|
-| clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | laid out from the first sizing in sizing/clamp_1v2_first.tcl |
+| clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | sized by the engine from spec/clamp_1v2.tcl and laid out |
 | stack_clamp_3v3 | two-stack single-RC clamp of 1.8 V devices on a 3.3 V rail | not built yet |
 
 What is not met or not built yet is listed in signoff/pending, one row each.
@@ -15,7 +15,9 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 |---|---|
 | `make` | builds the netlists and layouts, then signs every block off |
 | `make test` | runs the unit tests, builds, runs the guard ring check on the built layout, signs every block off, and prints signoff/pending |
-| `make build` | netlists and layouts only, into build/ |
+| `make build` | device tables, sizing, netlists and layouts, into build/, without signing off |
+| `make tables` | the device tables from scratch, into build/tables (parallel under `make -j`) |
+| `bin/clampsize spec/clamp_1v2.tcl` | sizes the block: build/clamp_1v2/sizing.tcl, counts.tcl, clamp_1v2.spice and report.md |
 | `make check-guard-ring` | checks that a closed p+ ring tied to VSS, at least as wide as drawn, surrounds every clamp finger of build/layout/clamp_1v2.mag |
 
 `make test` is what CI runs through .ci/run.
@@ -41,8 +43,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/NAME.toml` means a 
 
 | path | contents |
 |---|---|
-| bin/clampsize, lib/clampsize/ | the engine: sizing checks, quantisation to leaf cells, netlist writer |
-| sizing/ | committed sizings (the first sizing of clamp_1v2) |
+| bin/clampsize, lib/clampsize/ | the engine: specification checks, table reader, sizing, closing runs, quantisation to leaf cells, netlist writer, report |
+| spec/ | block specifications (Tcl dicts) |
+| sim/ | ngspice control scripts and make rules of the device tables |
 | layout/leaf/ | leaf cells drawn in Magic |
 | layout/tile.tcl | the tiler |
 | layout/check_guard_ring.tcl | the guard ring check |

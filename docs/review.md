@@ -7,14 +7,14 @@ The design review of the plan raised eleven findings (DR1 to DR11, in the design
 | DR1 | sign-off would simulate the clamp without bus resistance | signoff/clamp_1v2.toml sets `parasitics = "rc"`; the pex item of the `signoff` run reports the wiring resistors of build/signoff/clamp_1v2/netlists/clamp_1v2.spice (3,652 of them at commit 119574e) | partly: the resistors are extracted and simulated; the unit test of the bus-resistance hand check and the peak-VDD check against it need the hbm bench and the engine, not built yet |
 | DR2 | a one-stage chain leaves a probed net without a name | the netlist writer names stage outputs stage1, stage2 and so on and the last one gate (tests/netlist.test, first-netlist and three-stage-nets); the tiler labels timer and gate, and stage outputs only where they are nets of their own | partly: the step and trip benches that must probe only timer and gate are not written yet |
 | DR3 | the shorted-resistor fault gives no on-time figure | the LVS half of the fault is planted (timer_resistor_shorted_lvs) | open: the step bench and the on-time half of the fault are not built yet |
-| DR4 | cold standby current looks like a missing unit prefix | the standby bench lists idd_ua in `as_printed` in signoff/clamp_1v2.toml; the row passes at -40 C in the `signoff` run | partly: the cold point against the engine's tables needs the device tables, not built yet |
+| DR4 | cold standby current looks like a missing unit prefix | the standby bench lists idd_ua in `as_printed` in signoff/clamp_1v2.toml, and the row passes at -40 C in the `signoff` run; tests/tables.test, tables-cold-standby, holds the inverter pfet's off current at ff and -40 C in the tables against a fresh ngspice op | covered |
 | DR5 | block 2 rows cannot be shown without a layout | nothing yet | open: stack_clamp_3v3 is not built |
 | DR6 | CI may run on 2 cores | timing of `make test` below | recorded below for this state of the project; benches with stop times and saved nets come with the testbenches |
 | DR7 | the only build target would run the sign-off | `make build` builds without signing off, and every [[fault]] in signoff/clamp_1v2.toml uses it; the faults check of the `signoff` run | covered for the three faults planted so far |
-| DR8 | the clamp's off current depends on its finger width | the clamp finger leaf draws 20 um fingers, in the model bin of 7 um and up; standby_current passes at every corner and temperature in the `signoff` run | partly: the engine's standby prediction against the bench at ff_hot needs the engine |
-| DR9 | the restorer may not latch at fs and -40 C | nothing yet | open: device tables over five process corners and `make cross` are not built |
-| DR10 | ngspice leaves out the timer resistor's temperature coefficient | nothing yet | open: the engine's R over temperature and its unit test are not built |
-| DR11 | peak current alone does not predict the 2 kV peak | nothing yet | open: the engine's closing HBM runs are not built |
+| DR8 | the clamp's off current depends on its finger width | the clamp finger leaf draws 20 um fingers, in the model bin of 7 um and up; the tables sweep every device at its leaf's finger width (tests/tables.test, tables-leaf-width); the engine counts the clamp in its standby prediction (tests/engine.test, standby-sum and standby-three-stages); standby_current passes at every corner and temperature in the `signoff` run | partly: the engine's standby prediction against the standby bench at ff_hot comes with the testbenches |
+| DR9 | the restorer may not latch at fs and -40 C | the tables cover tt, ss, ff, sf and fs at -40, 27 and 125 C (tests/tables.test, tables-corners); the engine sizes R against the highest first-stage threshold of all fifteen, with R at res high and -40 C (tests/engine.test, timer-segments, timer-one-segment and timer-no-segment). In the tables that `make tables` built on 2026-12-24 the highest threshold is fs at 125 C, 0.647 V, not fs at -40 C | partly: `make cross` is not built |
+| DR10 | ngspice leaves out the timer resistor's temperature coefficient | tests/tables.test, tables-resistor-temperature, records the flat ngspice R at -40, 27 and 125 C next to the model card's factors of 1.172 and 0.780; the engine applies those factors (tests/engine.test, resistor-hot and resistor-cold) when it sizes R at -40 C and C at 125 C, and to the on-times of its closing runs | covered; the datasheet's note on it comes with the datasheet |
+| DR11 | peak current alone does not predict the 2 kV peak | the engine closes its sizing with the hbm and step benches on the schematic at ss_hot and ff_hot, with the bus budget in series, and grows the clamp with its last stage or the capacitor (tests/engine.test, closing-converged, closing-peak, closing-on-time and closing-gives-up); build/clamp_1v2/report.md lists every round | partly: the engine's predicted peak against the hbm bench on the extracted block at ss_hot comes with the testbenches |
 
 ## CI time (DR6)
 
