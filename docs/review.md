@@ -24,8 +24,10 @@ The budget is 50 minutes for .ci/run on 2 cores and 20 minutes on 8.
 |---|---|---|---|---|
 | .ci/run on a clean clone, HOME pointing at no folder | 8 cores | 34 s | 2026-12-24 | 119574e |
 | .ci/run on a clean clone, `taskset -c 0,1` | 2 cores | 43 s | 2026-12-24 | 119574e |
+| .ci/run on a clean clone, HOME empty, with the engine and its tables | 8 cores | 62 s | 2026-12-24 | 913eef9 |
+| the same under `taskset -c 0,1` | 2 cores | 2 min 3 s | 2026-12-24 | 913eef9 |
 
-These runs sign off the layout with the standby bench alone; the other benches of clamp_1v2 are not written yet, so the times will grow.
+These runs sign off the layout with the standby bench alone; the other benches of clamp_1v2 do not take part in the sign-off yet, so the times will grow.
 
 ## Bus resistance of the layout
 
