@@ -10,13 +10,19 @@ BLOCKS := clamp_1v2
 JOBS ?= $(shell nproc)
 
 include sim/tables.mk
+include sim/mc.mk
+include sim/cross.mk
 
-.PHONY: all build netlist layout check-guard-ring signoff unit test pending clean
+.PHONY: all build netlist layout check-guard-ring signoff unit compare test pending clean
 
-all: build signoff
+# Steps of all and test run in order even under make -j
+all:
+	$(MAKE) --no-print-directory build
+	$(MAKE) --no-print-directory signoff
 
-# Build runs from scratch every time: faults patch sources in a copy and
-# rebuild there, and the whole build takes seconds.
+# The sizing and the layout are redone on every build, because faults patch
+# sources in a copy and rebuild there. Device tables are made only when
+# missing or older than their scripts.
 build: netlist layout
 
 netlist:
@@ -37,11 +43,20 @@ signoff:
 unit:
 	$(TCLSH) tests/all.tcl
 
+# Predictions against the benches on the extracted block, after sign-off
+compare:
+	$(TCLSH) tests/all.tcl tests/after/*.test
+
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit build check-guard-ring signoff
+test:
+	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory build
+	$(MAKE) --no-print-directory check-guard-ring
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory compare
 	@$(MAKE) --no-print-directory pending
 
 clean:

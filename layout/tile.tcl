@@ -27,7 +27,7 @@ set gate_clearance 1.5
 set section_gap 2.0
 set stage_gap 1.0
 set spine_width 0.5
-set block_fingers 16
+set block_fingers 14
 
 proc band {leaf name} {
     return [dict get $::bands $leaf $name]

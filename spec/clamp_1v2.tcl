@@ -1,5 +1,8 @@
 # clamp_1v2: 1.2 V clamp with a level restorer. Limits are the
-# specification's; margins and the bus budget are the engine's own.
+# specification's; margins and the bus model are the engine's own.
+# The discharge path in series with the clamp is wiring_ohm plus leaf_ohm
+# over the number of clamp_finger leaves, fitted to the port-to-port
+# resistance of extracted layouts with 30 and 50 leaves.
 block clamp_1v2
 kit sky130
 vdd 1.2
@@ -10,5 +13,5 @@ leak_ua 1.0
 timer_min 1.1
 standby_max_ua 5.0
 area_max_um2 30000.0
-bus_resistance_ohm 0.25
+bus {wiring_ohm 0.06 leaf_ohm 7.7}
 margins {peak_vdd 0.9 on_time 1.3 standby 0.5 restorer_v 0.1 restorer_current 2.0}

@@ -7,6 +7,7 @@ Vdd vdd 0 {vdd}
 .nodeset v(xdut.timer)={vdd} v(xdut.gate)=0
 
 .control
+set num_threads=1
 op
 let idd_ua = -i(Vdd) * 1e6
 echo "idd_ua = $&idd_ua"

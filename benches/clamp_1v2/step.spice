@@ -9,7 +9,7 @@ Vdd vdd 0 pwl(0 0 10n {vdd})
 .control
 set num_threads=1
 save v(vdd) v(xdut.gate)
-tran 2n 4u 0 5n
+tran 5n 4u 0 10n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let above = v(xdut.gate) gt half
 let spent = integ(above)

@@ -85,15 +85,28 @@ namespace eval clampsize {
         return [dict create count $count current [expr {$count * $width * $per_um}] corner $corner]
     }
 
+    # Discharge path in series with the clamp for a number of leaves
+    proc bus_resistance {spec leaves} {
+        return [expr {[dict get $spec bus wiring_ohm] + [dict get $spec bus leaf_ohm] / double($leaves)}]
+    }
+
     # Clamp width from its drive at ss and 125 C: the HBM peak current at
-    # the allowed drop, less what the bus budget takes
+    # the allowed drop, less what the bus takes
     proc size_clamp {spec current} {
         set target [expr {[dict get $spec peak_vdd_max] * [dict get $spec margins peak_vdd]}]
-        set drop [expr {$target - $current * [dict get $spec bus_resistance_ohm]}]
         set device [leaf clamp_finger clamp]
-        set per_um [current clamp ss_125 [dict get $device l] [expr {min($drop, 4.0)}] [expr {min($drop, 4.0)}]]
-        set width [expr {$current / $per_um}]
-        return [dict create leaves [whole $width [leaf_width clamp_finger clamp]] per_um $per_um drop $drop]
+        set leaves 1
+        # The bus depends on the leaf count, so a few passes settle both
+        for {set pass 0} {$pass < 5} {incr pass} {
+            set drop [expr {$target - $current * [bus_resistance $spec $leaves]}]
+            if {$drop <= 0} {
+                set leaves [expr {$leaves * 2}]
+                continue
+            }
+            set per_um [current clamp ss_125 [dict get $device l] [expr {min($drop, 4.0)}] [expr {min($drop, 4.0)}]]
+            set leaves [whole [expr {$current / $per_um}] [leaf_width clamp_finger clamp]]
+        }
+        return [dict create leaves $leaves per_um $per_um drop $drop]
     }
 
     # Last stage: the clamp gate charged to 2 V within 2 ns at ss and 125 C
@@ -107,10 +120,9 @@ namespace eval clampsize {
         return [whole $width [leaf_width inv_unit pfet]]
     }
 
-    # Standby current at ff and 125 C: in steady state the chain's pfets and
+    # Standby current at a corner: in steady state the chain's pfets and
     # nfets alternate off, and the clamp is off with the supply across it
-    proc standby_current {counts} {
-        set corner ff_125
+    proc standby_current {counts {corner ff_125}} {
         set clamp [leaf clamp_finger clamp]
         set pfet [leaf inv_unit pfet]
         set nfet [leaf inv_unit nfet]
@@ -136,7 +148,7 @@ namespace eval clampsize {
         variable root
         file mkdir $folder
         set netlist [file join $folder [dict get $counts cell].spice]
-        write_text $netlist [netlist $counts "" [dict get $spec bus_resistance_ohm]]
+        write_text $netlist [netlist $counts "" [bus_resistance $spec [dict get $counts clamp_finger]]]
         set parameters [dict create vdd [dict get $spec vdd] hbm_kv [dict get $spec hbm level_kv]]
         set benches [file join $root benches [dict get $counts cell]]
 
@@ -221,6 +233,23 @@ namespace eval clampsize {
         return [list $best $where]
     }
 
+    # Figures the engine predicts for the sized block, for comparison with
+    # the benches on the extracted layout
+    proc predictions {spec counts closing} {
+        set pfet_length [dict get [leaf inv_unit pfet] l]
+        set typical [expr {[dict get $counts res_segment] * [segment_resistance_at nom 27]}]
+        set on_time [expr {[dict get $counts cap_unit] * [charge_time tt_27 $typical [dict get $spec vdd] \
+            [switching_threshold tt_27 $pfet_length]]}]
+        lassign [hbm_current $spec] current
+        return [dict create \
+            hbm_current_a $current \
+            peak_vdd_v [dict get $closing peak] peak_corner [dict get $closing peak_corner] \
+            on_time_tt_us [expr {$on_time * 1e6}] \
+            standby_tt_ua [expr {[standby_current $counts tt_27] * 1e6}] \
+            standby_ff_hot_ua [expr {[standby_current $counts ff_125] * 1e6}] \
+            bus_ohm [bus_resistance $spec [dict get $counts clamp_finger]]]
+    }
+
     proc size_block {spec folder} {
         lassign [hbm_current $spec] current current_time
         set timer [size_timer $spec]
@@ -237,6 +266,7 @@ namespace eval clampsize {
         set standby [check_standby $spec $counts]
         check_area $spec $counts
         return [dict create counts $counts current $current current_time $current_time timer $timer \
-            restorer $restorer clamp $clamp standby $standby history [dict get $closed history]]
+            restorer $restorer clamp $clamp standby $standby history [dict get $closed history] \
+            predicted [predictions $spec $counts [lindex [dict get $closed history] end]]]
     }
 }

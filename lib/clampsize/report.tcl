@@ -47,6 +47,14 @@ namespace eval clampsize {
             restorer [list w [dict get $sizes restorer_w] l [dict get [leaf restorer restorer] l]]]
     }
 
+    proc write_predictions {path predicted source} {
+        set lines [list "# Predicted figures of the engine, written by bin/clampsize from $source"]
+        dict for {key value} $predicted {
+            lappend lines [list $key $value]
+        }
+        write_text $path [join $lines \n]\n
+    }
+
     proc write_sizing {path sizing source} {
         set lines [list "# Sizing of [dict get $sizing cell], written by bin/clampsize from $source"]
         dict for {key value} $sizing {
@@ -66,7 +74,7 @@ namespace eval clampsize {
         set stage [lindex [dict get $sizes stages] end]
 
         set lines [list "# $cell sizing report" "" \
-            "Written by bin/clampsize from $source and the device tables. The engine's closing runs simulate the schematic with [dict get $spec bus_resistance_ohm] ohm of bus in series; they are not a sign-off." "" \
+            "Written by bin/clampsize from $source and the device tables. The engine's closing runs simulate the schematic with [format %.3f [bus_resistance $spec [dict get $counts clamp_finger]]] ohm of bus in series; they are not a sign-off." "" \
             "| value | chosen | set by |" "|---|---|---|"]
         lappend lines "| clamp | [format %.0f [dict get $sizes clamp_w]] um x [dict get [leaf clamp_finger clamp] l] um, [dict get $counts clamp_finger] clamp_finger leaves | drive at ss_125 for [format %.3f [dict get $result current]] A, then peak VDD in the closing runs |"
         lappend lines "| timer resistor | [dict get $counts res_segment] res_segment ([format %.0f [dict get $sizes resistor_l]] um x 0.35 um), [format %.0f [expr {[dict get $timer resistance_cold] / 1e3}]] kOhm at res high and -40 C | leak across the capacitor against the [format %.3f [dict get $timer threshold]] V threshold at [dict get $timer threshold_corner] |"

@@ -19,7 +19,8 @@ namespace eval clampsize {
         timer_min                number  {> 0 < 5}
         standby_max_ua           number  {> 0}
         area_max_um2             number  {> 0}
-        bus_resistance_ohm       number  {>= 0 < 10}
+        bus.wiring_ohm           number  {>= 0 < 10}
+        bus.leaf_ohm             number  {>= 0 < 1000}
         margins.peak_vdd         number  {> 0 <= 1}
         margins.on_time          number  {>= 1 < 10}
         margins.standby          number  {> 0 <= 1}

@@ -1,0 +1,515 @@
+# clamp_1v2 on the extracted layout at sf and fs, res high and low: tclsh sim/cross.tcl netlist|run BENCH CORNER|judge
+
+set cross_root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $cross_root lib]
+package require clampsize
+
+namespace eval cross {
+    variable root $::cross_root
+    variable benches {standby leak step}
+    variable rows {standby standby_current leak timer_with_leak step on_time}
+    variable processes {sf fs}
+    variable resistances {high low}
+    variable temperatures {m40 -40 27 27 125 125}
+    variable vdd 1.2
+
+    variable layout build/layout/clamp_1v2.mag
+    variable extracted build/extracted/clamp_1v2.spice
+    variable config signoff/clamp_1v2.toml
+    variable limits signoff/clamp_1v2.limits.toml
+    variable folder build/cross
+    variable report docs/cross_clamp_1v2.md
+
+    proc read_text {path} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    proc write_text {path text} {
+        file mkdir [file dirname $path]
+        set partial $path.partial
+        set channel [open $partial w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $partial $path
+    }
+
+    # Tcl's string is double also takes nan, inf and padding
+    proc number {text} {
+        return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+    }
+
+    # Corners
+
+    proc corners {} {
+        variable processes
+        variable resistances
+        variable temperatures
+        set names {}
+        foreach process $processes {
+            foreach res $resistances {
+                foreach {label temp} $temperatures {
+                    lappend names ${process}_${res}_$label
+                }
+            }
+        }
+        return $names
+    }
+
+    # Cap follows res, as in the sign-off's corners
+    proc corner {name} {
+        variable processes
+        variable resistances
+        variable temperatures
+        if {![regexp {^([a-z]+)_([a-z]+)_([a-z0-9]+)$} $name -> process res label]
+                || $process ni $processes || $res ni $resistances || ![dict exists $temperatures $label]} {
+            error "unknown corner '$name'"
+        }
+        return [dict create process $process res $res cap $res temp [dict get $temperatures $label]]
+    }
+
+    # Specification rows
+
+    # Only the keys of [[spec]] tables that the judge needs are read.
+    # Inline tables and arrays are skipped.
+    proc read_limits {path} {
+        variable rows
+        if {![file readable $path]} {
+            error "$path: cannot read the limits"
+        }
+        set specs {}
+        set current ""
+        set number 0
+        foreach line [split [read_text $path] \n] {
+            incr number
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} continue
+            if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> table]} {
+                if {$current ne ""} {
+                    lappend specs $current
+                }
+                set current [expr {$table eq "spec" ? [dict create line $number] : ""}]
+                continue
+            }
+            if {$current eq ""} continue
+            if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
+                error "$path line $number: cannot read '$line'"
+            }
+            if {[regexp {^"([^"]*)"} $value -> text]} {
+                dict set current $key $text
+            } elseif {[regexp {^([^#\s]+)} $value -> word] && ([number $word] || $word in {true false})} {
+                dict set current $key $word
+            }
+        }
+        if {$current ne ""} {
+            lappend specs $current
+        }
+
+        set limits {}
+        foreach {bench name} $rows {
+            set found {}
+            foreach spec $specs {
+                if {[dict exists $spec name] && [dict get $spec name] eq $name} {
+                    lappend found $spec
+                }
+            }
+            if {[llength $found] != 1} {
+                error "$path: expected one row $name, found [llength $found]"
+            }
+            set spec [lindex $found 0]
+            set where "$path line [dict get $spec line], row $name"
+            if {![dict exists $spec figure] || ![regexp {^([a-z_]+)\.([A-Za-z0-9_]+)$} [dict get $spec figure] -> row_bench figure]} {
+                error "$where: no figure of the form bench.name"
+            }
+            if {$row_bench ne $bench} {
+                error "$where: figure [dict get $spec figure] is not of the $bench bench"
+            }
+            set senses {}
+            foreach sense {max min} {
+                if {[dict exists $spec $sense] && [number [dict get $spec $sense]]} {
+                    lappend senses $sense
+                }
+            }
+            if {[llength $senses] != 1} {
+                error "$where: expected a number in one of max and min"
+            }
+            set sense [lindex $senses 0]
+            set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
+            dict set limits $bench [dict create row $name figure $figure sense $sense \
+                limit [dict get $spec $sense] unit $unit]
+        }
+        return $limits
+    }
+
+    # A value on the limit passes
+    proc judge {row value} {
+        if {![number $value]} {
+            error "'$value' is not a number"
+        }
+        set limit [dict get $row limit]
+        if {[dict get $row sense] eq "max"} {
+            return [expr {$value <= $limit ? "pass" : "miss"}]
+        }
+        return [expr {$value >= $limit ? "pass" : "miss"}]
+    }
+
+    # The corner furthest toward the limit, as {value corner}
+    proc worst {row values} {
+        return [clampsize::worst_of [dict get $row sense] $values]
+    }
+
+    proc limit_text {row} {
+        set words [dict get {max "at most" min "at least"} [dict get $row sense]]
+        return [string trim "$words [dict get $row limit] [dict get $row unit]"]
+    }
+
+    # Extracted netlist
+
+    proc newer {path reference} {
+        return [expr {[exec find $path -prune -newer $reference] ne ""}]
+    }
+
+    # Extracts again when the netlist is missing or not newer than the layout.
+    proc check_netlist {netlist layout command} {
+        if {![file exists $layout]} {
+            error "no layout $layout; run make build first"
+        }
+        if {[file exists $netlist] && [newer $netlist $layout]} {
+            return fresh
+        }
+        puts "cross: $netlist is missing or older than $layout, running $command"
+        if {[catch {exec {*}$command >@stdout 2>@stderr} message]} {
+            error "$command failed: $message"
+        }
+        if {![file exists $netlist]} {
+            error "$command wrote no $netlist"
+        }
+        if {![newer $netlist $layout]} {
+            error "$netlist is still not newer than $layout after $command"
+        }
+        return extracted
+    }
+
+    # The runs read a copy, so that an extraction during the runs cannot mix two layouts.
+    proc take_netlist {netlist layout command folder} {
+        set state [check_netlist $netlist $layout $command]
+        file mkdir $folder
+        file copy -force $netlist [file join $folder clamp_1v2.spice]
+        set extracted [clock format [file mtime $netlist] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
+        write_text [file join $folder netlist.tsv] "source\t$netlist\nextracted\t$extracted\n"
+        return $state
+    }
+
+    proc netlist_record {folder} {
+        set path [file join $folder netlist.tsv]
+        if {![file readable $path]} {
+            error "$path: no record of the netlist the runs used"
+        }
+        set record {}
+        foreach line [split [string trim [read_text $path]] \n] {
+            set fields [split $line \t]
+            if {[llength $fields] != 2} {
+                error "$path: garbled line '$line'"
+            }
+            dict set record {*}$fields
+        }
+        foreach key {source extracted} {
+            if {![dict exists $record $key]} {
+                error "$path: no $key"
+            }
+        }
+        return $record
+    }
+
+    # One run
+
+    # Leaves result.tsv only when ngspice printed the figure as a finite
+    # number; otherwise error.txt holds the reason.
+    proc run_point {deck figure corner netlist folder} {
+        variable vdd
+        file delete -force $folder
+        file mkdir $folder
+        set result [file join $folder result.tsv]
+        set status [catch {
+            foreach needed [list $deck $netlist] {
+                if {![file readable $needed]} {
+                    error "cannot read $needed"
+                }
+            }
+            set ::env(OMP_NUM_THREADS) 1
+            set figures [clampsize::run_bench $deck [corner $corner] [dict create vdd $vdd] \
+                $netlist $folder [list $figure]]
+            set value [dict get $figures $figure]
+            if {![number $value]} {
+                error "[file join $folder run.log]: $figure = $value is not a finite number"
+            }
+            set value
+        } message]
+        if {$status} {
+            set log [file join $folder run.log]
+            if {[file readable $log] && [regexp -nocase -line {^.*error.*$} [read_text $log] first]} {
+                append message " ($log: [string trim $first])"
+            }
+            write_text [file join $folder error.txt] $message\n
+            error $message
+        }
+        write_text $result "$figure\t$message\n"
+        return $message
+    }
+
+    # Results
+
+    proc read_result {path figure} {
+        if {![file exists $path]} {
+            set reason [file join [file dirname $path] error.txt]
+            if {[file readable $reason]} {
+                error "$path: no result, the run failed: [string trim [read_text $reason]]"
+            }
+            error "$path: no result"
+        }
+        set lines [lsearch -all -inline -not -exact [split [read_text $path] \n] ""]
+        if {[llength $lines] != 1} {
+            error "$path: expected one line, found [llength $lines]"
+        }
+        set fields [split [lindex $lines 0] \t]
+        if {[llength $fields] != 2 || [lindex $fields 0] ne $figure} {
+            error "$path: garbled line '[lindex $lines 0]', expected $figure and a value"
+        }
+        set value [lindex $fields 1]
+        if {![number $value]} {
+            error "$path: $figure = '$value' is not a number"
+        }
+        return $value
+    }
+
+    # One record a bench and corner: bench corner figure value limit verdict message
+    proc collect {runs limits} {
+        variable benches
+        set records {}
+        foreach bench $benches {
+            set row [dict get $limits $bench]
+            set figure [dict get $row figure]
+            foreach corner [corners] {
+                set path [file join $runs $bench $corner result.tsv]
+                if {[catch {read_result $path $figure} value]} {
+                    regsub -all {\s+} [string trim $value] " " value
+                    lappend records [list $bench $corner $figure - [limit_text $row] failed $value]
+                    continue
+                }
+                lappend records [list $bench $corner $figure $value [limit_text $row] [judge $row $value] ""]
+            }
+        }
+        return $records
+    }
+
+    proc results_table {records} {
+        set lines [list [join {bench corner figure value limit verdict} \t]]
+        foreach record $records {
+            lappend lines [join [lrange $record 0 5] \t]
+        }
+        return [join $lines \n]\n
+    }
+
+    # Worst of each bench over the runs that gave a figure: bench -> {value corner verdict}
+    proc worst_of_benches {records limits} {
+        variable benches
+        set worst {}
+        foreach bench $benches {
+            set values {}
+            set verdicts {}
+            foreach record $records {
+                lassign $record name corner figure value limit verdict
+                if {$name eq $bench && $verdict ne "failed"} {
+                    dict set values $corner $value
+                    dict set verdicts $corner $verdict
+                }
+            }
+            if {![dict size $values]} {
+                dict set worst $bench {}
+                continue
+            }
+            lassign [worst [dict get $limits $bench] $values] value corner
+            dict set worst $bench [list $value $corner [dict get $verdicts $corner]]
+        }
+        return $worst
+    }
+
+    proc misses {records limits} {
+        set lines {}
+        foreach record $records {
+            lassign $record bench corner figure value limit verdict message
+            set unit [dict get $limits $bench unit]
+            if {$verdict eq "miss"} {
+                lappend lines "$bench $figure at $corner: $value $unit, $limit"
+            } elseif {$verdict eq "failed"} {
+                lappend lines "$bench at $corner failed: $message"
+            }
+        }
+        return $lines
+    }
+
+    # Report
+
+    proc cell {records bench corner} {
+        foreach record $records {
+            lassign $record name place figure value limit verdict
+            if {$name eq $bench && $place eq $corner} {
+                if {$verdict eq "failed"} {
+                    return "run failed"
+                }
+                return "$value $verdict"
+            }
+        }
+        return "no run"
+    }
+
+    proc report {records limits worst netlist date} {
+        variable benches
+        variable processes
+        variable resistances
+        variable temperatures
+        variable vdd
+
+        set lines [list "Generated by sim/cross.tcl on $date from [dict get $netlist source], extracted [dict get $netlist extracted]." ""]
+        lappend lines "# clamp_1v2 at sf and fs" ""
+        lappend lines "The sign-off of clamp_1v2 runs tt, ss and ff. DR9 of the design review asks for the corners it leaves out, where the first inverter's threshold is highest and the restorer is hardest to engage. `make cross` runs the leak, standby and step benches of benches/clamp_1v2 on the extracted block, with its wiring resistance and capacitance, at sf and fs with res and cap both high or both low, at -40, 27 and 125 C and a VDD of $vdd V. A corner is named process_res_temperature, so fs_high_m40 is fs with res and cap high at -40 C. Each figure is judged against its binding row of signoff/clamp_1v2.limits.toml." ""
+        lappend lines "| bench | figure | row | limit | worst corner | worst value | verdict |" "|---|---|---|---|---|---|---|"
+        foreach bench $benches {
+            set row [dict get $limits $bench]
+            set pick [dict get $worst $bench]
+            if {$pick eq ""} {
+                set pick {- - "no run gave a figure"}
+            } else {
+                lset pick 0 "[lindex $pick 0] [dict get $row unit]"
+            }
+            lassign $pick value corner verdict
+            lappend lines "| $bench | [dict get $row figure] | [dict get $row row] | [limit_text $row] | $corner | $value | $verdict |"
+        }
+        lappend lines ""
+
+        lappend lines "ngspice leaves the timer resistor's temperature coefficient out, so its simulated R is flat over temperature, while the kit's model card gives about 1.17 times the 27 C value at -40 C and 0.78 times at 125 C. The leak figures at -40 C and the on-times at 125 C below leave that out. At -40 C the real R is higher, which lowers the timer node for as long as the restorer has not latched, and at 125 C the real on-time is shorter."
+        set hot {}
+        foreach record $records {
+            lassign $record bench corner figure value limit verdict
+            if {$bench eq "step" && $verdict ne "failed" && [string match *_125 $corner]} {
+                set res [dict get [corner $corner] res]
+                dict set hot $corner [expr {$value * [clampsize::resistor_temperature_factor $res 125]}]
+            }
+        }
+        if {[dict size $hot]} {
+            lassign [clampsize::worst_of min $hot] value corner
+            lappend lines "" "Scaled by the model card's factor for its res corner, the shortest on-time at 125 C becomes [format %.3g $value] us at $corner, to first order in R. That is an estimate, not a run."
+        }
+        lappend lines ""
+
+        foreach bench $benches {
+            set row [dict get $limits $bench]
+            lappend lines "## $bench: [dict get $row figure] ([dict get $row unit]), [limit_text $row]" ""
+            set header "| process, res and cap |"
+            set rule "|---|"
+            foreach {label temp} $temperatures {
+                append header " $temp C |"
+                append rule "---|"
+            }
+            lappend lines $header $rule
+            foreach process $processes {
+                foreach res $resistances {
+                    set line "| $process, $res |"
+                    foreach {label temp} $temperatures {
+                        append line " [cell $records $bench ${process}_${res}_$label] |"
+                    }
+                    lappend lines $line
+                }
+            }
+            lappend lines ""
+        }
+
+        lappend lines "## Misses" ""
+        set missed [misses $records $limits]
+        if {[llength $missed]} {
+            foreach line $missed {
+                lappend lines "- $line"
+            }
+        } else {
+            lappend lines "Every figure of all [llength $records] runs meets its row."
+        }
+        return [join $lines \n]\n
+    }
+
+    # Commands
+
+    proc command_netlist {} {
+        variable extracted
+        variable layout
+        variable config
+        variable folder
+        set state [take_netlist $extracted $layout [list signoff extract $config] $folder]
+        puts "cross: $extracted $state, copied to $folder/clamp_1v2.spice"
+    }
+
+    proc command_run {bench corner} {
+        variable benches
+        variable limits
+        variable folder
+        if {$bench ni $benches} {
+            error "unknown bench '$bench'"
+        }
+        corner $corner
+        set row [dict get [read_limits $limits] $bench]
+        set deck [file join benches clamp_1v2 $bench.spice]
+        set run [file join $folder run $bench $corner]
+        set value [run_point $deck [dict get $row figure] $corner [file join $folder clamp_1v2.spice] $run]
+        puts "cross: $bench $corner [dict get $row figure] = $value"
+    }
+
+    proc command_judge {} {
+        variable benches
+        variable limits
+        variable folder
+        variable report
+        set rows [read_limits $limits]
+        set netlist [netlist_record $folder]
+        set records [collect [file join $folder run] $rows]
+        write_text [file join $folder results.tsv] [results_table $records]
+        set worst [worst_of_benches $records $rows]
+        set date [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
+        write_text $report [report $records $rows $worst $netlist $date]
+
+        foreach bench $benches {
+            set row [dict get $rows $bench]
+            if {[dict get $worst $bench] eq ""} {
+                puts "cross: $bench worst: no run gave [dict get $row figure]"
+                continue
+            }
+            lassign [dict get $worst $bench] value corner verdict
+            puts "cross: $bench worst [dict get $row figure] = $value [dict get $row unit] at $corner, $verdict ([limit_text $row])"
+        }
+        set missed [misses $records $rows]
+        foreach line $missed {
+            puts "cross: MISS $line"
+        }
+        puts "cross: wrote $folder/results.tsv and $report"
+        if {[llength $missed]} {
+            error "[llength $missed] of [llength $records] figures missed or failed"
+        }
+        puts "cross: all [llength $records] figures pass"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set command [lindex $argv 0]
+    set arguments [lrange $argv 1 end]
+    set usage "usage: tclsh sim/cross.tcl netlist | run BENCH CORNER | judge"
+    if {!(($command in {netlist judge} && [llength $arguments] == 0)
+            || ($command eq "run" && [llength $arguments] == 2))} {
+        puts stderr $usage
+        exit 2
+    }
+    cd $cross::root
+    if {[catch {cross::command_$command {*}$arguments} message]} {
+        puts stderr "cross: $message"
+        exit 1
+    }
+}

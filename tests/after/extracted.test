@@ -1,0 +1,148 @@
+# The engine's predictions against the benches on the extracted block.
+# Runs after `signoff run signoff/clamp_1v2.toml`, from its values and netlist.
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root lib]
+package require clampsize
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+
+set signed [file join $root build signoff clamp_1v2]
+set extracted [file join $signed netlists clamp_1v2.spice]
+set schematic [file join $root build clamp_1v2 clamp_1v2.spice]
+set benches [file join $root benches clamp_1v2]
+set ss_hot {process ss res high cap high temp 125}
+set typical {process tt res nom cap nom temp 27}
+
+proc predicted {name} {
+    set predicted [clampsize::read_dict_file [file join $::root build clamp_1v2 predicted.tcl]]
+    if {![dict exists $predicted $name]} {
+        error "build/clamp_1v2/predicted.tcl has no $name"
+    }
+    return [dict get $predicted $name]
+}
+
+# A row's figure at one place of the sign-off's values.csv
+proc signed_value {row where} {
+    set path [file join $::signed spec values.csv]
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: unexpected header '[lindex $lines 0]'"
+    }
+    set found {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[lindex $fields 0] eq $row && [lindex $fields 1] eq $where && [lindex $fields 4] eq "layout"} {
+            lappend found [lindex $fields 2]
+        }
+    }
+    if {[llength [lsort -unique $found]] != 1 || ![string is double -strict [lindex $found 0]]} {
+        error "$path: no single value of $row at '$where' (found: $found)"
+    }
+    return [lindex $found 0]
+}
+
+proc near {value expected tolerance} {
+    puts "[format %.4g $value] against [format %.4g $expected]"
+    if {abs($value - $expected) <= $tolerance * abs($expected)} {
+        return near
+    }
+    return "$value, expected $expected within [expr {$tolerance * 100}]%"
+}
+
+# Port-to-port resistance of the extracted block with every clamp device
+# replaced by 1 milliohm from drain to source and the other devices and
+# the capacitors left out, driven with 1 A
+proc bus_resistance {netlist folder} {
+    set channel [open $netlist r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set kept {}
+    set shorted 0
+    foreach line $lines {
+        if {[string match X* $line]} {
+            if {[regexp {sky130_fd_pr__nfet_01v8 .*\mw=20\M.*\ml=0\.15\M} $line]} {
+                lappend kept "Rshort[incr shorted] [lindex $line 1] [lindex $line 3] 1e-3"
+            }
+            continue
+        }
+        if {[string match C* $line]} {
+            continue
+        }
+        lappend kept $line
+    }
+    if {$shorted == 0} {
+        error "$netlist: no clamp device to short"
+    }
+    file mkdir $folder
+    set channel [open [file join $folder shorted.spice] w]
+    puts $channel [join $kept \n]
+    close $channel
+    set channel [open [file join $folder run.sp] w]
+    puts $channel [join {
+        "clamp_1v2 port-to-port resistance with the clamp shorted"
+        ".include shorted.spice"
+        "Xdut vdd 0 clamp_1v2"
+        "Idrive 0 vdd 1"
+        ".control"
+        "set num_threads=1"
+        "op"
+        "let bus_ohm = v(vdd)"
+        "echo \"bus_ohm = $&bus_ohm\""
+        ".endc"
+        ".end"
+    } \n]
+    close $channel
+    exec sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} ngspice $folder
+    return [dict get [clampsize::bench_result $folder bus_ohm] bus_ohm]
+}
+
+# HBM peak current: the closed form against the hbm bench on the layout
+test hbm-current {the closed-form peak current against the hbm bench at tt} -body {
+    set figures [clampsize::run_bench [file join $benches hbm.spice] $typical {vdd 1.2 hbm_kv 2} \
+        $extracted [makeDirectory hbm_tt] {vdd_peak_v ipeak_a}]
+    near [dict get $figures ipeak_a] [predicted hbm_current_a] 0.02
+} -result near
+
+# On-time at tt: the engine's charge-time estimate against the step bench
+test on-time-typical {the predicted on-time against the step bench at tt} -body {
+    near [signed_value on_time tt] [predicted on_time_tt_us] 0.25
+} -result near
+
+# Standby: the tables against the standby bench. At 27 C the bench's
+# default gmin of 1e-12 adds a few pA per junction, which the tables run
+# without, so the typical point is held to 40% and the hot one to 25%.
+test standby-typical {the predicted standby current against the bench at tt, 27 C} -body {
+    near [signed_value standby_current "tt temp=27"] [predicted standby_tt_ua] 0.40
+} -result near
+
+test standby-hot {the predicted standby current against the bench at ff_hot, 125 C (DR8)} -body {
+    near [signed_value standby_current "ff_hot temp=125"] [predicted standby_ff_hot_ua] 0.25
+} -result near
+
+# Peak VDD at ss_hot: the engine's closing run on the schematic with its
+# bus model against the hbm bench on the layout (DR11)
+test peak-ss-hot {the predicted peak VDD against the hbm bench at ss_hot} -body {
+    list [predicted peak_corner] [near [signed_value hbm_2kv_peak_vdd "ss_hot hbm_kv=2"] [predicted peak_vdd_v] 0.10]
+} -result {ss_hot near}
+
+# Bus resistance: the engine's model against the extracted block (DR1)
+test bus-resistance {the engine's bus model against the extracted port-to-port resistance} -body {
+    near [bus_resistance $extracted [makeDirectory bus]] [predicted bus_ohm] 0.20
+} -result near
+
+# Peak VDD as the clamp's drop on the schematic plus the peak current
+# through the extracted bus, against the hbm bench on the layout (DR1)
+test peak-from-bus {clamp drop plus peak current times bus resistance at ss_hot} -body {
+    set bus [bus_resistance $extracted [makeDirectory bus_again]]
+    set figures [clampsize::run_bench [file join $benches hbm.spice] $ss_hot {vdd 1.2 hbm_kv 2} \
+        $schematic [makeDirectory hbm_schematic] {vdd_peak_v ipeak_a}]
+    set estimate [expr {[dict get $figures vdd_peak_v] + [dict get $figures ipeak_a] * $bus}]
+    near [signed_value hbm_2kv_peak_vdd "ss_hot hbm_kv=2"] $estimate 0.10
+} -result near
+
+cleanupTests

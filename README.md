@@ -4,7 +4,7 @@ ankle-clamp builds RC-triggered ESD supply clamps on SKY130. A Tcl sizing engine
 
 | block | what it is | state |
 |---|---|---|
-| clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | sized by the engine from spec/clamp_1v2.tcl and laid out |
+| clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | sized by the engine from spec/clamp_1v2.tcl, laid out and signed off by `make test`; its LEF, Verilog-A and datasheet views are not built yet |
 | stack_clamp_3v3 | two-stack single-RC clamp of 1.8 V devices on a 3.3 V rail | not built yet |
 
 What is not met or not built yet is listed in signoff/pending, one row each.
@@ -14,9 +14,11 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 | command | what it does |
 |---|---|
 | `make` | builds the netlists and layouts, then signs every block off |
-| `make test` | runs the unit tests, builds, runs the guard ring check on the built layout, signs every block off, and prints signoff/pending |
+| `make test` | runs the unit tests, builds, runs the guard ring check on the built layout, signs every block off, holds the engine's predictions against the benches on the extracted block (`make compare`), and prints signoff/pending |
 | `make build` | device tables, sizing, netlists and layouts, into build/, without signing off |
 | `make tables` | the device tables from scratch, into build/tables (parallel under `make -j`) |
+| `make mc RUNS=N` | Monte Carlo of on-time and switching threshold on the extracted block, N fixed-seed samples at tt, with histograms in build/mc (outside CI) |
+| `make cross` | leak, standby and step on the extracted block at sf and fs with res high and low, judged against the specification and written to docs/cross_clamp_1v2.md (outside CI) |
 | `bin/clampsize spec/clamp_1v2.tcl` | sizes the block: build/clamp_1v2/sizing.tcl, counts.tcl, clamp_1v2.spice and report.md |
 | `make check-guard-ring` | checks that a closed p+ ring tied to VSS, at least as wide as drawn, surrounds every clamp finger of build/layout/clamp_1v2.mag |
 
@@ -45,11 +47,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/NAME.toml` means a 
 |---|---|
 | bin/clampsize, lib/clampsize/ | the engine: specification checks, table reader, sizing, closing runs, quantisation to leaf cells, netlist writer, report |
 | spec/ | block specifications (Tcl dicts) |
-| sim/ | ngspice control scripts and make rules of the device tables |
+| sim/ | ngspice control scripts and make rules of the device tables, `make mc` and `make cross` |
 | layout/leaf/ | leaf cells drawn in Magic |
 | layout/tile.tcl | the tiler |
 | layout/check_guard_ring.tcl | the guard ring check |
 | benches/ | testbenches, one folder a block |
 | signoff/ | configurations, the locked limits, the pending list |
-| tests/ | tcltest files, tests/cases (our inputs), tests/faults (deliberate test bugs that `signoff` plants) |
+| tests/ | tcltest files, tests/after (comparisons with the signed-off block), tests/cases (our inputs), tests/faults (deliberate test bugs that `signoff` plants) |
+| plots/ | Python plot scripts |
 | docs/ | design notes and the review table |

@@ -26,8 +26,8 @@ The capacitor is then sized for the on-time at ff, res low and 125 C, where R an
 
 ## Restorer, clamp and stage
 
-The restorer must supply the leak times a margin with the timer node at the specification's lowest level, at the corner where it is weakest. The clamp starts from the peak HBM current, worked out from the 100 pF, 1.5 kOhm and 7.5 uH network in closed form, and its drive at ss and 125 C at the allowed peak less the bus budget. The last stage starts from charging the clamp gate to 2 V in 2 ns at the same corner.
+The restorer must supply the leak times a margin with the timer node at the specification's lowest level, at the corner where it is weakest. The clamp starts from the peak HBM current, worked out from the 100 pF, 1.5 kOhm and 7.5 uH network in closed form, and its drive at ss and 125 C at the allowed peak less the drop on that path. The last stage starts from charging the clamp gate to 2 V in 2 ns at the same corner.
 
 ## Closing runs
 
-The peak VDD of an HBM pulse comes early, while the stage is still pulling the clamp gate up, so the drive tables alone do not predict it. The engine therefore runs the hbm and step benches of benches/clamp_1v2 on the sized schematic at ss_hot and ff_hot, with the bus budget (0.25 ohm) in series, and scales the simulated on-times by the model card's temperature factor. While the peak is too high it grows the clamp and its last stage by a fifth, and while the on-time is short it grows the capacitor, for at most eight rounds. The standby current at ff and 125 C and the leaf area are checked last.
+The peak VDD of an HBM pulse comes early, while the stage is still pulling the clamp gate up, so the drive tables alone do not predict it. The engine therefore runs the hbm and step benches of benches/clamp_1v2 on the sized schematic at ss_hot and ff_hot, with its model of the discharge path in series (a wiring part plus a part shared by the clamp leaves, the bus entry of the specification file), and scales the simulated on-times by the model card's temperature factor. While the peak is too high it grows the clamp and its last stage by a fifth, and while the on-time is short it grows the capacitor, for at most eight rounds. The standby current at ff and 125 C and the leaf area are checked last.
