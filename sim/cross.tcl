@@ -36,11 +36,6 @@ namespace eval cross {
         file rename -force $partial $path
     }
 
-    # Tcl's string is double also takes nan, inf and padding
-    proc number {text} {
-        return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-    }
-
     # Corners
 
     proc corners {} {
@@ -76,49 +71,9 @@ namespace eval cross {
     # Inline tables and arrays are skipped.
     proc read_limits {path} {
         variable rows
-        if {![file readable $path]} {
-            error "$path: cannot read the limits"
-        }
-        set specs {}
-        set current ""
-        set number 0
-        foreach line [split [read_text $path] \n] {
-            incr number
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "#"} continue
-            if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> table]} {
-                if {$current ne ""} {
-                    lappend specs $current
-                }
-                set current [expr {$table eq "spec" ? [dict create line $number] : ""}]
-                continue
-            }
-            if {$current eq ""} continue
-            if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
-                error "$path line $number: cannot read '$line'"
-            }
-            if {[regexp {^"([^"]*)"} $value -> text]} {
-                dict set current $key $text
-            } elseif {[regexp {^([^#\s]+)} $value -> word] && ([number $word] || $word in {true false})} {
-                dict set current $key $word
-            }
-        }
-        if {$current ne ""} {
-            lappend specs $current
-        }
-
         set limits {}
         foreach {bench name} $rows {
-            set found {}
-            foreach spec $specs {
-                if {[dict exists $spec name] && [dict get $spec name] eq $name} {
-                    lappend found $spec
-                }
-            }
-            if {[llength $found] != 1} {
-                error "$path: expected one row $name, found [llength $found]"
-            }
-            set spec [lindex $found 0]
+            set spec [clampsize::spec_row $path $name]
             set where "$path line [dict get $spec line], row $name"
             if {![dict exists $spec figure] || ![regexp {^([a-z_]+)\.([A-Za-z0-9_]+)$} [dict get $spec figure] -> row_bench figure]} {
                 error "$where: no figure of the form bench.name"
@@ -128,7 +83,7 @@ namespace eval cross {
             }
             set senses {}
             foreach sense {max min} {
-                if {[dict exists $spec $sense] && [number [dict get $spec $sense]]} {
+                if {[dict exists $spec $sense] && [clampsize::plain_number [dict get $spec $sense]]} {
                     lappend senses $sense
                 }
             }
@@ -145,7 +100,7 @@ namespace eval cross {
 
     # A value on the limit passes
     proc judge {row value} {
-        if {![number $value]} {
+        if {![clampsize::plain_number $value]} {
             error "'$value' is not a number"
         }
         set limit [dict get $row limit]
@@ -242,7 +197,7 @@ namespace eval cross {
             set figures [clampsize::run_bench $deck [corner $corner] [dict create vdd $vdd] \
                 $netlist $folder [list $figure]]
             set value [dict get $figures $figure]
-            if {![number $value]} {
+            if {![clampsize::plain_number $value]} {
                 error "[file join $folder run.log]: $figure = $value is not a finite number"
             }
             set value
@@ -278,7 +233,7 @@ namespace eval cross {
             error "$path: garbled line '[lindex $lines 0]', expected $figure and a value"
         }
         set value [lindex $fields 1]
-        if {![number $value]} {
+        if {![clampsize::plain_number $value]} {
             error "$path: $figure = '$value' is not a number"
         }
         return $value

@@ -18,11 +18,6 @@ namespace eval mc {
         return [expr {1000 + $sample}]
     }
 
-    # Plain decimals only: Tcl takes nan and inf for doubles
-    proc number {text} {
-        return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-    }
-
     # One sample of one deck. model_header switches mismatch off, and a later
     # .param wins in ngspice. The mismatch is drawn while ngspice reads the
     # deck, so the seed is an .option; "set rndseed" in .control comes too late.
@@ -46,7 +41,7 @@ namespace eval mc {
         set figures [clampsize::run_bench $deck $corner [list vdd $vdd MC_MM_SWITCH 1] \
             [file join $folder sample.spice] $folder [list $figure]]
         set value [dict get $figures $figure]
-        if {![number $value]} {
+        if {![clampsize::plain_number $value]} {
             error "ngspice printed $figure = $value in $folder"
         }
 
@@ -71,7 +66,7 @@ namespace eval mc {
         if {$found_sample ne $sample || $found_seed ne [seed $sample]} {
             error "$path: holds sample $found_sample seed $found_seed, expected sample $sample seed [seed $sample]"
         }
-        if {![number $value]} {
+        if {![clampsize::plain_number $value]} {
             error "$path: value '$value' is not a number"
         }
         return $value
@@ -125,29 +120,9 @@ namespace eval mc {
             least $least least_sample $least_sample greatest $greatest greatest_sample $greatest_sample]
     }
 
-    # A [[spec]] row of the locked limits file, read as flat key = value lines
+    # A [[spec]] row of the locked limits file, with signoff's defaults
     proc spec_row {path name} {
-        set channel [open $path r]
-        set lines [split [read $channel] \n]
-        close $channel
-        set rows {}
-        set row {}
-        foreach line $lines {
-            set line [string trim $line]
-            if {[string index $line 0] eq "\["} {
-                lappend rows $row
-                set row [expr {$line eq {[[spec]]} ? {statistic worst stretch false} : {}}]
-            } elseif {[llength $row] && [regexp {^(\w+)\s*=\s*"?([^"]*?)"?$} $line -> key value]} {
-                dict set row $key $value
-            }
-        }
-        lappend rows $row
-        foreach row $rows {
-            if {[dict exists $row name] && [dict get $row name] eq $name} {
-                return $row
-            }
-        }
-        error "no \[\[spec\]\] row $name in $path"
+        return [dict merge {statistic worst stretch false} [clampsize::spec_row $path $name]]
     }
 
     # The row's limit next to the figure; worst rows bind every sample

@@ -32,6 +32,7 @@ proc fail {message} {
     exit 1
 }
 
+# Plain decimals only; the tests run this script from a copy, away from lib/
 proc number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }

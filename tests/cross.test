@@ -100,7 +100,7 @@ test limits-rows {the three rows come from the locked limits} -body {
 
 test limits-missing-row {a limits file without the on_time row fails, naming the file} -body {
     failure {cross::read_limits [file join $cases limits_no_on_time.toml]}
-} -result "[file join $cases limits_no_on_time.toml]: expected one row on_time, found 0"
+} -result "[file join $cases limits_no_on_time.toml]: expected one \[\[spec\]\] row on_time, found 0"
 
 test limits-word {a limit that is not a number fails, naming the file and row} -body {
     string match "[file join $cases limits_word.toml] line *, row standby_current: expected a number in one of max and min" \

@@ -7,6 +7,6 @@ namespace eval clampsize {
     variable root [file dirname [file dirname $here]]
 }
 
-foreach part {leaves sizing netlist spec hbm simulate tables engine report} {
+foreach part {leaves sizing netlist spec hbm simulate tables limits engine report} {
     source [file join $clampsize::here $part.tcl]
 }

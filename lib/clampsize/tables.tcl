@@ -52,7 +52,8 @@ namespace eval clampsize {
         return [file join $table_folder $corner $name.tsv]
     }
 
-    proc table_number {text} {
+    # Plain decimals only: Tcl's string is double also takes nan, inf and padding
+    proc plain_number {text} {
         return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
     }
 
@@ -121,7 +122,7 @@ namespace eval clampsize {
                     set value $field
                 } elseif {[regexp -nocase {^[-+]?nan} $field]} {
                     table_fail "$path line $number: $name is NaN"
-                } elseif {![table_number $field]} {
+                } elseif {![plain_number $field]} {
                     table_fail "$path line $number: $name: '$field' is not a number"
                 } else {
                     set value [expr {double($field)}]

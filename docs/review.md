@@ -34,7 +34,7 @@ The first four rows signed the layout off with the standby bench alone. In the l
 
 ## Sign-off state
 
-Both runs at 4b2add4 ended in SIGNOFF PASS for clamp_1v2, with every binding row met at every corner and all six faults caught. Two of the three stretch rows were met: standby_current_typical and trip_mismatch (a sigma of 1.5 mV over 30 samples). The stretch row hbm_4kv_peak_vdd was missed at every corner, worst 9.49 V at ff_cold against 4.5 V. The engine sizes the clamp for the binding 2 kV row, and at 4 kV the supply rises to 5 to 8 V, which charges the timer node several times faster than at 1.2 V. In a run of the hbm bench at 4 kV on the schematic at ff_cold (outside the tests), the timer node passed 1.3 V and the clamp gate started to fall at about 75 ns, while 1.7 A still flowed, and VDD passed the bench's 10 V stop at about 96 ns. Meeting 4 kV would take a wider clamp and a longer on-time at the raised supply, not only the first. `signoff` refuses a pending row for a stretch row, so this miss is printed as a note of every run rather than listed in signoff/pending. Block 2 and the views of block 1 are still listed there.
+Both runs at 4b2add4 ended in SIGNOFF PASS for clamp_1v2, with every binding row met at every corner and all six faults caught. Two of the three stretch rows were met: standby_current_typical and trip_mismatch (a sigma of 1.5 mV over 30 samples). The stretch row hbm_4kv_peak_vdd was missed at every corner, worst 9.49 V at ff_cold against 4.5 V. The engine sizes the clamp for the binding 2 kV row, and at 4 kV the supply rises to 5 to 8 V, which charges the timer node several times faster than at 1.2 V. In a run of the hbm bench at 4 kV on the schematic at ff_cold (outside the tests), the timer node passed 1.3 V and the clamp gate started to fall at about 75 ns, while 1.7 A still flowed, and VDD passed the bench's 10 V stop at about 96 ns. Meeting 4 kV would take both a wider clamp and a timer that holds the gate up at the raised supply. `signoff` refuses a pending row for a stretch row, so this miss is printed as a note of every run rather than listed in signoff/pending. Block 2 and the views of block 1 are still listed there.
 
 ## Bus resistance of the layout
 
