@@ -220,17 +220,10 @@ namespace eval clampsize {
 
     # Least or greatest of a dict of named values, with its name
     proc worst_of {sense values} {
-        set best ""
-        dict for {name value} $values {
-            if {$best eq "" || ($sense eq "max" ? $value > $best : $value < $best)} {
-                set best $value
-                set where $name
-            }
-        }
-        if {$best eq ""} {
+        if {![dict size $values]} {
             error "no values to pick the $sense of"
         }
-        return [list $best $where]
+        return [worst_over [dict keys $values] $sense [list dict get $values]]
     }
 
     # Figures the engine predicts for the sized block, for comparison with
