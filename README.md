@@ -35,7 +35,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/NAME.toml` means a 
 | `signoff` | the project's sign-off: DRC, LVS, extraction, benches, faults |
 | tclsh 8.6 with tcllib | the sizing engine, its tests and the test runner |
 | Magic 8.3 | the leaf cells, the tiler and the guard ring check |
-| ngspice | the testbenches (run by `signoff`) |
+| ngspice | the device tables, the engine's closing runs, `make mc`, `make cross` and the testbenches that `signoff` runs |
+| Python 3 with matplotlib | the histograms of `make mc` only; the target installs matplotlib into build/venv when it is missing |
 | Netgen, KLayout | LVS and DRC inside `signoff` |
 | sky130A under `$PDK_ROOT` | models, Magic technology, DRC decks (default /opt/pdk) |
 
