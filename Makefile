@@ -7,7 +7,6 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH := tclsh
 
 BLOCKS := clamp_1v2
-JOBS ?= $(shell nproc)
 
 include sim/tables.mk
 include sim/mc.mk
@@ -26,7 +25,6 @@ all:
 build: netlist layout
 
 netlist:
-	$(MAKE) --no-print-directory -j$(JOBS) table-files
 	$(TCLSH) bin/clampsize spec/clamp_1v2.tcl --out build/clamp_1v2
 
 layout: netlist

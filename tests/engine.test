@@ -266,6 +266,12 @@ test standby-past-limit {a standby budget just below the prediction fails} -setu
     clampsize::use_tables $saved
 } -result 1
 
+# Clamp width: a bus that takes the whole allowed peak is refused
+test clamp-bus-too-high {3 ohm of wiring leaves no drop for the clamp at 1.22 A} -body {
+    catch {clampsize::size_clamp [spec_with bus.wiring_ohm 3.0] 1.221} message
+    set message
+} -result {sizing: the bus alone takes more than the allowed peak of 3.600 V at 1.221 A}
+
 # Area of the leaf cells
 test area-limits {the area limit passes just above the leaf area and fails just below} -body {
     set counts {cell clamp_1v2 clamp_finger 50 res_segment 3 cap_unit 10 inv_unit 2 restorer 1}

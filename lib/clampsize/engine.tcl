@@ -106,6 +106,9 @@ namespace eval clampsize {
             set per_um [current clamp ss_125 [dict get $device l] [expr {min($drop, 4.0)}] [expr {min($drop, 4.0)}]]
             set leaves [whole [expr {$current / $per_um}] [leaf_width clamp_finger clamp]]
         }
+        if {$drop <= 0} {
+            fail "the bus alone takes more than the allowed peak of [format %.3f $target] V at [format %.3f $current] A"
+        }
         return [dict create leaves $leaves per_um $per_um drop $drop]
     }
 
@@ -142,7 +145,7 @@ namespace eval clampsize {
     }
 
     # Peak VDD and on-time of one sizing at the closing corners, from the hbm
-    # and step benches on the schematic with the bus budget in series
+    # and step benches on the schematic with the bus model in series
     proc closing_figures {spec counts folder} {
         variable closing_corners
         variable root

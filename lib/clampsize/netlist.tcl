@@ -142,9 +142,10 @@ namespace eval clampsize {
         close $channel
     }
 
-    proc write_counts {path counts source} {
-        set lines [list "# Leaf counts of [dict get $counts cell], written by bin/clampsize from $source"]
-        dict for {key value} $counts {
+    # A dict as one key and value a line, under a comment line
+    proc write_dict {path values comment} {
+        set lines [list "# $comment"]
+        dict for {key value} $values {
             lappend lines [list $key $value]
         }
         write_text $path [join $lines \n]\n

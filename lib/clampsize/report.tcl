@@ -47,22 +47,6 @@ namespace eval clampsize {
             restorer [list w [dict get $sizes restorer_w] l [dict get [leaf restorer restorer] l]]]
     }
 
-    proc write_predictions {path predicted source} {
-        set lines [list "# Predicted figures of the engine, written by bin/clampsize from $source"]
-        dict for {key value} $predicted {
-            lappend lines [list $key $value]
-        }
-        write_text $path [join $lines \n]\n
-    }
-
-    proc write_sizing {path sizing source} {
-        set lines [list "# Sizing of [dict get $sizing cell], written by bin/clampsize from $source"]
-        dict for {key value} $sizing {
-            lappend lines [list $key $value]
-        }
-        write_text $path [join $lines \n]\n
-    }
-
     proc report {spec result source} {
         set counts [dict get $result counts]
         set sizes [quantised_sizes $counts]
