@@ -11,6 +11,7 @@ BLOCKS := clamp_1v2
 include sim/tables.mk
 include sim/mc.mk
 include sim/cross.mk
+include sim/datasheet.mk
 
 .PHONY: all build check-guard-ring signoff unit compare test pending clean
 

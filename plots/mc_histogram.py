@@ -24,19 +24,22 @@ def read_values(path):
     return values
 
 
+def histogram(values, label, path, dpi):
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.hist(values, bins="auto", color="tab:blue", edgecolor="white")
+    axes.set_xlabel(label)
+    axes.set_ylabel("samples")
+    axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+    axes.set_title(f"clamp_1v2, tt 27 C, mismatch, {len(values)} samples")
+    figure.tight_layout()
+    figure.savefig(path, dpi=dpi)
+    plt.close(figure)
+    print(f"mc_histogram: {path}")
+
+
 def main(folder):
     for name, label in FIGURES.items():
-        values = read_values(folder / f"{name}.tsv")
-        figure, axes = plt.subplots(figsize=(6, 4))
-        axes.hist(values, bins="auto", color="tab:blue", edgecolor="white")
-        axes.set_xlabel(label)
-        axes.set_ylabel("samples")
-        axes.yaxis.set_major_locator(MaxNLocator(integer=True))
-        axes.set_title(f"clamp_1v2, tt 27 C, mismatch, {len(values)} samples")
-        figure.tight_layout()
-        figure.savefig(folder / f"{name}.png", dpi=120)
-        plt.close(figure)
-        print(f"mc_histogram: {folder / name}.png")
+        histogram(read_values(folder / f"{name}.tsv"), label, folder / f"{name}.png", 120)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,44 @@
+# Datasheet of clamp_1v2: make datasheet, after make test, make cross and make mc
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+TCLSH ?= tclsh
+PYTHON ?= python3
+
+# Keep the includer's default goal; this file may be included before its first rule.
+datasheet_default_goal := $(.DEFAULT_GOAL)
+datasheet_makefile := $(lastword $(MAKEFILE_LIST))
+
+DATASHEET_WAVES := hbm_2kv hbm_4kv step ramp
+DATASHEET_RUNS := $(DATASHEET_WAVES:%=build/datasheet/run/%/figures.tsv)
+
+.PHONY: datasheet datasheet-runs
+
+# From scratch every time. The inputs are read before any run, so that a
+# missing one stops the target at once; the waveform runs go on in parallel
+# under make -j, one single-threaded ngspice each.
+datasheet:
+	rm -rf build/datasheet
+	$(TCLSH) sim/datasheet.tcl check
+	$(MAKE) --no-print-directory -f $(datasheet_makefile) TCLSH='$(TCLSH)' datasheet-runs
+	@if $(PYTHON) -c 'import matplotlib' 2>/dev/null; then \
+		python='$(PYTHON)'; \
+	else \
+		python=build/venv/bin/python; \
+		if ! $$python -c 'import matplotlib' 2>/dev/null; then \
+			echo "datasheet: matplotlib is not importable; installing it into build/venv"; \
+			$(PYTHON) -m venv build/venv && \
+			build/venv/bin/pip install --no-cache-dir --disable-pip-version-check --quiet matplotlib || exit 1; \
+		fi; \
+	fi; \
+	MPLCONFIGDIR=$(CURDIR)/build/datasheet/matplotlib $$python plots/datasheet.py build/datasheet build/mc doc/clamp_1v2
+	$(TCLSH) sim/datasheet.tcl write
+
+datasheet-runs: $(DATASHEET_RUNS)
+
+build/datasheet/run/%/figures.tsv:
+	$(TCLSH) sim/datasheet.tcl run $*
+
+ifneq ($(datasheet_makefile),$(firstword $(MAKEFILE_LIST)))
+.DEFAULT_GOAL := $(datasheet_default_goal)
+endif

@@ -1,0 +1,1469 @@
+# Datasheet of clamp_1v2 from its sign-off, sizing, make cross and make mc: tclsh sim/datasheet.tcl check | run WAVE | write
+
+set datasheet_root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $datasheet_root lib]
+package require clampsize
+package require csv
+package require json
+package require sha256
+source [file join $datasheet_root sim mc.tcl]
+
+namespace eval datasheet {
+    variable root $::datasheet_root
+    variable base $::datasheet_root
+
+    # Inputs, relative to the project's root, and the target that makes each
+    variable inputs {
+        values build/signoff/clamp_1v2/spec/values.csv
+        table build/signoff/clamp_1v2/spec/table.md
+        signoff build/signoff/clamp_1v2/report.json
+        extracted build/signoff/clamp_1v2/netlists/clamp_1v2.spice
+        report build/clamp_1v2/report.md
+        sizing build/clamp_1v2/sizing.tcl
+        counts build/clamp_1v2/counts.tcl
+        predicted build/clamp_1v2/predicted.tcl
+        schematic build/clamp_1v2/clamp_1v2.spice
+        layout build/layout/clamp_1v2.mag
+        cross build/cross/results.tsv
+        mc build/mc/summary.md
+        mc_on_time build/mc/on_time.tsv
+        mc_threshold build/mc/threshold.tsv
+    }
+    variable makers {
+        values {make test} table {make test} signoff {make test} extracted {make test}
+        report {make test} sizing {make test} counts {make test} predicted {make test}
+        schematic {make test} layout {make test}
+        cross {make cross} mc {make mc RUNS=N} mc_on_time {make mc RUNS=N} mc_threshold {make mc RUNS=N}
+    }
+    variable limits signoff/clamp_1v2.limits.toml
+    variable folder build/datasheet
+    variable output doc/clamp_1v2.md
+    variable plots doc/clamp_1v2
+    variable generator sim/datasheet.tcl
+
+    # Mismatch samples of make mc and the rows that judge them
+    variable mc_figures {
+        mc_on_time {bench step figure on_time_us row on_time_mismatch}
+        mc_threshold {bench trip figure threshold_v row trip_mismatch}
+    }
+
+    # Benches of make cross and the rows they are judged against
+    variable cross_benches {
+        standby {row standby_current words "standby current"}
+        leak {row timer_with_leak words "timer node with the specification's leak"}
+        leak_twice {row timer_with_leak words "timer node with twice the specification's leak"}
+        step {row on_time words "on-time after a supply step"}
+    }
+
+    variable nets {
+        VDD {port "supply; clamp drain, resistor, inverter and restorer sources"}
+        VSS {port "ground; clamp source, capacitor, inverter nfet source, resistor and nfet bodies"}
+        timer {inner "RC timer node: resistor from VDD, capacitor to VSS, inverter input, restorer drain"}
+        gate {inner "clamp gate: output of the last inverter stage, restorer gate"}
+    }
+
+    # Waveform runs of the plots. Each deck line named in edits must be
+    # found exactly once in the bench, trimmed, and is replaced by its
+    # list of lines, so that a changed bench stops the run. The hbm files
+    # are named after the foreach variable, so that line must stay too.
+    variable wr_setup {{set num_threads=1} {set wr_singlescale} {set wr_vecnames}}
+    variable waves {
+        hbm_2kv {
+            bench hbm row hbm_2kv_peak_vdd series {edge_uh vdd_peak_v ipeak_a timer_peak_v}
+            edits {
+                {tran 0.1n 1u 0 1n uic} {{tran 0.1n 1u 0 1n uic} {wrdata hbm_{$henry}.txt v(vdd) i(Lhbm) v(xdut.timer)}}
+                {foreach henry 7.5u 1.5u} {{foreach henry 7.5u 1.5u}}
+            }
+        }
+        hbm_4kv {
+            bench hbm row hbm_4kv_peak_vdd series {edge_uh vdd_peak_v ipeak_a timer_peak_v}
+            edits {
+                {tran 0.1n 1u 0 1n uic} {{tran 0.1n 1u 0 1n uic} {wrdata hbm_{$henry}.txt v(vdd) i(Lhbm) v(xdut.timer)}}
+                {foreach henry 7.5u 1.5u} {{foreach henry 7.5u 1.5u}}
+            }
+        }
+        step {
+            bench step row on_time series {on_time_us}
+            edits {
+                {save v(vdd) v(xdut.gate)} {{save v(vdd) v(xdut.gate) v(xdut.timer)}}
+                {tran 5n 4u 0 10n} {{tran 5n 4u 0 10n} {wrdata step.txt v(vdd) v(xdut.timer) v(xdut.gate)}}
+            }
+        }
+        ramp {
+            bench ramp row ramp_clamp_current series {clamp_peak_ma}
+            edits {
+                {save i(Vdd)} {{save i(Vdd) v(vdd)}}
+                {tran 0.5u 110u 0 0.5u} {{tran 0.5u 110u 0 0.5u} {wrdata ramp.txt v(vdd) i(Vdd)}}
+            }
+        }
+    }
+    variable pictures {hbm.png step.png ramp.png standby.png on_time_mismatch.png trip_mismatch.png}
+
+    proc read_text {path} {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    proc write_text {path text} {
+        file mkdir [file dirname $path]
+        set channel [open $path.partial w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $path.partial $path
+    }
+
+    # Inputs
+
+    proc shown {name} {
+        variable inputs
+        return [dict get $inputs $name]
+    }
+
+    proc path {name} {
+        variable base
+        return [file join $base [shown $name]]
+    }
+
+    proc need {name} {
+        variable makers
+        if {![file isfile [path $name]]} {
+            error "no [shown $name]; run [dict get $makers $name] first"
+        }
+        return [path $name]
+    }
+
+    proc run_date {name} {
+        return [clock format [file mtime [need $name]] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
+    }
+
+    # Corners of the locked limits, in file order: name -> process res cap temp vdd
+    proc read_corners {path} {
+        if {![file readable $path]} {
+            error "$path: cannot read the limits"
+        }
+        set corners {}
+        set inside 0
+        set number 0
+        foreach line [concat [split [read_text $path] \n] {{[end]}}] {
+            incr number
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} continue
+            if {[string index $line 0] eq "\["} {
+                if {$inside} {
+                    foreach key {name process temp vdd} {
+                        if {![dict exists $corner $key]} {
+                            error "$path: a \[\[corner\]\] has no $key"
+                        }
+                    }
+                    dict set corners [dict get $corner name] [dict merge {res nom cap nom} [dict remove $corner name]]
+                }
+                set inside [expr {$line eq {[[corner]]}}]
+                set corner {}
+                continue
+            }
+            if {!$inside} continue
+            if {![regexp {^([a-z_]+)\s*=\s*(.+?)\s*$} $line -> key value]} {
+                error "$path line $number: cannot read '$line'"
+            }
+            regexp {^"([^"]*)"$} $value -> value
+            dict set corner $key $value
+        }
+        if {![dict size $corners]} {
+            error "$path: no \[\[corner\]\]"
+        }
+        return $corners
+    }
+
+    # Specification rows of the locked limits, with signoff's defaults
+    proc read_rows {path} {
+        set rows {}
+        foreach row [clampsize::spec_rows $path] {
+            set row [dict merge {statistic worst stretch false unit ""} $row]
+            set name [expr {[dict exists $row name] ? [dict get $row name] : "at line [dict get $row line]"}]
+            foreach key {name figure about} {
+                if {![dict exists $row $key]} {
+                    error "$path, row $name: no $key"
+                }
+            }
+            set senses {}
+            foreach sense {max min} {
+                if {[dict exists $row $sense] && [clampsize::plain_number [dict get $row $sense]]} {
+                    lappend senses $sense
+                }
+            }
+            if {[llength $senses] != 1} {
+                error "$path, row $name: expected a number in one of max and min"
+            }
+            dict set row sense [lindex $senses 0]
+            dict set row limit [dict get $row [lindex $senses 0]]
+            lappend rows $row
+        }
+        return $rows
+    }
+
+    proc row_kind {row} {
+        if {[dict exists $row samples]} {
+            return mismatch
+        }
+        if {[string match *.area_um2 [dict get $row figure]]} {
+            return area
+        }
+        return corner
+    }
+
+    # Words of a TOML array of strings, as in corners = ["tt"]
+    proc toml_words {text} {
+        return [lmap {- word} [regexp -all -inline {"([^"]*)"} $text] {set word}]
+    }
+
+    # Sign-off values
+
+    # Records {row where value unit} of the extracted netlist, in file order
+    proc read_values {} {
+        set shown [shown values]
+        set lines [split [read_text [need values]] \n]
+        if {[lindex $lines end] eq ""} {
+            set lines [lrange $lines 0 end-1]
+        }
+        set header row,where,value,unit,netlist
+        if {[lindex $lines 0] ne $header} {
+            error "$shown: expected the header '$header', found '[string range [lindex $lines 0] 0 80]'"
+        }
+        set records {}
+        set number 1
+        foreach line [lrange $lines 1 end] {
+            incr number
+            if {[catch {csv::split $line} fields] || [llength $fields] != 5} {
+                error "$shown line $number: garbled line '[string range $line 0 80]'"
+            }
+            lassign $fields row where value unit netlist
+            if {![clampsize::plain_number $value]} {
+                error "$shown line $number: $row at '$where' is '$value', not a number"
+            }
+            if {$netlist eq "layout"} {
+                lappend records [dict create row $row where $where value $value unit $unit]
+            }
+        }
+        if {![llength $records]} {
+            error "$shown holds no value of the extracted netlist"
+        }
+        return $records
+    }
+
+    # Values of a row as {where value}, in file order
+    proc row_values {values row} {
+        set name [dict get $row name]
+        set found {}
+        foreach record $values {
+            if {[dict get $record row] ne $name} continue
+            if {[dict get $record unit] ne [dict get $row unit]} {
+                error "[shown values]: $name is in '[dict get $record unit]', its row in '[dict get $row unit]'"
+            }
+            lappend found [list [dict get $record where] [dict get $record value]]
+        }
+        if {![llength $found]} {
+            error "[shown values] has no value of $name after extraction"
+        }
+        return $found
+    }
+
+    # The value furthest toward the limit of {place value} pairs, as
+    # {value place}; the first wins a tie
+    proc worst {sense pairs} {
+        if {$sense ni {max min}} {
+            error "worst: expected max or min, got '$sense'"
+        }
+        if {![llength $pairs]} {
+            error "worst: no values"
+        }
+        set best {}
+        foreach pair $pairs {
+            lassign $pair place value
+            if {![llength $best]
+                    || ($sense eq "max" && $value > [lindex $best 0])
+                    || ($sense eq "min" && $value < [lindex $best 0])} {
+                set best [list $value $place]
+            }
+        }
+        return $best
+    }
+
+    # Worst of a row at each of its corners: corner -> {value where}
+    proc corner_worsts {values row corners} {
+        set name [dict get $row name]
+        set grouped {}
+        foreach pair [row_values $values $row] {
+            set corner [lindex [split [lindex $pair 0] " ,"] 0]
+            if {![dict exists $corners $corner]} {
+                error "[shown values]: $name at '[lindex $pair 0]' names no corner of the limits"
+            }
+            dict lappend grouped $corner $pair
+        }
+        set expected [dict keys $corners]
+        if {[dict exists $row corners]} {
+            set expected [toml_words [dict get $row corners]]
+        }
+        set worsts {}
+        foreach corner [dict keys $corners] {
+            if {$corner ni $expected} continue
+            if {![dict exists $grouped $corner]} {
+                error "[shown values] has no value of $name at $corner"
+            }
+            dict set worsts $corner [worst [dict get $row sense] [dict get $grouped $corner]]
+        }
+        return $worsts
+    }
+
+    # A value on the limit meets it
+    proc verdict {row value} {
+        set limit [dict get $row limit]
+        if {[dict get $row sense] eq "max"} {
+            set met [expr {$value <= $limit}]
+        } else {
+            set met [expr {$value >= $limit}]
+        }
+        return [expr {$met ? "met" : "miss"}]
+    }
+
+    # Distance to the limit, negative past it, and its share of the limit in percent
+    proc margin {row value} {
+        set limit [dict get $row limit]
+        set margin [expr {[dict get $row sense] eq "max" ? $limit - $value : $value - $limit}]
+        set share [expr {$limit == 0 ? "" : 100.0 * $margin / abs($limit)}]
+        return [list $margin $share]
+    }
+
+    # The sign-off's own table, row by its about text
+    proc read_signoff_table {} {
+        set shown [shown table]
+        set header {Row Limit Worst Unit Where Least Greatest Status}
+        set rows {}
+        set seen 0
+        foreach line [split [read_text [need table]] \n] {
+            if {![string match |* $line]} continue
+            set cells [lmap cell [split [string trim [string trim $line] |] |] {string trim $cell}]
+            if {!$seen} {
+                if {$cells ne $header} {
+                    error "$shown: expected the header [join $header {, }], found '$line'"
+                }
+                set seen 1
+                continue
+            }
+            if {[regexp {^-+$} [lindex $cells 0]]} continue
+            if {[llength $cells] != [llength $header]} {
+                error "$shown: garbled row '$line'"
+            }
+            set row {}
+            foreach key $header cell $cells {
+                dict set row $key $cell
+            }
+            dict set rows [lindex $cells 0] $row
+        }
+        if {!$seen} {
+            error "$shown: no table with the header [join $header {, }]"
+        }
+        return $rows
+    }
+
+    # The worst of values.csv must be the one the sign-off printed
+    proc check_worst {row pairs table} {
+        set name [dict get $row name]
+        set about [dict get $row about]
+        if {![dict exists $table $about]} {
+            error "[shown table] has no row '$about' ($name)"
+        }
+        set printed [dict get $table $about Worst]
+        if {![clampsize::plain_number $printed]} {
+            error "[shown table]: the worst of $name is '$printed', not a number"
+        }
+        set value [lindex [worst [dict get $row sense] $pairs] 0]
+        if {abs($value - $printed) > 1e-4 * max(abs($value), abs($printed))} {
+            error "[shown values] gives $value as the worst of $name, [shown table] $printed"
+        }
+        return [dict get $table $about Status]
+    }
+
+    # The sign-off's report, which must have judged the layout and
+    # schematic that are built now
+    proc read_signoff {} {
+        set shown [shown signoff]
+        set text [read_text [need signoff]]
+        if {[catch {json::json2dict $text} report]} {
+            error "$shown: not JSON ($report)"
+        }
+        foreach key {verdict checks inputs} {
+            if {[catch {dict exists $report $key} found] || !$found} {
+                error "$shown: no $key"
+            }
+        }
+        foreach check {drc lvs pex spec faults} {
+            if {![dict exists $report checks $check status] || ![dict exists $report checks $check items]} {
+                error "$shown: no $check check with its status and items"
+            }
+        }
+        foreach name {layout schematic} {
+            set key [shown $name]
+            if {![dict exists $report inputs $key]} {
+                error "$shown does not record $key among its inputs"
+            }
+            if {[sha2::sha256 -hex -file [need $name]] ne [dict get $report inputs $key]} {
+                error "$key has changed since the sign-off run of [run_date signoff]; run make test again"
+            }
+        }
+        return $report
+    }
+
+    proc check_text {report check} {
+        return [join [lmap item [dict get $report checks $check items] {dict get $item text}] "; "]
+    }
+
+    # Engine's report
+
+    # Tables of a markdown text by section: heading -> list of tables, each
+    # a list of rows of cells, header first, without the rule
+    proc markdown_tables {text} {
+        set sections {}
+        set section ""
+        set table {}
+        foreach line [concat [split $text \n] {{}}] {
+            if {[string match |* [string trim $line]]} {
+                set cells [lmap cell [split [string trim [string trim $line] |] |] {string trim $cell}]
+                if {![regexp {^-+$} [lindex $cells 0]]} {
+                    lappend table $cells
+                }
+                continue
+            }
+            if {[llength $table]} {
+                dict lappend sections $section $table
+                set table {}
+            }
+            if {[regexp {^##\s+(.+?)\s*$} $line -> heading]} {
+                set section $heading
+            }
+        }
+        return $sections
+    }
+
+    proc report_row {sections section first} {
+        set found {}
+        if {[dict exists $sections $section]} {
+            foreach table [dict get $sections $section] {
+                foreach row [lrange $table 1 end] {
+                    if {[string match $first [lindex $row 0]]} {
+                        lappend found $row
+                    }
+                }
+            }
+        }
+        set place [expr {$section eq "" ? "its opening tables" : "its section '$section'"}]
+        if {[llength $found] != 1} {
+            error "[shown report]: expected one row '$first' in $place, found [llength $found]"
+        }
+        return [lindex $found 0]
+    }
+
+    proc cell {row index what} {
+        if {[llength $row] <= $index} {
+            error "[shown report]: the row '[lindex $row 0]' has no $what"
+        }
+        return [lindex $row $index]
+    }
+
+    # "1.406 us" -> 1.406
+    proc quantity {text unit what} {
+        if {![regexp {^(\S+) (\S+)$} $text -> value found] || $found ne $unit || ![clampsize::plain_number $value]} {
+            error "[shown report]: $what reads '$text', expected a number in $unit"
+        }
+        return $value
+    }
+
+    # Messages of the engine's readers name the file as they were given it
+    proc dict_input {name reader} {
+        set path [need $name]
+        if {[catch {{*}$reader $path} result]} {
+            set result [string map [list $path [shown $name]] $result]
+            if {[string first [shown $name] $result] < 0} {
+                set result "[shown $name]: $result"
+            }
+            error $result
+        }
+        return $result
+    }
+
+    proc read_engine {corners} {
+        set sections [markdown_tables [read_text [need report]]]
+        set engine [dict create \
+            sizing [dict_input sizing clampsize::read_sizing] \
+            counts [dict_input counts clampsize::read_counts] \
+            predicted [dict_input predicted clampsize::read_dict_file]]
+        foreach key {peak_worst hbm_current_a} {
+            if {![dict exists $engine predicted $key]} {
+                error "[shown predicted] has no $key"
+            }
+        }
+
+        foreach part {clamp {timer resistor} {timer capacitor} inverter restorer} {
+            dict set engine set_by $part [cell [report_row $sections "" $part] 2 "set by"]
+        }
+
+        set row [report_row $sections "" "on-time, model card R over temperature"]
+        set on_time [quantity [cell $row 1 prediction] us "the on-time with the model card's R"]
+        set where [cell $row 3 place]
+        set corner [string trim [lindex [split $where ,] 0]]
+        if {![dict exists $corners $corner]} {
+            error "[shown report]: the on-time with the model card's R is at '$where', no corner of the limits"
+        }
+        dict set engine on_time [dict create value $on_time corner $corner where $where]
+
+        set row [report_row $sections "" "leaf cell area, without wiring and ring"]
+        dict set engine leaf_area [quantity [cell $row 1 prediction] um2 "the leaf cell area"]
+        set row [report_row $sections Layout "cell area,*"]
+        dict set engine layout [dict create box [string range [lindex $row 0] [string length "cell area, "] end] \
+            area [quantity [cell $row 1 "tiled area"] um2 "the tiled cell area"]]
+        return $engine
+    }
+
+    # Instances of the engine's netlist: name -> nets model and parameters in lower case
+    proc read_schematic {} {
+        set devices {}
+        foreach line [split [read_text [need schematic]] \n] {
+            if {![string match X* $line]} continue
+            set words [regexp -all -inline {\S+} $line]
+            set nets {}
+            set device {}
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                    dict set device [string tolower $key] $value
+                } else {
+                    lappend nets $word
+                }
+            }
+            dict set device model [lindex $nets end]
+            dict set device nets [lrange $nets 0 end-1]
+            dict set devices [lindex $words 0] $device
+        }
+        if {![dict size $devices]} {
+            error "[shown schematic]: no device"
+        }
+        return $devices
+    }
+
+    proc instance {devices name keys} {
+        if {![dict exists $devices $name]} {
+            error "[shown schematic] has no $name"
+        }
+        set device [dict get $devices $name]
+        foreach key $keys {
+            if {![dict exists $device $key] || ![clampsize::plain_number [dict get $device $key]]} {
+                error "[shown schematic]: $name has no number $key"
+            }
+        }
+        return $device
+    }
+
+    proc same {netlist sizing what} {
+        if {abs($netlist - $sizing) > 1e-6 * max(1.0, abs($sizing))} {
+            error "[shown schematic] gives $netlist for $what, [shown sizing] $sizing"
+        }
+    }
+
+    # One row per device of the schematic, as {part model nets size leaves set_by}
+    proc device_rows {engine devices} {
+        set sizing [dict get $engine sizing]
+        set counts [dict get $engine counts]
+        set set_by [dict get $engine set_by]
+        set rows {}
+
+        set device [instance $devices XMclamp {w l m}]
+        dict with device {
+            set total [expr {$w * $m}]
+            same $total [dict get $sizing clamp w] "the clamp's width"
+            lappend rows [list clamp $model [join $nets ", "] \
+                "[number $total] um x $l um ($m x $w um)" "[dict get $counts clamp_finger] clamp_finger" \
+                [dict get $set_by clamp]]
+        }
+
+        set segments [dict get $counts res_segment]
+        set length 0.0
+        for {set index 1} {$index <= $segments} {incr index} {
+            set device [instance $devices XR$index {l}]
+            set length [expr {$length + [dict get $device l]}]
+            if {$index == 1} {
+                set first [dict get $device nets]
+                set segment [dict get $device l]
+            }
+        }
+        same $length [dict get $sizing resistor l] "the timer resistor's length"
+        set last [dict get $device nets]
+        lappend rows [list "timer resistor" [dict get $device model] \
+            "[lindex $first 0] to [lindex $last 1], body [lindex $last 2]" \
+            "[number $length] um x [dict get $sizing resistor w] um ($segments x $segment um)" \
+            "$segments res_segment" [dict get $set_by {timer resistor}]]
+
+        set device [instance $devices XMcap {w l m}]
+        dict with device {
+            set area [expr {$w * $l * $m}]
+            same $area [dict get $sizing capacitor area] "the timer capacitor's area"
+            lappend rows [list "timer capacitor" $model [join $nets ", "] \
+                "[number $area] um2 ($m x $w um x $l um)" "[dict get $counts cap_unit] cap_unit" \
+                [dict get $set_by {timer capacitor}]]
+        }
+
+        set index 0
+        foreach stage [dict get $sizing chain] units [dict get $counts inv_unit] {
+            incr index
+            foreach type {pfet nfet} letter {p n} {
+                set device [instance $devices XM$letter$index {w l m}]
+                dict with device {
+                    set total [expr {$w * $m}]
+                    same $total [dict get $stage $type w] "the width of stage $index's $type"
+                    lappend rows [list "inverter $index, $type" $model [join $nets ", "] \
+                        "[number $total] um x $l um ($m x $w um)" \
+                        [expr {$type eq "pfet" ? "$units inv_unit" : "the same units"}] \
+                        [expr {$type eq "pfet" ? [dict get $set_by inverter] : "with the pfet"}]]
+                }
+            }
+        }
+
+        set device [instance $devices XMrestorer {w l}]
+        dict with device {
+            set multiple [expr {[dict exists $device m] ? [dict get $device m] : 1}]
+            same [expr {$w * $multiple}] [dict get $sizing restorer w] "the restorer's width"
+            lappend rows [list restorer $model [join $nets ", "] "$w um x $l um" \
+                "[dict get $counts restorer] restorer" [dict get $set_by restorer]]
+        }
+        return $rows
+    }
+
+    # Ports and labelled inner nets of the extracted netlist, with what they connect
+    proc net_rows {} {
+        variable nets
+        variable generator
+        set text [read_text [need extracted]]
+        if {![regexp -line {^\.subckt\s+\S+\s+(.*?)\s*$} $text -> ports]} {
+            error "[shown extracted]: no .subckt line"
+        }
+        set labelled [lsort -unique [lmap {- net} [regexp -all -inline {(\w+?)__label\d+} $text] {set net}]]
+        foreach net [concat $ports $labelled] {
+            if {![dict exists $nets $net]} {
+                error "[shown extracted]: net $net has no description in $generator"
+            }
+        }
+        set rows {}
+        dict for {net description} $nets {
+            lassign $description kind words
+            if {$net in $ports} {
+                lappend rows [list $net port $words]
+            } elseif {$net in $labelled} {
+                lappend rows [list $net "labelled inner net" $words]
+            }
+        }
+        foreach port $ports {
+            if {[lindex [dict get $nets $port] 0] ne "port"} {
+                error "[shown extracted]: $port is a port, described as an inner net"
+            }
+        }
+        return $rows
+    }
+
+    # make cross and make mc
+
+    proc check_newer {name} {
+        variable makers
+        if {[file mtime [need $name]] < [file mtime [need layout]]} {
+            error "[shown $name] is older than [shown layout]; run [dict get $makers $name] again"
+        }
+    }
+
+    # Records {bench corner figure value limit verdict} of make cross
+    proc read_cross {} {
+        set shown [shown cross]
+        set lines [split [string trim [read_text [need cross]]] \n]
+        set header [join {bench corner figure value limit verdict} \t]
+        if {[lindex $lines 0] ne $header} {
+            error "$shown: expected the header '[string map {\t " "} $header]', found '[string range [lindex $lines 0] 0 80]'"
+        }
+        set records {}
+        set number 1
+        foreach line [lrange $lines 1 end] {
+            incr number
+            set fields [split $line \t]
+            lassign $fields bench corner figure value limit verdict
+            if {[llength $fields] != 6 || $verdict ni {pass miss failed}
+                    || ($verdict ne "failed" && ![clampsize::plain_number $value])} {
+                error "$shown line $number: garbled line '[string range $line 0 80]'"
+            }
+            lappend records [dict create bench $bench corner $corner figure $figure value $value limit $limit verdict $verdict]
+        }
+        if {![llength $records]} {
+            error "$shown holds no run"
+        }
+        check_newer cross
+        return $records
+    }
+
+    # Per bench of make cross: row, runs, counts of each verdict and the worst run
+    proc cross_summary {records rows} {
+        variable cross_benches
+        set summary {}
+        dict for {bench setup} $cross_benches {
+            set row [row_named $rows [dict get $setup row]]
+            set words [dict get {max "at most" min "at least"} [dict get $row sense]]
+            set expected [string trim "$words [dict get $row limit] [dict get $row unit]"]
+            set pairs {}
+            set verdicts {pass 0 miss 0 failed 0}
+            set figure ""
+            set names {}
+            foreach record $records {
+                if {[dict get $record bench] ne $bench} continue
+                lappend names [dict get $record corner]
+                if {[dict get $record limit] ne $expected} {
+                    error "[shown cross]: $bench at [dict get $record corner] is judged '[dict get $record limit]', the row [dict get $row name] says '$expected'"
+                }
+                dict incr verdicts [dict get $record verdict]
+                set figure [dict get $record figure]
+                if {[dict get $record verdict] ne "failed"} {
+                    lappend pairs [list [dict get $record corner] [dict get $record value]]
+                }
+            }
+            if {$figure eq ""} {
+                error "[shown cross] has no run of $bench"
+            }
+            set pick {}
+            if {[llength $pairs]} {
+                set pick [worst [dict get $row sense] $pairs]
+            }
+            dict set summary $bench [dict create row $row figure $figure words [dict get $setup words] \
+                verdicts $verdicts worst $pick corners $names]
+        }
+        return $summary
+    }
+
+    # {sample value} pairs of make mc's table of one figure
+    proc read_samples {name} {
+        set shown [shown $name]
+        set lines [split [string trim [read_text [need $name]]] \n]
+        if {[lindex $lines 0] ne [join {sample seed value} \t]} {
+            error "$shown: expected the header 'sample seed value', found '[string range [lindex $lines 0] 0 80]'"
+        }
+        set pairs {}
+        set number 1
+        foreach line [lrange $lines 1 end] {
+            incr number
+            set fields [split $line \t]
+            lassign $fields sample seed value
+            if {[llength $fields] != 3 || ![string is integer -strict $sample] || ![string is integer -strict $seed]
+                    || ![clampsize::plain_number $value]} {
+                error "$shown line $number: garbled line '[string range $line 0 80]'"
+            }
+            lappend pairs [list $sample $value]
+        }
+        if {[llength $pairs] < 2} {
+            error "$shown holds [llength $pairs] samples, too few for a sigma"
+        }
+        return $pairs
+    }
+
+    proc row_named {rows name} {
+        foreach row $rows {
+            if {[dict get $row name] eq $name} {
+                return $row
+            }
+        }
+        error "the limits have no row $name"
+    }
+
+    # All inputs
+
+    proc load {} {
+        variable root
+        variable limits
+        variable mc_figures
+        set limits_path [file join $root $limits]
+        set corners [read_corners $limits_path]
+        set rows [read_rows $limits_path]
+        set values [read_values]
+        set table [read_signoff_table]
+        set signoff [read_signoff]
+
+        set judged {}
+        foreach row $rows {
+            set pairs [row_values $values $row]
+            set status [check_worst $row $pairs $table]
+            lassign [worst [dict get $row sense] $pairs] value where
+            set entry [dict create row $row pairs $pairs value $value where $where status $status \
+                kind [row_kind $row] verdict [verdict $row $value] margin [margin $row $value]]
+            if {[row_kind $row] eq "corner"} {
+                dict set entry corners [corner_worsts $values $row $corners]
+            }
+            lappend judged $entry
+        }
+
+        set engine [read_engine $corners]
+        set devices [device_rows $engine [read_schematic]]
+        set nets [net_rows]
+        set cross [cross_summary [read_cross] $rows]
+
+        need mc
+        check_newer mc
+        set mc {}
+        dict for {name setup} $mc_figures {
+            dict set mc $name [read_samples $name]
+        }
+        return [dict create corners $corners rows $rows judged $judged signoff $signoff engine $engine \
+            devices $devices nets $nets cross $cross mc $mc \
+            dates [dict create signoff [run_date signoff] cross [run_date cross] mc [run_date mc]]]
+    }
+
+    proc judged_row {data name} {
+        foreach entry [dict get $data judged] {
+            if {[dict get $entry row name] eq $name} {
+                return $entry
+            }
+        }
+        error "the limits have no row $name"
+    }
+
+    # Corner of the row's worst value
+    proc worst_corner {data name} {
+        set entry [judged_row $data $name]
+        set pairs {}
+        dict for {corner pick} [dict get $entry corners] {
+            lappend pairs [list $corner [lindex $pick 0]]
+        }
+        return [lindex [worst [dict get $entry row sense] $pairs] 1]
+    }
+
+    # Standby current over temperature, worst over the corners of each
+    # process: rows of {process temp value corners}
+    proc standby_rows {data} {
+        set entry [judged_row $data standby_current]
+        set corners [dict get $data corners]
+        set order {}
+        set grouped {}
+        set names {}
+        foreach pair [dict get $entry pairs] {
+            lassign $pair where value
+            set corner [lindex [split $where " ,"] 0]
+            if {![dict exists $corners $corner] || ![regexp {\mtemp=(\S+)} $where -> temp]} {
+                error "[shown values]: standby_current at '$where' names no corner and temperature"
+            }
+            set process [dict get $corners $corner process]
+            set key [list $process $temp]
+            if {$key ni $order} {
+                lappend order $key
+            }
+            dict lappend grouped $key [list $corner $value]
+            if {![dict exists $names $process] || $corner ni [dict get $names $process]} {
+                dict lappend names $process $corner
+            }
+        }
+        set rows {}
+        foreach key $order {
+            lassign $key process temp
+            set value [lindex [worst [dict get $entry row sense] [dict get $grouped $key]] 0]
+            lappend rows [list $process $temp $value [join [dict get $names $process] ,]]
+        }
+        return $rows
+    }
+
+    # Waveform runs
+
+    # The bench with each edited line replaced; every one must be found once
+    proc derive_deck {source target edits} {
+        if {![file readable $source]} {
+            error "cannot read $source"
+        }
+        set lines [split [read_text $source] \n]
+        dict for {line replacement} $edits {
+            set found 0
+            foreach existing $lines {
+                if {[string trim $existing] eq $line} {
+                    incr found
+                }
+            }
+            if {$found != 1} {
+                error "$source: expected the line '$line' once, found it $found times"
+            }
+        }
+        set derived {}
+        foreach line $lines {
+            if {[dict exists $edits [string trim $line]]} {
+                lappend derived {*}[dict get $edits [string trim $line]]
+            } else {
+                lappend derived $line
+            }
+        }
+        write_text $target [join $derived \n]
+        return $target
+    }
+
+    # Rows of a wrdata file with vector names, each with as many numbers as its header
+    proc check_data {path} {
+        if {![file readable $path]} {
+            error "ngspice wrote no [file tail $path] in [file dirname $path]"
+        }
+        set lines [split [string trim [read_text $path]] \n]
+        set columns [llength [lindex $lines 0]]
+        if {[llength $lines] < 3 || $columns < 2} {
+            error "$path: expected a header and rows, found [llength $lines] lines"
+        }
+        foreach line [lrange $lines 1 end] {
+            if {[llength $line] != $columns} {
+                error "$path: garbled line '[string range $line 0 80]'"
+            }
+            foreach word $line {
+                if {![string is double -strict $word]} {
+                    error "$path: '$word' is not a number"
+                }
+            }
+        }
+        return [expr {[llength $lines] - 1}]
+    }
+
+    proc run_wave {wave} {
+        variable root
+        variable waves
+        variable folder
+        variable wr_setup
+        if {![dict exists $waves $wave]} {
+            error "unknown waveform run '$wave', expected one of [dict keys $waves]"
+        }
+        set setup [dict get $waves $wave]
+        set data [load]
+        set name [dict get $setup row]
+        set row [dict get [judged_row $data $name] row]
+        set corner [worst_corner $data $name]
+        set conditions [dict get $data corners $corner]
+        set parameters [dict create vdd [dict get $conditions vdd]]
+        if {[dict get $setup bench] eq "hbm"} {
+            if {![dict exists $row at] || ![regexp {\mhbm_kv\s*=\s*([0-9.]+)} [dict get $row at] -> level]} {
+                error "the row $name names no hbm_kv"
+            }
+            dict set parameters hbm_kv $level
+        }
+
+        set run [file join $folder run $wave]
+        file delete -force $run
+        file mkdir $run
+        set edits [dict merge [list {set num_threads=1} $wr_setup] [dict get $setup edits]]
+        set deck [derive_deck [file join $root benches clamp_1v2 [dict get $setup bench].spice] \
+            [file join $run deck.spice] $edits]
+        set ::env(OMP_NUM_THREADS) 1
+        clampsize::run_bench $deck [dict filter $conditions key process res cap temp] $parameters \
+            [need extracted] $run {}
+        set series [clampsize::bench_series $run [dict get $setup series]]
+
+        if {[dict get $setup bench] eq "hbm"} {
+            set files [lmap edge [dict get $series edge_uh] {format "hbm_%gu.txt" $edge}]
+        } else {
+            set files [list [dict get $setup bench].txt]
+        }
+        foreach file $files {
+            check_data [file join $run $file]
+        }
+
+        set lines [list "wave\t$wave" "row\t$name" "corner\t$corner" "limit\t[dict get $row limit]" \
+            "unit\t[dict get $row unit]" "files\t$files"]
+        dict for {key value} $conditions {
+            lappend lines "$key\t$value"
+        }
+        dict for {key value} $parameters {
+            if {$key ne "vdd"} {
+                lappend lines "$key\t$value"
+            }
+        }
+        dict for {key values} $series {
+            lappend lines "$key\t$values"
+        }
+        write_text [file join $run figures.tsv] [join $lines \n]\n
+        return "$wave at $corner: [join [lmap {key values} $series {string cat $key " = " $values}] {, }]"
+    }
+
+    proc read_wave {wave} {
+        variable folder
+        set path [file join $folder run $wave figures.tsv]
+        if {![file readable $path]} {
+            error "no $path; the waveform run $wave did not finish"
+        }
+        set figures {}
+        foreach line [split [string trim [read_text $path]] \n] {
+            set fields [split $line \t]
+            if {[llength $fields] != 2} {
+                error "$path: garbled line '$line'"
+            }
+            dict set figures {*}$fields
+        }
+        return $figures
+    }
+
+    # Files the plots read besides the waveform runs
+    proc write_plot_data {data} {
+        variable folder
+        set lines [list [join {process temp value corners} \t]]
+        foreach row [standby_rows $data] {
+            lappend lines [join $row \t]
+        }
+        write_text [file join $folder standby.tsv] [join $lines \n]\n
+        set row [dict get [judged_row $data standby_current] row]
+        set lines [list "standby_limit\t[dict get $row limit]" "standby_unit\t[dict get $row unit]"]
+        write_text [file join $folder plot.tsv] [join $lines \n]\n
+    }
+
+    # Document
+
+    proc number {value} {
+        if {abs($value) >= 1000} {
+            return [format %.0f $value]
+        }
+        return [format %.4g $value]
+    }
+
+    proc with_unit {value unit} {
+        return [string trim "[number $value] $unit"]
+    }
+
+    proc limit_words {row} {
+        set words [dict get {max "at most" min "at least"} [dict get $row sense]]
+        return [string trim "$words [dict get $row limit] [dict get $row unit]"]
+    }
+
+    proc margin_words {entry} {
+        lassign [dict get $entry margin] margin share
+        set text [with_unit $margin [dict get $entry row unit]]
+        if {$share ne ""} {
+            append text " ([format [expr {abs($share) >= 1 ? "%.0f" : "%.2g"}] $share]%)"
+        }
+        return $text
+    }
+
+    proc verdict_words {entry} {
+        set words [dict get $entry verdict]
+        if {[dict get $entry row stretch] eq "true"} {
+            append words " (stretch)"
+        }
+        return $words
+    }
+
+    proc table {header rows} {
+        set lines [list "| [join $header { | }] |" "|[string repeat ---| [llength $header]]"]
+        foreach row $rows {
+            lappend lines "| [join $row { | }] |"
+        }
+        return $lines
+    }
+
+    proc series {words} {
+        if {[llength $words] < 2} {
+            return [join $words]
+        }
+        return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
+    }
+
+    proc wave_figure {waves wave key} {
+        if {![dict exists $waves $wave $key]} {
+            error "the waveform run $wave recorded no $key"
+        }
+        return [dict get $waves $wave $key]
+    }
+
+    # Sample numbers of the sign-off's mismatch values, as {sample value}
+    proc signed_samples {entry} {
+        set pairs {}
+        foreach pair [dict get $entry pairs] {
+            lassign $pair where value
+            if {![regexp {\msample (\d+)$} $where -> sample]} {
+                error "[shown values]: [dict get $entry row name] at '$where' names no sample"
+            }
+            lappend pairs [list $sample $value]
+        }
+        return $pairs
+    }
+
+    proc mismatch_line {figure run row stats} {
+        set unit [dict get $row unit]
+        set cells [list $figure $run [expr {[dict exists $stats count] ? [dict get $stats count] : "-"}]]
+        foreach key {mean sigma} {
+            lappend cells [expr {[dict exists $stats $key] ? [with_unit [dict get $stats $key] $unit] : "-"}]
+        }
+        foreach key {least greatest} {
+            if {[dict exists $stats $key]} {
+                lappend cells "[with_unit [dict get $stats $key] $unit] ([dict get $stats ${key}_sample])"
+            } else {
+                lappend cells -
+            }
+        }
+        set name [dict get $row name]
+        if {[dict get $row stretch] eq "true"} {
+            append name ", stretch"
+        }
+        set bounds [mc::judge $row $stats]
+        lappend cells "[join [lmap bound $bounds {lindex $bound 0}] {; }] ($name)"
+        lappend cells [expr {[llength [lsearch -all -index 1 -exact $bounds 0]] ? "miss" : "met"}]
+        return $cells
+    }
+
+    proc render {data commit waves} {
+        variable generator
+        variable cross_benches
+        set dates [dict get $data dates]
+        set signoff [dict get $data signoff]
+        set corners [dict get $data corners]
+        set engine [dict get $data engine]
+        set counts [dict get $engine counts]
+        set cell [dict get $counts cell]
+        set signed "`signoff run`, [dict get $dates signoff]"
+        set vdds [lsort -unique [lmap {name corner} $corners {dict get $corner vdd}]]
+        set stages [llength [dict get $counts inv_unit]]
+        set lines {}
+
+        lappend lines "Generated by `make datasheet` with $generator from commit $commit, from the `signoff run` of [dict get $dates signoff], the `make cross` run of [dict get $dates cross] and the `make mc` run of [dict get $dates mc]. Edit the generator, not this file." ""
+        lappend lines "# $cell datasheet" ""
+        lappend lines "$cell is an RC-triggered ESD supply clamp with a level restorer, placed between VDD and VSS of a [join $vdds { or }] V supply on SKY130A. It is made of the kit's own devices and needs no bias or enable." ""
+        set chain [expr {$stages == 1 ? "The inverter" : "The chain of $stages inverters"}]
+        lappend lines "A fast edge on VDD, such as an HBM discharge into the unpowered chip, finds the timer node low, because the timer capacitor holds it at VSS. $chain then drives the clamp gate high, and the wide nfet clamp carries the discharge from VDD to VSS. The timer node charges through the timer resistor, and once it passes the inverter's switching threshold the clamp turns off again. A power-up ramp is slow enough for the timer node to follow VDD, so the clamp stays off. In normal operation the clamp gate is low, and the restorer, a small pfet from VDD to the timer node gated by the clamp gate, holds the timer node at VDD against leakage across the capacitor." ""
+
+        lappend lines "## Devices" ""
+        lappend lines "The sizes below are the engine's sizing (bin/clampsize), in whole leaf cells of layout/leaf, and the layout arrays the same leaves. LVS of the sign-off: [check_text $signoff lvs]. Nets are given as drain, gate, source and body, and the last column gives what set each size, as the engine's report states it." ""
+        lappend lines {*}[table {part device nets size "leaf cells" "set by"} [dict get $data devices]] ""
+
+        set inner [lmap row [dict get $data nets] {expr {[lindex $row 1] eq "port" ? [continue] : "v(xdut.[lindex $row 0])"}}]
+        lappend lines "## Ports and nets" ""
+        lappend lines "The inner nets are labelled in the layout, so a bench can probe them on the extracted netlist as [series $inner]." ""
+        lappend lines {*}[table {net kind connects} [dict get $data nets]] ""
+
+        # Sign-off
+        lappend lines "## Sign-off" ""
+        lappend lines "The figures of this section and the next come from the $signed, which judged the extracted layout and ended in SIGNOFF [dict get $signoff verdict]." ""
+        set faults [dict get $signoff checks faults items]
+        set caught [llength [lsearch -all -index 3 -exact $faults pass]]
+        set checks [list \
+            [list DRC [dict get $signoff checks drc status] [check_text $signoff drc]] \
+            [list LVS [dict get $signoff checks lvs status] [check_text $signoff lvs]] \
+            [list extraction [dict get $signoff checks pex status] [check_text $signoff pex]] \
+            [list faults [dict get $signoff checks faults status] \
+                "$caught of [llength $faults] planted faults caught: [join [lmap item $faults {dict get $item name}] {, }]"]]
+        lappend lines {*}[table {check status result} $checks] ""
+        lappend lines "Every row is judged at the corners of the specification:" ""
+        set rows {}
+        dict for {name corner} $corners {
+            dict with corner {
+                set rescap [expr {$res eq $cap ? $res : "res $res, cap $cap"}]
+                lappend rows [list $name $process [string map {nom nominal} $rescap] "$temp C" "$vdd V"]
+            }
+        }
+        lappend lines {*}[table {corner process "res and cap" temperature VDD} $rows] ""
+
+        # Specification
+        lappend lines "## Specification" ""
+        lappend lines "Every row must hold at every corner after extraction, and stretch rows gate nothing. The worst figure is the one furthest toward the limit over the row's corners, temperatures, HBM edges or samples, and the margin is its distance from the limit, with its share of the limit." ""
+        set rows {}
+        foreach stretch {false true} {
+            foreach entry [dict get $data judged] {
+                set row [dict get $entry row]
+                if {[dict get $row stretch] ne $stretch} continue
+                lappend rows [list [dict get $row name] [dict get $row about] [limit_words $row] \
+                    [with_unit [dict get $entry value] [dict get $row unit]] [dict get $entry where] \
+                    [margin_words $entry] [verdict_words $entry]]
+            }
+        }
+        lappend lines {*}[table {row about limit worst where margin verdict} $rows] ""
+
+        lappend lines "### Worst figure at each corner" ""
+        set notes {}
+        set hbm_rows {}
+        set rows {}
+        foreach entry [dict get $data judged] {
+            if {[dict get $entry kind] ne "corner"} continue
+            set row [dict get $entry row]
+            set name [dict get $row name]
+            if {[dict get $row stretch] eq "true"} {
+                append name " (stretch)"
+            }
+            set cells [list $name [limit_words $row]]
+            dict for {corner -} $corners {
+                if {![dict exists $entry corners $corner]} {
+                    lappend cells -
+                    continue
+                }
+                set value [lindex [dict get $entry corners $corner] 0]
+                set text [number $value]
+                if {[verdict $row $value] eq "miss"} {
+                    append text " miss"
+                }
+                lappend cells $text
+            }
+            lappend rows $cells
+            if {[dict exists $row at] && [regexp {\mtemp\s*=\s*\[([^\]]*)\]} [dict get $row at] -> temps]} {
+                set temps [lmap temp [split $temps ,] {string trim $temp}]
+                lappend notes "The [dict get $row name] row runs every corner at [series $temps] C in place of the corner's own temperature, so the corners of one process and res read alike, and each cell gives the worst of them."
+            }
+            if {[string match hbm.* [dict get $row figure]]} {
+                lappend hbm_rows [dict get $row name]
+                set per [expr {[llength [dict get $entry pairs]] / max(1, [dict size [dict get $entry corners]])}]
+            }
+        }
+        if {[llength $hbm_rows]} {
+            lappend notes "The hbm bench prints its peak once for each HBM edge, so [series $hbm_rows] hold $per figures at each corner, and each cell gives the higher."
+        }
+        lappend lines {*}[table [concat row limit [dict keys $corners]] $rows] ""
+        lappend lines "[join $notes { }] A dash marks a corner that the row leaves out." ""
+
+        lappend lines "### Standby current over temperature" ""
+        set standby [standby_rows $data]
+        set temps {}
+        set processes {}
+        foreach row $standby {
+            lassign $row process temp value names
+            if {$temp ni $temps} {
+                lappend temps $temp
+            }
+            dict set processes $process $names
+            dict set grid $process $temp $value
+        }
+        set unit [dict get [judged_row $data standby_current] row unit]
+        set rows {}
+        dict for {process names} $processes {
+            set cells [list "$process ([string map {, {, }} $names])"]
+            foreach temp $temps {
+                lappend cells [expr {[dict exists $grid $process $temp] ? [number [dict get $grid $process $temp]] : "-"}]
+            }
+            lappend rows $cells
+        }
+        lappend lines "The supply current of the latched block in uA, the worst over the corners of each process ($signed):" ""
+        lappend lines {*}[table [concat process [lmap temp $temps {string cat $temp " C"}]] $rows] ""
+        lappend lines "!\[Standby current over temperature at each process corner\](clamp_1v2/standby.png)" ""
+
+        # On-time
+        set plan [dict get $engine on_time]
+        set on_entry [judged_row $data on_time]
+        set plan_corner [dict get $plan corner]
+        set simulated [lindex [dict get $on_entry corners $plan_corner] 0]
+        set hot [dict get $corners $plan_corner temp]
+        set on_row [dict get $on_entry row]
+        lappend lines "## On-time to plan with" ""
+        set drift [expr {$hot > 27 ? "lower, so every simulated on-time at $plan_corner reads long" : "higher, so every simulated on-time at $plan_corner reads short"}]
+        lappend lines "ngspice leaves out the temperature coefficient of res_xhigh_po (its tc1), so the simulated R of the timer resistor is the same at every temperature. At $hot C the model card's R is $drift. The engine applies the model card's R in its closing runs, and its on-time at $plan_corner is the one to plan with, against [limit_words $on_row]:" ""
+        lappend lines {*}[table [list "on-time at $plan_corner" value "made by"] [list \
+            [list "engine, model card's R, on the schematic with the engine's bus model" "[number [dict get $plan value]] us" "the engine's report ([dict get $plan where])"] \
+            [list "simulated, R without tc1, on the extracted block" [with_unit $simulated [dict get $on_row unit]] $signed]]] ""
+        set cross_step [dict get $data cross step worst]
+        lappend lines "The shortest simulated on-time of the sign-off is [with_unit [dict get $on_entry value] [dict get $on_row unit]] at [dict get $on_entry where], and that of `make cross` [with_unit [lindex $cross_step 0] [dict get $on_row unit]] at [lindex $cross_step 1] ([dict get $dates cross]). Both leave tc1 out as well, which makes the cold on-times read short and the hot ones long." ""
+
+        # HBM
+        lappend lines "## HBM discharge" ""
+        lappend lines "The hbm bench discharges the specification's HBM network into VDD of the unpowered block, with VSS grounded, once with each series inductance, which gives the slow and the fast edge of the standard's window. For the plot below, `make datasheet` ran it again at the corner of each row's highest sign-off peak, on the signed-off extracted netlist with the same models, one single-threaded ngspice run for each level." ""
+        set predicted [dict get $engine predicted]
+        set rows {}
+        set remarks {}
+        foreach wave {hbm_2kv hbm_4kv} {
+            set name [wave_figure $waves $wave row]
+            set corner [wave_figure $waves $wave corner]
+            set entry [judged_row $data $name]
+            set currents [dict get $predicted hbm_current_a $name]
+            foreach edge [wave_figure $waves $wave edge_uh] peak [wave_figure $waves $wave vdd_peak_v] \
+                    current [wave_figure $waves $wave ipeak_a] {
+                set closed -
+                dict for {inductance value} $currents {
+                    if {abs($inductance - $edge) < 1e-9} {
+                        set closed "[number $value] A"
+                    }
+                }
+                lappend rows [list $name "[wave_figure $waves $wave hbm_kv] kV" $corner "$edge uH" "[number $peak] V" "[number $current] A" $closed]
+            }
+            lassign [dict get $predicted peak_worst $name] engine_peak engine_where
+            lappend remarks "For $name the sign-off's highest peak at $corner is [with_unit [lindex [dict get $entry corners $corner] 0] [dict get $entry row unit]], and the engine's closing runs on the schematic with its bus model predicted [number $engine_peak] V at [lindex $engine_where 0], [lindex $engine_where 1] uH."
+        }
+        lappend lines {*}[table {row level corner edge "peak VDD" "peak current" "closed form, into a short"} $rows] ""
+        lappend lines "The closed-form current is the engine's, for the network discharged into a short. [join $remarks { }]" ""
+        lappend lines "!\[HBM discharge at the worst corner: VDD and current, both levels and both edges\](clamp_1v2/hbm.png)" ""
+
+        # Step and ramp
+        set step_entry [judged_row $data on_time]
+        set step_corner [wave_figure $waves step corner]
+        set ramp_entry [judged_row $data ramp_clamp_current]
+        set ramp_corner [wave_figure $waves ramp corner]
+        lappend lines "## Supply step and power-up ramp" ""
+        lappend lines "The step bench raises VDD with a fast edge from a stiff source, and the on-time is the time the clamp gate spends above half the supply. `make datasheet` ran it at $step_corner, the corner of the shortest on-time in the sign-off, and measured [with_unit [wave_figure $waves step on_time_us] us] (sign-off: [with_unit [lindex [dict get $step_entry corners $step_corner] 0] [dict get $step_entry row unit]])." ""
+        lappend lines "!\[Supply step at $step_corner with the on-time marked\](clamp_1v2/step.png)" ""
+        lappend lines "The ramp bench raises VDD as slowly as a power-up and takes the whole supply current, which bounds the clamp current from above. At $ramp_corner, the corner of the highest peak in the sign-off, the run of `make datasheet` peaked at [with_unit [wave_figure $waves ramp clamp_peak_ma] mA] (sign-off: [with_unit [lindex [dict get $ramp_entry corners $ramp_corner] 0] [dict get $ramp_entry row unit]], [limit_words [dict get $ramp_entry row]])." ""
+        lappend lines "!\[Power-up ramp at $ramp_corner: supply current\](clamp_1v2/ramp.png)" ""
+
+        # Mismatch
+        variable mc_figures
+        set rows {}
+        set places {}
+        foreach entry [dict get $data judged] {
+            if {[dict get $entry kind] ne "mismatch"} continue
+            set row [dict get $entry row]
+            if {[dict get $row statistic] eq "worst"} {
+                set stats [mc::statistics [signed_samples $entry]]
+            } else {
+                set stats [dict create [dict get $row statistic] [dict get $entry value]]
+            }
+            lappend rows [mismatch_line [dict get $row figure] $signed $row $stats]
+            foreach corner [toml_words [dict get $row corners]] {
+                lappend places "$corner ([dict get $corners $corner temp] C)"
+            }
+        }
+        dict for {name setup} $mc_figures {
+            set row [dict get [judged_row $data [dict get $setup row]] row]
+            lappend rows [mismatch_line "[dict get $setup bench].[dict get $setup figure]" \
+                "`make mc`, [dict get $dates mc]" $row [mc::statistics [dict get $data mc $name]]]
+        }
+        lappend lines "## Mismatch" ""
+        lappend lines "Device mismatch runs at [series [lsort -unique $places]] only, on the extracted block. The sign-off draws its own samples, and `make mc` draws its samples with fixed seeds on its own extraction of the layout." ""
+        lappend lines {*}[table {figure run samples mean sigma "least (sample)" "greatest (sample)" "row" met} $rows] ""
+        lappend lines "!\[On-time over the mismatch samples of make mc\](clamp_1v2/on_time_mismatch.png)" ""
+        lappend lines "!\[Switching threshold over the mismatch samples of make mc\](clamp_1v2/trip_mismatch.png)" ""
+
+        # make cross
+        set cross [dict get $data cross]
+        set cross_corners {}
+        set rows {}
+        set total 0
+        set bad 0
+        dict for {bench summary} $cross {
+            set row [dict get $summary row]
+            set verdicts [dict get $summary verdicts]
+            set runs [tcl::mathop::+ {*}[dict values $verdicts]]
+            incr total $runs
+            incr bad [expr {$runs - [dict get $verdicts pass]}]
+            set words [expr {[dict get $verdicts pass] == $runs ? "all pass" :
+                "[dict get $verdicts miss] missed, [dict get $verdicts failed] failed"}]
+            lassign [dict get $summary worst] value corner
+            if {$value eq ""} {
+                set value -
+                set corner -
+            } else {
+                set value [with_unit $value [dict get $row unit]]
+            }
+            lappend rows [list $bench [dict get $summary words] [dict get $row name] [limit_words $row] $runs $value $corner $words]
+        }
+        set signed_processes {}
+        dict for {name corner} $corners {
+            if {[dict get $corner process] ni $signed_processes} {
+                lappend signed_processes [dict get $corner process]
+            }
+        }
+        set cross_processes {}
+        set cross_res {}
+        set cross_temps {}
+        dict for {bench summary} $cross {
+            foreach name [dict get $summary corners] {
+                lassign [split $name _] process res temp
+                foreach {list value} [list cross_processes $process cross_res $res cross_temps [string map {m -} $temp]] {
+                    if {$value ni [set $list]} {
+                        lappend $list $value
+                    }
+                }
+            }
+        }
+        lappend lines "## Other corners" ""
+        lappend lines "The sign-off runs [series $signed_processes]. `make cross` ([dict get $dates cross]) ran the [series [lsort -unique [lmap bench [dict keys $cross] {lindex [split $bench _] 0}]]] benches on the extracted block at [series $cross_processes] with res and cap both [join $cross_res { or }], at [series $cross_temps] C, where the first inverter's threshold is highest and the restorer is hardest to engage. A cross corner is named process_res_temperature, so fs_high_m40 is fs with res and cap high at -40 C. The leak bench ran once more with twice the specification's leak, and is judged against the same row." ""
+        lappend lines {*}[table {bench figure row limit runs worst corner verdict} $rows] ""
+        lappend lines "[expr {$bad ? "$bad of $total runs missed or failed." : "Every one of the $total runs meets its row."}] The figures of every run are in the document \"$cell at sf and fs\"." ""
+
+        # Area
+        set area [judged_row $data area]
+        set layout [dict get $engine layout]
+        lappend lines "## Area" ""
+        lappend lines "The tiled block measures [dict get $layout box] (the engine's report, section Layout), and the sign-off takes [with_unit [dict get $area value] [dict get $area row unit]] from its bounding box, [limit_words [dict get $area row]] ($signed). The leaf cells alone take [with_unit [dict get $engine leaf_area] um2], and the rest holds the wiring, the trunks and the guard ring." ""
+
+        # Not run
+        set signed_benches [lsort -unique [lmap row [dict get $data rows] {lindex [split [dict get $row figure] .] 0}]]
+        set crossed [lsort -unique [lmap bench [dict keys $cross] {lindex [split $bench _] 0}]]
+        set uncrossed [lmap bench $signed_benches {expr {$bench in $crossed || $bench eq $cell ? [continue] : $bench}}]
+        lappend lines "## Not run" ""
+        lappend lines "- No CDM, TLP, latch-up or system-level ESD run, and no HBM pulse of the other polarity or between other pins. The hbm bench discharges into VDD alone, with VSS grounded."
+        lappend lines "- No check of the current density in the clamp and its metal during the HBM pulse, nor of the clamp's breakdown."
+        lappend lines "- Every simulated figure leaves out the timer resistor's tc1, as the section On-time to plan with explains. The engine's on-time at $plan_corner is the only one that includes it."
+        lappend lines "- [series $cross_processes] run only in `make cross`, with the [series $crossed] benches. The [series $uncrossed] benches never ran there."
+        lappend lines "- Mismatch runs only at [series [lsort -unique $places]], in the sign-off and in `make mc`."
+        set notes [dict get $signoff checks drc notes]
+        if {[llength $notes]} {
+            lappend lines "- DRC of the sign-off: [join $notes {; }]."
+        }
+        set skipped {}
+        dict for {check result} [dict get $signoff checks] {
+            if {[dict get $result status] eq "n/a"} {
+                lappend skipped "$check ([join [dict get $result notes] {; }])"
+            }
+        }
+        if {[llength $skipped]} {
+            lappend lines "- Not applicable in the sign-off: [join $skipped {, }]."
+        }
+        lappend lines "- The engine's figures (its on-time, predicted peaks and currents) come from its own runs on the schematic with its bus model, not from the extracted block."
+        lappend lines "- Each waveform plot shows one corner."
+        lappend lines "- Nothing here was measured on silicon."
+        return [join $lines \n]\n
+    }
+
+    # Commit of the tree, with +changes when anything but the datasheet differs from it
+    proc source_state {} {
+        variable root
+        variable output
+        variable plots
+        if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+            error "git rev-parse failed: $commit"
+        }
+        if {[catch {exec git -C $root status --porcelain -- . ":(exclude)$output" ":(exclude)$plots"} changes]} {
+            error "git status failed: $changes"
+        }
+        return [expr {$changes eq "" ? $commit : "$commit+changes"}]
+    }
+
+    # Commands
+
+    proc command_check {} {
+        variable folder
+        set data [load]
+        file mkdir $folder
+        write_plot_data $data
+        set dates [dict get $data dates]
+        puts "datasheet: inputs read, from the sign-off run of [dict get $dates signoff], make cross of [dict get $dates cross] and make mc of [dict get $dates mc]"
+    }
+
+    proc command_run {wave} {
+        puts "datasheet: [run_wave $wave]"
+    }
+
+    proc command_write {} {
+        variable waves
+        variable folder
+        variable plots
+        variable pictures
+        variable output
+        set data [load]
+        set figures {}
+        foreach wave [dict keys $waves] {
+            dict set figures $wave [read_wave $wave]
+        }
+        set started [file mtime [file join $folder plot.tsv]]
+        foreach picture $pictures {
+            set path [file join $plots $picture]
+            if {![file isfile $path] || [file size $path] == 0 || [file mtime $path] < $started} {
+                error "no $path from this run; the plots did not finish"
+            }
+        }
+        write_text $output [render $data [source_state] $figures]
+        puts "datasheet: wrote $output"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set command [lindex $argv 0]
+    set arguments [lrange $argv 1 end]
+    if {!(($command in {check write} && [llength $arguments] == 0)
+            || ($command eq "run" && [llength $arguments] == 1))} {
+        puts stderr "usage: tclsh sim/datasheet.tcl check | run WAVE | write"
+        exit 2
+    }
+    cd $datasheet::root
+    if {[catch {datasheet::command_$command {*}$arguments} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}

@@ -4,7 +4,7 @@ ankle-clamp builds RC-triggered ESD supply clamps on SKY130. A Tcl sizing engine
 
 | block | what it is | state |
 |---|---|---|
-| clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | sized by the engine from spec/clamp_1v2.tcl for 2 kV and 4 kV with both HBM edges, laid out and signed off by `make test`; its LEF, Verilog-A and datasheet views are not built yet |
+| clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | sized by the engine from spec/clamp_1v2.tcl for 2 kV and 4 kV with both HBM edges, laid out and signed off by `make test`, with its datasheet in doc/clamp_1v2.md (`make datasheet`); its LEF and Verilog-A views are not built yet |
 | stack_clamp_3v3 | two-stack single-RC clamp of 1.8 V devices on a 3.3 V rail | not built yet |
 | clamp_3v3 | the clamp on the kit's 3.3 V devices | not built yet |
 
@@ -21,6 +21,7 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 | `make tables` | the device tables from scratch, into build/tables (parallel under `make -j`) |
 | `make mc RUNS=N` | Monte Carlo of on-time and switching threshold on the extracted block, N fixed-seed samples at tt, with histograms in build/mc (outside CI) |
 | `make cross` | leak, standby and step on the extracted block at sf and fs with res high and low, and leak at twice the specification's leak at sf and fs with res high at -40 C, judged against the specification and written to doc/cross_clamp_1v2.md (outside CI) |
+| `make datasheet` | writes doc/clamp_1v2.md and its plots in doc/clamp_1v2/ from the sign-off run that `make test` left, the engine's sizing, `make cross` and `make mc`, after waveform runs of its own on the extracted block in build/datasheet; fails naming any input that is missing, garbled or not made from the built layout (outside CI) |
 | `bin/clampsize spec/clamp_1v2.tcl` | sizes the block: build/clamp_1v2/sizing.tcl, counts.tcl, clamp_1v2.spice and report.md; its closing runs use as many cores as `nproc` gives, or CLAMPSIZE_JOBS |
 | `make check-guard-ring` | checks that a closed p+ ring tied to VSS, at least as wide as drawn, surrounds every clamp finger of build/layout/clamp_1v2.mag |
 
@@ -38,7 +39,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/NAME.toml` means a 
 | tclsh 8.6 with tcllib | the sizing engine, its tests and the test runner |
 | Magic 8.3 | the leaf cells, the tiler and the guard ring check |
 | ngspice | the device tables, the engine's closing runs, `make mc`, `make cross` and the testbenches that `signoff` runs |
-| Python 3 with matplotlib | the histograms of `make mc` only; the target installs matplotlib into build/venv when it is missing |
+| Python 3 with matplotlib | the histograms of `make mc` and the plots of `make datasheet` only; both targets install matplotlib into build/venv when it is missing |
 | Netgen, KLayout | LVS and DRC inside `signoff` |
 | sky130A under `$PDK_ROOT` | models, Magic technology, DRC decks (default /opt/pdk) |
 
@@ -50,7 +51,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/NAME.toml` means a 
 |---|---|
 | bin/clampsize, lib/clampsize/ | the engine: specification checks, table reader, sizing, closing runs, quantisation to leaf cells, netlist writer, report |
 | spec/ | block specifications (Tcl dicts) |
-| sim/ | ngspice control scripts and make rules of the device tables, `make mc` and `make cross` |
+| sim/ | ngspice control scripts and make rules of the device tables, `make mc`, `make cross` and `make datasheet` (sim/datasheet.tcl, the datasheet's generator) |
 | layout/leaf/ | leaf cells drawn in Magic |
 | layout/tile.tcl | the tiler |
 | layout/check_guard_ring.tcl | the guard ring check |
@@ -58,4 +59,4 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/NAME.toml` means a 
 | signoff/ | configurations, the locked limits, the pending list |
 | tests/ | tcltest files, tests/after (comparisons with the signed-off block), tests/cases (our inputs), tests/faults (deliberate test bugs that `signoff` plants) |
 | plots/ | Python plot scripts |
-| doc/ | design notes, the design review table and the results of `make cross` |
+| doc/ | design notes, the design review table, the results of `make cross` and the generated datasheet |

@@ -1,0 +1,1 @@
+# clamp_1v2 Monte Carlo with device mismatch
