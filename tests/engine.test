@@ -600,6 +600,27 @@ test run-benches-failed {a run that exits with an error is named, and the others
     unset ::env(CLAMPSIZE_JOBS)
 } -result {1 1 {1.2 2.4}}
 
+test run-benches-seconds {a job that names a seconds file gets its wall time there, and only that job} -body {
+    set timed [makeDirectory pool_timed]
+    set untimed [makeDirectory pool_untimed]
+    set seconds [file join $timed seconds.txt]
+    set job [dict merge [bench_job prints_twice.spice $resistor $timed] [list seconds $seconds]]
+    clampsize::run_benches [list $job [bench_job prints_twice.spice $resistor $untimed]]
+    set text [string trim [tcltest::viewFile $seconds]]
+    list [clampsize::plain_number $text] [expr {$text >= 0 && $text < 60}] \
+        [glob -nocomplain -tails -directory $untimed seconds.txt]
+} -result {1 1 {}}
+
+test run-benches-error-file {a failed run leaves its reason in error.txt and a good one leaves none} -body {
+    set good [makeDirectory pool_error_good]
+    set bad [makeDirectory pool_error_bad]
+    makeFile "stale\n" [file join $good error.txt]
+    catch {clampsize::run_benches [list [bench_job prints_twice.spice [file join $good none.spice] $bad] \
+        [bench_job prints_twice.spice $resistor $good]]}
+    list [file exists [file join $good error.txt]] \
+        [string match "child process exited abnormally*" [tcltest::viewFile [file join $bad error.txt]]]
+} -result {0 1}
+
 test run-benches-error-in-log {a run whose log holds an error fails when read} -body {
     set folder [makeDirectory pool_log]
     clampsize::run_benches [list [bench_job fails.spice $resistor $folder]]

@@ -112,23 +112,34 @@ namespace eval clampsize {
 
     # Runs a list of jobs, each a dict of bench corner parameters netlist
     # folder, each ngspice single-threaded in its own folder, at most
-    # parallel_width at a time. Returns the folders in job order, or an
+    # parallel_width at a time. A job may also name a file under seconds,
+    # which gets the run's wall time. A failed run leaves its reason in
+    # error.txt in its folder. Returns the folders in job order, or an
     # error naming every run that failed.
     proc run_benches {jobs} {
         variable pool
         set width [parallel_width]
         set queue {}
+        set timed {}
         foreach job $jobs {
+            set folder [dict get $job folder]
             write_deck [dict get $job bench] [dict get $job corner] [dict get $job parameters] \
-                [dict get $job netlist] [dict get $job folder]
-            lappend queue [dict get $job folder]
+                [dict get $job netlist] $folder
+            file delete [file join $folder error.txt]
+            if {[dict exists $job seconds]} {
+                file delete [dict get $job seconds]
+                dict set timed $folder [dict get $job seconds]
+            }
+            lappend queue $folder
         }
         set folders $queue
         set running 0
         set failed {}
+        set started {}
         while {[llength $queue] || $running} {
             while {$running < $width && [llength $queue]} {
                 set queue [lassign $queue folder]
+                dict set started $folder [clock milliseconds]
                 set channel [open |[ngspice_command $folder] r]
                 fconfigure $channel -blocking 0
                 fileevent $channel readable [list [namespace current]::pool_readable $channel $folder]
@@ -137,7 +148,13 @@ namespace eval clampsize {
             vwait [namespace current]::pool
             lassign $pool channel folder
             fconfigure $channel -blocking 1
-            if {[catch {close $channel} message]} {
+            set status [catch {close $channel} message]
+            set seconds [expr {([clock milliseconds] - [dict get $started $folder]) / 1000.0}]
+            if {[dict exists $timed $folder]} {
+                write_text [dict get $timed $folder] "$seconds\n"
+            }
+            if {$status} {
+                write_text [file join $folder error.txt] "$message\n"
                 lappend failed "$folder: $message"
             }
             incr running -1
