@@ -11,6 +11,7 @@ BLOCKS := clamp_1v2
 include sim/tables.mk
 include sim/mc.mk
 include sim/cross.mk
+include sim/compare_va.mk
 include sim/datasheet.mk
 
 .PHONY: all build check-guard-ring signoff unit compare test pending clean
@@ -59,6 +60,7 @@ test:
 	$(MAKE) --no-print-directory check-guard-ring
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory compare
+	$(MAKE) --no-print-directory compare-va
 	@$(MAKE) --no-print-directory pending
 
 clean:

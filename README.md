@@ -15,12 +15,13 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 | command | what it does |
 |---|---|
 | `make` | builds the netlists and layouts, then signs every block off |
-| `make test` | runs the unit tests, builds, runs the guard ring check on the built layout, signs every block off, holds the engine's predictions against the benches on the extracted block (`make compare`), and prints signoff/pending |
+| `make test` | runs the unit tests, builds, runs the guard ring check on the built layout, signs every block off, holds the engine's predictions against the benches on the extracted block (`make compare`), holds the Verilog-A view against the schematic (`make compare-va`), and prints signoff/pending |
 | `make build` | device tables, sizing, netlists, layouts and LEF abstracts of every block, into build/, without signing off. The abstract (build/views/NAME.lef, Magic's `lef write -pinonly`) has VDD and VSS as power and ground pins on metal 4 at the trunk edges; the sign-off's rebuilt check holds views/NAME.lef equal to it, so copy it there after any change that moves the layout |
 | `make build BLOCKS=NAME` | the same for one block, leaving the others as they are; every fault of the sign-off builds this way |
 | `make tables` | the device tables from scratch, into build/tables (parallel under `make -j`) |
 | `make mc RUNS=N` | Monte Carlo of on-time and switching threshold on the extracted block, N fixed-seed samples at tt, with histograms in build/mc (outside CI) |
 | `make cross` | leak, standby and step on the extracted block at sf and fs with res high and low, and leak at twice the specification's leak at sf and fs with res high at -40 C, judged against the specification and written to doc/cross_clamp_1v2.md (outside CI) |
+| `make compare-va` | runs the step, ramp and leak benches and the hbm bench at 2 and 4 kV on the schematic and on the Verilog-A view of clamp_1v2, at tt with the specification's VDD, CLAMPSIZE_JOBS runs at a time. The view must give the schematic's on-time within 10%, its peak VDD within 0.15 V at each level and edge and its timer node under leak within 20 mV, and the ramp current of both views must stay under the ramp row of the limits. Prints the table and writes build/compare_va/compare.md; refuses to run when either netlist or models/rc_clamp.va is missing, or the .osdi that the view loads is missing or older than models/rc_clamp.va |
 | `make datasheet` | writes doc/clamp_1v2.md and its plots in doc/clamp_1v2/ from the sign-off run that `make test` left, the engine's sizing, `make cross` and `make mc`, after waveform runs of its own on the extracted block in build/datasheet; fails naming any input that is missing, garbled or not made from the built layout (outside CI) |
 | `bin/clampsize spec/clamp_1v2.tcl` | sizes the block: build/clamp_1v2/sizing.tcl, counts.tcl, clamp_1v2.spice and report.md; its closing runs use as many cores as `nproc` gives, or CLAMPSIZE_JOBS |
 | `make check-guard-ring` | checks that a closed p+ ring tied to VSS, at least as wide as drawn, surrounds every clamp finger of build/layout/clamp_1v2.mag |
@@ -51,7 +52,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/NAME.toml` means a 
 |---|---|
 | bin/clampsize, lib/clampsize/ | the engine: specification checks, table reader, sizing, closing runs, quantisation to leaf cells, netlist writer, report |
 | spec/ | block specifications (Tcl dicts) |
-| sim/ | ngspice control scripts and make rules of the device tables, `make mc`, `make cross` and `make datasheet` (sim/datasheet.tcl, the datasheet's generator) |
+| sim/ | ngspice control scripts and make rules of the device tables, `make mc`, `make cross`, `make compare-va` and `make datasheet` (sim/datasheet.tcl, the datasheet's generator) |
 | layout/leaf/ | leaf cells drawn in Magic |
 | layout/tile.tcl | the tiler |
 | layout/check_guard_ring.tcl | the guard ring check |
