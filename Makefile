@@ -14,7 +14,7 @@ include sim/cross.mk
 include sim/compare_va.mk
 include sim/datasheet.mk
 
-.PHONY: all build check-guard-ring signoff unit compare test pending clean
+.PHONY: all build osdi check-guard-ring signoff unit compare test pending clean
 
 # Steps of all and test run in order even under make -j
 all:
@@ -27,7 +27,12 @@ all:
 # block and leaves the others as they are.
 build: $(addprefix build-,$(BLOCKS))
 
-build-%:
+# The Verilog-A model, compiled on every build like the sizing
+osdi:
+	mkdir -p build/osdi
+	openvaf models/rc_clamp.va -o build/osdi/rc_clamp.osdi
+
+build-%: osdi
 	$(TCLSH) bin/clampsize spec/$*.tcl --out build/$*
 	rm -f build/layout/$*.mag build/layout/$*.gds
 	TILE_COUNTS=build/$*/counts.tcl TILE_OUT=build/layout \
