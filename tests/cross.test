@@ -252,11 +252,11 @@ test run-no-figure {a run that printed no figure fails, naming its folder, and l
 } -result [list "ngspice printed no timer_v in [file join [temporaryDirectory] runs no_figure]" 0 \
     "[file join [temporaryDirectory] runs no_figure result.tsv]: no result, the run failed: ngspice printed no timer_v in [file join [temporaryDirectory] runs no_figure]"]
 
-test run-nan {a run that printed nan fails, naming its log} -body {
+test run-nan {a run that printed nan fails, naming its run folder} -body {
     set folder [file join [makeDirectory runs] nan]
     list [failure {cross::run_point [file join $cases prints_nan.spice] timer_v fs_high_27 \
         [file join $cases one_resistor.spice] $folder}] [file exists [file join $folder result.tsv]]
-} -result [list "[file join [temporaryDirectory] runs nan run.log]: timer_v = nan is not a finite number" 0]
+} -result [list "ngspice printed timer_v = nan in [file join [temporaryDirectory] runs nan]" 0]
 
 # Checks that cannot run
 test run-no-ngspice {without ngspice on the PATH a run fails and leaves no result} -body {

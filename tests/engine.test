@@ -565,6 +565,17 @@ test series-not-number {a printed value that is no number is refused} -body {
     string match "ngspice printed vdd_peak_v = 3.1V in *garbled" $message
 } -result 1
 
+test series-nan {a peak printed as nan or inf is refused, not compared} -body {
+    set refused {}
+    foreach value {nan -nan inf} {
+        set folder [makeDirectory not_finite_$value]
+        makeFile "edge_uh = 7.5\nvdd_peak_v = $value\n" [file join $folder run.log]
+        lappend refused [catch {clampsize::bench_series $folder {edge_uh vdd_peak_v}}] \
+            [catch {clampsize::bench_result $folder {vdd_peak_v}}]
+    }
+    set refused
+} -result {1 1 1 1 1 1}
+
 test series-missing {a figure never printed is refused} -body {
     set folder [makeDirectory unprinted]
     makeFile "edge_uh = 7.5\n" [file join $folder run.log]

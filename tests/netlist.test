@@ -131,6 +131,14 @@ test garbled-width {a clamp width that is no number is named} -body {
     sizing_error $sizing
 } -result {sizing: clamp.w: expected a positive number, got '2k0'}
 
+test nan-width {a clamp width of nan or inf is refused, since every comparison with nan is false} -body {
+    lmap value {nan inf} {
+        set sizing [first_sizing]
+        dict set sizing clamp w $value
+        sizing_error $sizing
+    }
+} -result {{sizing: clamp.w: expected a positive number, got 'nan'} {sizing: clamp.w: expected a positive number, got 'inf'}}
+
 test negative-length {a negative length is refused} -body {
     set sizing [first_sizing]
     dict set sizing restorer l -0.35

@@ -486,8 +486,8 @@ namespace eval clampsize {
             ".subckt $cell VDD VSS" ".model ${cell}_va rc_clamp"]
         foreach name $declared {
             set value [dict get $parameters $name]
-            if {![string is double -strict $value] || $value != $value} {
-                error "the model's parameter $name = '$value' is not a number"
+            if {![string is double -strict $value] || ![plain_number [format %.6g $value]]} {
+                error "the model's parameter $name = '$value' is not a finite number"
             }
             lappend lines "+ $name=[format %.6g $value]"
         }

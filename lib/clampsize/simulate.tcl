@@ -200,7 +200,7 @@ namespace eval clampsize {
                 error "ngspice printed no $name in $folder"
             }
             foreach value [dict get $series $name] {
-                if {![string is double -strict $value]} {
+                if {![plain_number $value]} {
                     error "ngspice printed $name = $value in $folder"
                 }
             }
@@ -219,7 +219,7 @@ namespace eval clampsize {
             if {![dict exists $figures $name]} {
                 error "ngspice printed no $name in $folder"
             }
-            if {![string is double -strict [dict get $figures $name]]} {
+            if {![plain_number [dict get $figures $name]]} {
                 error "ngspice printed $name = [dict get $figures $name] in $folder"
             }
         }

@@ -32,7 +32,7 @@ namespace eval clampsize {
     }
 
     proc positive {value key} {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![plain_number $value] || $value <= 0} {
             fail "$key: expected a positive number, got '$value'"
         }
         return [expr {double($value)}]
