@@ -301,7 +301,11 @@ namespace eval compare_va {
         set difference [expr {abs($model - $schematic)}]
         switch -- [dict get $row kind] {
             share {
-                set pass [expr {$difference <= $bound * abs($schematic)}]
+                # A schematic that gives no figure leaves no share to judge by
+                if {$schematic <= 0} {
+                    error "the schematic's figure $schematic leaves no share to compare with"
+                }
+                set pass [expr {$difference <= $bound * $schematic}]
             }
             volts {
                 set pass [expr {$difference <= $bound}]

@@ -206,6 +206,10 @@ test on-time-high {an on-time 9.9% above the schematic's passes, 10.1% misses} -
     list [judged step.on_time_us 2.0 2.198] [judged step.on_time_us 2.0 2.202]
 } -result {pass miss}
 
+test on-time-zero {a schematic on-time of 0 is an error, even with the model at 0 too} -body {
+    list [judged step.on_time_us 0 0] [judged step.on_time_us 0 0.1]
+} -result {error error}
+
 test on-time-low {an on-time 9.9% below the schematic's passes, 10.1% misses} -body {
     list [judged step.on_time_us 2.0 1.802] [judged step.on_time_us 2.0 1.798]
 } -result {pass miss}
