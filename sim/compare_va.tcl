@@ -165,7 +165,7 @@ namespace eval compare_va {
 
     # The figures of one run folder, by figure name. A run that failed,
     # printed a figure other than once (once an edge for hbm), printed no
-    # number, or ran other edges is refused.
+    # number, ran other edges or ignored a model parameter is refused.
     proc read_run {path run} {
         variable runs
         variable edges
@@ -181,6 +181,14 @@ namespace eval compare_va {
         set bench [dict get $runs $run bench]
         set names [expr {$bench eq "hbm" ? $hbm_series : [list [dict get $printed $bench]]}]
         set series [clampsize::bench_series $path $names]
+
+        # ngspice warns of a model parameter it does not know and runs the
+        # model on that parameter's default
+        foreach line [split [read_text [file join $path run.log]] \n] {
+            if {[string match -nocase "*unrecognized parameter*" $line]} {
+                error "$path: ngspice ignored a model parameter: [string trim $line]"
+            }
+        }
         dict for {name values} $series {
             foreach value $values {
                 if {![finite $value]} {

@@ -307,6 +307,16 @@ test folder-printed-twice {an on-time printed twice is an error} -body {
     judge_case [case_runs printed_twice {model step step_twice}]
 } -result {0 {compare-va: FAIL (1 errors: step.on_time_us)}}
 
+test folder-unknown-parameter {a run whose log says ngspice ignored a model parameter is an error} -body {
+    judge_case [case_runs unknown_parameter {model step step_unrecognized}]
+} -result {0 {compare-va: FAIL (1 errors: step.on_time_us)}}
+
+test folder-unknown-parameter-reason {the ignored parameter's line is named} -body {
+    set folder [case_runs unknown_parameter_reason {model step step_unrecognized}]
+    catch {compare_va::read_run [file join $folder model step] step} message
+    string map [list [file join $folder model step] RUN] $message
+} -result {RUN: ngspice ignored a model parameter: unrecognized parameter (trip_widht) - ignored}
+
 test folder-no-conditions {runs without their conditions are refused} -body {
     set folder [case_runs no_conditions {} conditions.tsv]
     failure {judge_case $folder}
