@@ -85,23 +85,23 @@ The design review of the plan raised nineteen findings, DR1 to DR11 in its first
    * - DR15
      - a Verilog-A clamp without a gate node misses the 2 kV peak by 0.68 V
      - medium
-     - none yet: the Verilog-A model is not built (signoff/pending, views:verilog_a)
-     - none yet
+     - models/rc_clamp.va has a gate node charged by the last stage's drive from the tables and loaded by the gate's capacitance to VSS as a C(v) fit and its coupling to VDD, both from AC runs of the schematic with the gate held from 0 to 2 V. A single capacitance taken at one gate bias put the 2 kV fast-edge peak anywhere from 2.6 to 4.0 V against the schematic's 3.07 V, depending on the bias, so the gate's C(v) is fitted over its swing
+     - ``make compare-va``, the four hbm rows (2 and 4 kV, both edges, within 0.15 V), run in ``make test``; the fault va_inverter_sense_swapped
    * - DR16
      - a switch at a fixed threshold in the model false-triggers on the power-up ramp
      - medium
-     - none yet: the Verilog-A model is not built
-     - none yet
+     - the model's first stage switches at a threshold that is a line over VDD, fitted by the engine through the trip bench on the schematic at 0.6, 0.8 and 1.0 of the specification's VDD
+     - ``make compare-va``, the ramp row (both views under the ramp row's 1 mA); the fit's residual in the engine's report
    * - DR17
      - the model's temperature term goes unchecked at 27 C, and the typical model's on-time is too long to plan with
      - medium
-     - none yet: the Verilog-A model is not built; doc/sizing.md already names the engine's ff_hot on-time with the model card's R
-     - none yet
+     - the model's timer R is the ngspice R times 1 + tc1 dT + tc2 dT^2 of the kit's resbody card (tnom 25 C); the datasheet names the engine's ff_hot on-time with the model card's R as the one to plan with, not the typical model's
+     - tests/model.test, model-timer-temperature (the compiled model's R at -40, 27 and 125 C against the card within 2%; a sign error in tc1 or in dT misses by 27% at -40 C and 63% at 125 C)
    * - DR18
      - the installed OpenVAF takes neither tables nor array parameters
      - low
-     - none yet: the Verilog-A model is not built
-     - none yet
+     - every fitted quantity of models/rc_clamp.va is a closed form with scalar parameters: one form of ID for the four devices, a floor plus a tanh step for each C(v), and a line for the threshold. The engine fits them with Nelder-Mead and refuses the view when a residual is past its bound
+     - the engine's report, section Verilog-A view, gives each fit's residual and bound; tests/model.test holds the fits and their bounds
    * - DR19
      - with the 1.5 uH edge (2.0 ns) the block signed off on the 7.5 uH edge reached 4.13 V at 2 kV and ss_hot
      - high

@@ -11,6 +11,7 @@ namespace eval compare_va {
         model build/clamp_1v2/clamp_1v2_va.spice
     }
     variable source models/rc_clamp.va
+    variable fits build/clamp_1v2/model_fits.tcl
     variable spec spec/clamp_1v2.tcl
     variable limits signoff/clamp_1v2.limits.toml
     variable folder build/compare_va
@@ -103,6 +104,21 @@ namespace eval compare_va {
             error "$osdi is older than $source; run make build first"
         }
         return $osdi
+    }
+
+    # The engine writes the view even when a fit misses its bound, so that
+    # a build of a broken sizing still goes on to the sign-off; the
+    # comparison refuses such a view here.
+    proc check_fits {path} {
+        if {![file isfile $path]} {
+            error "no $path, the fits of the model's parameters; run make build first"
+        }
+        if {[catch {clampsize::read_dict_file $path} fits] || ![dict exists $fits misses]} {
+            error "$path: no list of the fits that miss their bounds"
+        }
+        if {[llength [dict get $fits misses]]} {
+            error "$path: the fits miss their bounds: [join [dict get $fits misses] {; }]"
+        }
     }
 
     # The ramp row of the limits, found by its figure
@@ -545,7 +561,9 @@ namespace eval compare_va {
     proc command_check {} {
         variable views
         variable source
+        variable fits
         set osdi [check_inputs [dict get $views schematic] [dict get $views model] $source]
+        check_fits $fits
         puts "compare-va: both netlists found, [file tail $osdi] is not older than $source"
     }
 
@@ -555,7 +573,9 @@ namespace eval compare_va {
         variable spec
         variable corner
         variable folder
+        variable fits
         check_inputs [dict get $views schematic] [dict get $views model] $source
+        check_fits $fits
         set vdd [vdd $spec]
         file delete -force $folder
         set lines [lmap {key value} $corner {string cat $key \t $value}]

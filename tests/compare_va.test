@@ -173,6 +173,31 @@ test check-osdi-older {an .osdi a second older than the .va is refused, naming b
 } -result "[file join [temporaryDirectory] osdi_older rc_clamp.osdi] is older than [file join [temporaryDirectory] osdi_older rc_clamp.va]; run make build first"
 
 # Ramp limit
+# Fits of the view's parameters
+proc fits_file {name text} {
+    set path [file join [makeDirectory fits_$name] model_fits.tcl]
+    write_file $path $text
+    return $path
+}
+
+test fits-none-missed {a view whose fits all hold is taken} -body {
+    compare_va::check_fits [fits_file held "# fits\nfits {clamp {rms 0.06 max 0.3}}\nmisses {}\n"]
+} -result {}
+
+test fits-missed {a view with a fit past its bound is refused, naming the fit} -body {
+    set path [fits_file missed "fits {gate {max 0.088}}\nmisses {{gate max residual 0.088 is past its bound 0.05}}\n"]
+    failure {compare_va::check_fits $path}
+} -result {*: the fits miss their bounds: gate max residual 0.088 is past its bound 0.05} -match glob
+
+test fits-missing {no fits file is refused} -body {
+    failure {compare_va::check_fits [file join [makeDirectory fits_none] model_fits.tcl]}
+} -result {no *model_fits.tcl, the fits of the model's parameters; run make build first} -match glob
+
+test fits-garbled {a fits file without its list of misses, or no dict, is refused} -body {
+    list [failure {compare_va::check_fits [fits_file no_list "fits {}\n"]}] \
+        [failure {compare_va::check_fits [fits_file odd "fits {} misses\n"]}]
+} -result {{*: no list of the fits that miss their bounds} {*: no list of the fits that miss their bounds}} -match glob
+
 test ramp-limit-locked {the ramp limit is the max of the locked ramp row} -body {
     set ramp
 } -result {name ramp_clamp_current limit 1.0 unit mA}

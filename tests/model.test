@@ -385,7 +385,7 @@ test fit-trip-garbled {a word, a NaN, an empty value or a unit fails} -body {
     lmap pair {{0.96 abc} {0.96 NaN} {0.96 {}} {0.96V 0.48} {0.96}} {
         failure {clampsize::fit_trip [list {0.72 0.40} $pair {1.2 0.56}]}
     }
-} -result {{switching threshold 'abc' at '0.96' is not a number} {switching threshold 'NaN' at '0.96' is not a number} {switching threshold '' at '0.96' is not a number} {switching threshold '0.96V' at '0.96V' is not a number} {switching threshold '' at '0.96' is not a number}}
+} -result {{switching threshold 'abc' at '0.96' is not a number} {switching threshold 'NaN' at '0.96' is not a number} {switching threshold '' at '0.96' is not a number} {supply '0.96V' of a trip run is not a number} {switching threshold '' at '0.96' is not a number}}
 
 # Compiled model against the closed form
 
@@ -531,6 +531,17 @@ test model-declared-none {a .va that declares no parameter fails} -body {
     set path [makeFile "module rc_clamp(VDD, VSS);\n    inout VDD, VSS;\nendmodule" no_parameter.va]
     failure {clampsize::model_declared $path}
 } -result "[file join [temporaryDirectory] no_parameter.va] declares no parameter"
+
+test model-declared-other-forms {two parameters on a line, an integer parameter or one split over lines fail} -body {
+    lmap {name text} {
+        comma "parameter real a = 1.0, b = 2.0;"
+        integer "parameter integer stages = 1;"
+        split "parameter real a =\n    1.0;"
+    } {
+        set path [makeFile "module rc_clamp(VDD, VSS);\n    $text\nendmodule" declared_$name.va]
+        string match "*cannot read the declaration*" [failure {clampsize::model_declared $path}]
+    }
+} -result {1 1 1}
 
 test model-netlist-unknown {a parameter the .va does not declare is refused} -body {
     failure {clampsize::model_netlist clamp_1v2 {r_flat 1e5 tc1 0 r_flatt 1e5} rc_clamp.osdi test {r_flat tc1}}

@@ -250,20 +250,22 @@ namespace eval clampsize {
         set sxy 0.0
         foreach pair $pairs {
             lassign $pair vdd threshold
-            foreach value [list $vdd $threshold] {
-                if {![plain_number $value]} {
-                    error "switching threshold '$value' at '$vdd' is not a number"
-                }
+            if {![plain_number $vdd]} {
+                error "supply '$vdd' of a trip run is not a number"
+            }
+            if {![plain_number $threshold]} {
+                error "switching threshold '$threshold' at '$vdd' is not a number"
             }
             set sx [expr {$sx + $vdd}]
             set sy [expr {$sy + $threshold}]
             set sxx [expr {$sxx + $vdd * $vdd}]
             set sxy [expr {$sxy + $vdd * $threshold}]
         }
-        set spread [expr {$count * $sxx - $sx * $sx}]
-        if {$spread <= 0} {
+        # Rounding leaves the spread of equal supplies a little above 0
+        if {[llength [lsort -unique -real [lmap pair $pairs {lindex $pair 0}]]] < 2} {
             error "a line through the switching threshold needs two different supplies"
         }
+        set spread [expr {$count * $sxx - $sx * $sx}]
         set slope [expr {($count * $sxy - $sx * $sy) / $spread}]
         set offset [expr {($sy - $slope * $sx) / $count}]
         set largest 0.0
@@ -286,7 +288,7 @@ namespace eval clampsize {
                 error "the fit of $key reports no $measure residual"
             }
             set value [dict get $fit $measure]
-            if {![string is double -strict $value] || !($value <= $bound)} {
+            if {![string is double -strict $value] || !($value >= 0 && $value <= $bound)} {
                 lappend misses "$key $measure residual $value is past its bound $bound"
             }
         }
@@ -457,8 +459,17 @@ namespace eval clampsize {
         set channel [open $path r]
         set text [read $channel]
         close $channel
-        set names [regexp -all -inline -line {^\s*parameter\s+real\s+([A-Za-z_][A-Za-z0-9_]*)\s*=} $text]
-        set declared [lmap {whole name} $names {set name}]
+        # One real a line, so that no declaration goes unseen
+        set declared {}
+        foreach line [split $text \n] {
+            if {![regexp {^\s*parameter\M} $line]} {
+                continue
+            }
+            if {![regexp {^\s*parameter\s+real\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*[^,;]+;\s*(//.*)?$} $line -> name]} {
+                error "$path: cannot read the declaration '[string trim $line]'; declare one real parameter a line"
+            }
+            lappend declared $name
+        }
         if {![llength $declared]} {
             error "$path declares no parameter"
         }
@@ -486,13 +497,22 @@ namespace eval clampsize {
             ".subckt $cell VDD VSS" ".model ${cell}_va rc_clamp"]
         foreach name $declared {
             set value [dict get $parameters $name]
-            if {![string is double -strict $value] || ![plain_number [format %.6g $value]]} {
-                error "the model's parameter $name = '$value' is not a finite number"
+            if {![plain_number $value]} {
+                error "the model's parameter $name = '$value' is not a number"
             }
             lappend lines "+ $name=[format %.6g $value]"
         }
         lappend lines "Nclamp VDD VSS timer gate ${cell}_va" ".ends $cell"
         return [join $lines \n]\n
+    }
+
+    # Residuals of each fit and the misses, as bin/clampsize writes them
+    proc model_fits {view} {
+        set fits [dict create]
+        dict for {key fit} [dict get $view fits] {
+            dict set fits $key [dict remove $fit parameters]
+        }
+        return [dict create fits $fits misses [dict get $view misses]]
     }
 
     # Report section of the view's fits
@@ -526,6 +546,9 @@ namespace eval clampsize {
             set rms [expr {[dict exists $fit rms] ? [format %.3f [dict get $fit rms]] : "-"}]
             set unit [expr {$key eq "trip" ? " V" : ""}]
             lappend lines "| $words | [dict get $fit points] | $window | $rms | [format %.3f [dict get $fit max]]$unit | [join [lmap {name value} $bound {string cat "$name $value"}] {, }]$unit |"
+        }
+        if {[llength [dict get $view misses]]} {
+            lappend lines "" "Fits past their bounds, which make compare-va refuses: [join [dict get $view misses] {; }]."
         }
         lappend lines "" "Switching threshold of the trip runs: [join [lmap pair [dict get $view trips] {format {%.3f V at VDD %s V} [lindex $pair 1] [lindex $pair 0]}] {, }]."
         return [join $lines \n]\n

@@ -23,7 +23,7 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 | `make cross` | leak, standby and step on the extracted block at sf and fs with res high and low, and leak at twice the specification's leak at sf and fs with res high at -40 C, judged against the specification and written to doc/cross_clamp_1v2.md (outside CI) |
 | `make compare-va` | runs the step, ramp and leak benches and the hbm bench at 2 and 4 kV on the schematic and on the Verilog-A view of clamp_1v2, at tt with the specification's VDD, CLAMPSIZE_JOBS runs at a time. The view must give the schematic's on-time within 10%, its peak VDD within 0.15 V at each level and edge and its timer node under leak within 20 mV, and the ramp current of both views must stay under the ramp row of the limits. Prints the table and writes build/compare_va/compare.md; refuses to run when either netlist or models/rc_clamp.va is missing, or the .osdi that the view loads is missing or older than models/rc_clamp.va |
 | `make datasheet` | writes doc/clamp_1v2.md and its plots in doc/clamp_1v2/ from the sign-off run that `make test` left, the engine's sizing, `make cross` and `make mc`, after waveform runs of its own on the extracted block in build/datasheet; fails naming any input that is missing, garbled or not made from the built layout (outside CI) |
-| `bin/clampsize spec/clamp_1v2.tcl` | sizes the block: build/clamp_1v2/sizing.tcl, counts.tcl, clamp_1v2.spice and report.md; its closing runs use as many cores as `nproc` gives, or CLAMPSIZE_JOBS. It then fits the Verilog-A view's parameters to the tt tables and to trip and AC runs of the schematic, refuses a fit past its bound, and writes build/clamp_1v2/clamp_1v2_va.spice (a subcircuit clamp_1v2 with the same ports and internal node names, so every bench runs on it) and the fits' section of report.md |
+| `bin/clampsize spec/clamp_1v2.tcl` | sizes the block: build/clamp_1v2/sizing.tcl, counts.tcl, clamp_1v2.spice and report.md; its closing runs use as many cores as `nproc` gives, or CLAMPSIZE_JOBS. It then fits the Verilog-A view's parameters to the tt tables and to trip and AC runs of the schematic and writes build/clamp_1v2/clamp_1v2_va.spice (a subcircuit clamp_1v2 with the same ports and internal node names, so every bench runs on it), the fits' residuals in model_fits.tcl (a fit past its bound is printed and makes `make compare-va` refuse the view, while the build goes on so that a fault's sign-off still runs) and their section of report.md |
 | `make check-guard-ring` | checks that a closed p+ ring tied to VSS, at least as wide as drawn, surrounds every clamp finger of build/layout/clamp_1v2.mag |
 
 `make test` is what CI runs through .ci/run.
