@@ -11,16 +11,21 @@ datasheet_makefile := $(lastword $(MAKEFILE_LIST))
 
 DATASHEET_WAVES := hbm_2kv hbm_4kv step ramp
 DATASHEET_RUNS := $(DATASHEET_WAVES:%=build/datasheet/run/%/figures.tsv)
+DATASHEET_SPEEDS := speed_model speed_schematic speed_extracted
+DATASHEET_TIMED := $(DATASHEET_SPEEDS:%=build/datasheet/run/%/figures.tsv)
 
-.PHONY: datasheet datasheet-runs
+.PHONY: datasheet datasheet-runs datasheet-timed
 
 # From scratch every time. The inputs are read before any run, so that a
 # missing one stops the target at once; the waveform runs go on in parallel
-# under make -j, one single-threaded ngspice each.
+# under make -j, one single-threaded ngspice each. The timed runs go one at
+# a time after them, even under make -j, so that none of them shares the
+# machine with another run of ours.
 datasheet:
 	rm -rf build/datasheet
 	$(TCLSH) sim/datasheet.tcl check
 	$(MAKE) --no-print-directory -f $(datasheet_makefile) TCLSH='$(TCLSH)' datasheet-runs
+	$(MAKE) --no-print-directory -j1 -f $(datasheet_makefile) TCLSH='$(TCLSH)' datasheet-timed
 	@if $(PYTHON) -c 'import matplotlib' 2>/dev/null; then \
 		python='$(PYTHON)'; \
 	else \
@@ -35,6 +40,8 @@ datasheet:
 	$(TCLSH) sim/datasheet.tcl write
 
 datasheet-runs: $(DATASHEET_RUNS)
+
+datasheet-timed: $(DATASHEET_TIMED)
 
 build/datasheet/run/%/figures.tsv:
 	$(TCLSH) sim/datasheet.tcl run $*

@@ -1,4 +1,4 @@
-# Datasheet of clamp_1v2 from its sign-off, sizing, make cross and make mc: tclsh sim/datasheet.tcl check | run WAVE | write
+# Datasheet of clamp_1v2 from its sign-off, sizing, make cross, make mc and make compare-va: tclsh sim/datasheet.tcl check | run RUN | write
 
 set datasheet_root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $datasheet_root lib]
@@ -7,6 +7,7 @@ package require csv
 package require json
 package require sha256
 source [file join $datasheet_root sim mc.tcl]
+source [file join $datasheet_root sim compare_va.tcl]
 
 namespace eval datasheet {
     variable root $::datasheet_root
@@ -28,12 +29,15 @@ namespace eval datasheet {
         mc build/mc/summary.md
         mc_on_time build/mc/on_time.tsv
         mc_threshold build/mc/threshold.tsv
+        model build/clamp_1v2/clamp_1v2_va.spice
+        compare build/compare_va/compare.md
     }
     variable makers {
         values {make test} table {make test} signoff {make test} extracted {make test}
         report {make test} sizing {make test} counts {make test} predicted {make test}
         schematic {make test} layout {make test}
         cross {make cross} mc {make mc RUNS=N} mc_on_time {make mc RUNS=N} mc_threshold {make mc RUNS=N}
+        model {make test} compare {make compare-va}
     }
     variable limits signoff/clamp_1v2.limits.toml
     variable folder build/datasheet
@@ -98,6 +102,70 @@ namespace eval datasheet {
         }
     }
     variable pictures {hbm.png step.png ramp.png standby.png on_time_mismatch.png trip_mismatch.png}
+
+    # Verilog-A view: its source, and what each of its parameters is
+    variable source models/rc_clamp.va
+    variable model_words {
+        r_flat {Ohm "timer resistor without its temperature terms, the tables' R of its segments at res nom"}
+        tc1 {1/C "first-order temperature coefficient of the timer resistor, from the model card"}
+        tc2 {1/C2 "second-order temperature coefficient of the timer resistor, from the model card"}
+        tnom {C "temperature at which tc1 and tc2 leave R unchanged"}
+        cap_units {- "timer capacitor units in parallel"}
+        cap_floor {F "C(v) of one timer capacitor unit below its step"}
+        cap_step {F "rise of one unit's C(v) as its channel forms"}
+        cap_v0 {V "timer voltage at the middle of the step"}
+        cap_width {V "width of the step"}
+        timer_load {F "gate capacitance of the first stage on the timer node"}
+        trip_offset {V "first stage threshold extrapolated to a VDD of 0"}
+        trip_slope {- "rise of the threshold per volt of VDD"}
+        trip_width {V "width of the switch around its threshold, set and not fitted"}
+        vtherm {V "thermal voltage of the device fits, at 27 C"}
+        gate_floor {F "clamp gate to VSS, C(v) below its step"}
+        gate_step {F "rise of the gate's C(v)"}
+        gate_v0 {V "gate voltage at the middle of the step"}
+        gate_width {V "width of the step"}
+        gate_vdd {F "clamp gate to VDD, the coupling"}
+        supply {F "VDD to VSS besides the gate"}
+    }
+    # Device fits, one column a device and one row a parameter
+    variable model_devices {
+        up {last stage pull-up}
+        down {last stage pull-down}
+        restorer restorer
+        clamp clamp
+    }
+    variable device_words {
+        w {um "total width"}
+        is {A/um "current scale of the fit"}
+        vt {V "threshold"}
+        n {- "subthreshold slope factor"}
+        theta1 {1/V "mobility reduction"}
+        theta2 {1/V2 "mobility reduction, second order"}
+        sigma {- "threshold shift per volt of VDS"}
+        lambda {1/V "output conductance"}
+        kappa {- "shortening of the saturation voltage"}
+        vlambda {V "overdrive over which the output conductance falls"}
+    }
+
+    # Rows of the engine's fits in its report section, as the engine words them
+    variable view_section "Verilog-A view"
+    variable view_fits {
+        clamp {clamp ID table}
+        up {last stage pull-up ID table}
+        down {last stage pull-down ID table}
+        restorer {restorer ID table}
+        capacitor {timer capacitor unit C(v) table}
+        gate {clamp gate C(v), AC runs of the schematic}
+        trip {first stage threshold, trip runs of the schematic}
+    }
+
+    # Timed runs of the hbm bench at tt, one a netlist, information only
+    variable speeds {
+        speed_model {netlist model words "Verilog-A view"}
+        speed_schematic {netlist schematic words schematic}
+        speed_extracted {netlist extracted words "extracted block"}
+    }
+    variable speed_bench {bench hbm hbm_kv 4 corner tt}
 
     proc read_text {path} {
         set channel [open $path r]
@@ -493,7 +561,8 @@ namespace eval datasheet {
     }
 
     proc read_engine {corners} {
-        set sections [markdown_tables [read_text [need report]]]
+        set text [read_text [need report]]
+        set sections [markdown_tables $text]
         set engine [dict create \
             sizing [dict_input sizing clampsize::read_sizing] \
             counts [dict_input counts clampsize::read_counts] \
@@ -522,7 +591,78 @@ namespace eval datasheet {
         set row [report_row $sections Layout "cell area,*"]
         dict set engine layout [dict create box [string range [lindex $row 0] [string length "cell area, "] end] \
             area [quantity [cell $row 1 "tiled area"] um2 "the tiled cell area"]]
+        dict set engine view [read_view_fits $text $sections]
         return $engine
+    }
+
+    # "rms 0.1, max 0.4" or "max 0.01 V" -> rms 0.1 max 0.4
+    proc fit_bound {text what} {
+        set bound {}
+        foreach part [split $text ,] {
+            if {![regexp {^\s*(rms|max) (\S+)( V)?\s*$} $part -> measure value] || ![clampsize::plain_number $value]
+                    || [dict exists $bound $measure]} {
+                error "[shown report]: the bound of the fit of $what reads '$text'"
+            }
+            dict set bound $measure $value
+        }
+        if {![dict size $bound]} {
+            error "[shown report]: the fit of $what has no bound"
+        }
+        return $bound
+    }
+
+    # The engine's fits of the Verilog-A view and its trip runs. A residual
+    # on its bound is within it.
+    proc read_view_fits {text sections} {
+        variable view_section
+        variable view_fits
+        if {![dict exists $sections $view_section]} {
+            error "[shown report] has no section '$view_section'; run make test again"
+        }
+        set fits {}
+        dict for {key words} $view_fits {
+            set row [report_row $sections $view_section $words]
+            if {[llength $row] != 6} {
+                error "[shown report]: the fit of $words has [llength $row] cells, expected 6"
+            }
+            lassign $row - points window rms largest bound
+            if {![string is integer -strict $points] || $points < 1} {
+                error "[shown report]: the fit of $words reads '$points' points"
+            }
+            set unit [expr {[regsub { V$} $largest {} largest] ? " V" : ""}]
+            foreach {measure value} [list rms $rms largest $largest] {
+                if {!($measure eq "rms" && $value eq "-") && ![clampsize::plain_number $value]} {
+                    error "[shown report]: the $measure residual of $words reads '$value', not a number"
+                }
+            }
+            set bound [fit_bound $bound $words]
+            set within 1
+            dict for {measure limit} $bound {
+                set value [expr {$measure eq "rms" ? $rms : $largest}]
+                if {![clampsize::plain_number $value]} {
+                    error "[shown report]: the fit of $words is bound in $measure and reports none"
+                }
+                if {$value > $limit} {
+                    set within 0
+                }
+            }
+            dict set fits $key [dict create words $words points $points window $window rms $rms \
+                largest $largest unit $unit bound $bound within $within]
+        }
+
+        set found [regexp -all -inline -line {^Switching threshold of the trip runs: (.*)\.$} $text]
+        if {[llength $found] != 2} {
+            error "[shown report]: expected one line of the switching threshold of the trip runs, found [expr {[llength $found] / 2}]"
+        }
+        set trips {}
+        foreach part [split [lindex $found 1] ,] {
+            if {![regexp {^\s*(\S+) V at VDD (\S+) V\s*$} $part -> threshold vdd]
+                    || ![clampsize::plain_number $threshold] || ![clampsize::plain_number $vdd]} {
+                error "[shown report]: cannot read the trip run '[string trim $part]'"
+            }
+            lappend trips [list $vdd $threshold]
+        }
+        return [dict create fits $fits trips $trips]
     }
 
     # Instances of the engine's netlist: name -> nets model and parameters in lower case
@@ -677,6 +817,208 @@ namespace eval datasheet {
         }
     }
 
+    # An input made from another must not be older than it
+    proc check_after {name reference} {
+        variable makers
+        if {[file mtime [need $name]] < [file mtime [need $reference]]} {
+            error "[shown $name] is older than [shown $reference]; run [dict get $makers $name] again"
+        }
+    }
+
+    # Verilog-A view
+
+    # Parameters of the view's netlist in file order. Each must be declared
+    # by the model's source, and each declared one given, because ngspice
+    # runs a parameter left out on its default.
+    proc read_model {cell} {
+        variable root
+        variable source
+        set shown [shown model]
+        set declared [clampsize::model_declared [file join $root $source]]
+        set lines [split [read_text [need model]] \n]
+        set models {}
+        set instances {}
+        set parameters {}
+        set inside 0
+        set number 0
+        set subckt 0
+        foreach line $lines {
+            incr number
+            set line [string trim $line]
+            if {[string index $line 0] eq "+" && $inside} {
+                if {![regexp {^\+\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]
+                        || ![clampsize::plain_number $value]} {
+                    error "$shown line $number: cannot read '[string range $line 0 80]'"
+                }
+                if {[dict exists $parameters $name]} {
+                    error "$shown gives $name twice"
+                }
+                dict set parameters $name $value
+                continue
+            }
+            set inside 0
+            if {[regexp -nocase {^\.model\s+(\S+)\s+rc_clamp$} $line -> model]} {
+                lappend models $model
+                set inside 1
+            } elseif {[regexp -nocase {^\.subckt\s+(\S+)\s+VDD\s+VSS$} $line -> name] && $name eq $cell} {
+                set subckt 1
+            } elseif {[regexp -nocase {^N\S*\s+VDD\s+VSS\s+timer\s+gate\s+(\S+)$} $line -> model]} {
+                lappend instances $model
+            }
+        }
+        if {!$subckt} {
+            error "$shown: no .subckt $cell VDD VSS"
+        }
+        if {[llength $models] != 1} {
+            error "$shown: expected one .model of rc_clamp, found [llength $models]"
+        }
+        if {$instances ne $models} {
+            error "$shown: expected one instance of [lindex $models 0] on VDD, VSS, timer and gate, found [llength $instances]"
+        }
+        dict for {name value} $parameters {
+            if {$name ni $declared} {
+                error "$shown: $source declares no parameter $name"
+            }
+        }
+        foreach name $declared {
+            if {![dict exists $parameters $name]} {
+                error "$shown has no value of the parameter $name of $source"
+            }
+        }
+        check_after model schematic
+        return $parameters
+    }
+
+    # Rows of the view's parameters: {scalars devices}, scalars as
+    # {name value unit words}, devices as {suffix unit words values...}
+    # in the order of model_devices
+    proc model_rows {parameters} {
+        variable model_words
+        variable model_devices
+        variable device_words
+        variable generator
+        set scalars {}
+        set grid {}
+        set suffixes {}
+        dict for {name value} $parameters {
+            if {[dict exists $model_words $name]} {
+                lassign [dict get $model_words $name] unit words
+                lappend scalars [list $name $value $unit $words]
+                continue
+            }
+            if {![regexp {^([a-z]+)_([a-z0-9]+)$} $name -> device suffix]
+                    || ![dict exists $model_devices $device] || ![dict exists $device_words $suffix]} {
+                error "the parameter $name of [shown model] has no description in $generator"
+            }
+            dict set grid $suffix $device $value
+            if {$suffix ni $suffixes} {
+                lappend suffixes $suffix
+            }
+        }
+        set devices {}
+        foreach suffix $suffixes {
+            lassign [dict get $device_words $suffix] unit words
+            set row [list $suffix $unit $words]
+            foreach device [dict keys $model_devices] {
+                if {![dict exists $grid $suffix $device]} {
+                    error "[shown model] has no ${device}_$suffix"
+                }
+                lappend row [dict get $grid $suffix $device]
+            }
+            lappend devices $row
+        }
+        return [list $scalars $devices]
+    }
+
+    # make compare-va's table: its date and commit, one record a figure,
+    # the reasons of figures that could not be judged, and its result line
+    proc read_compare {limits} {
+        set shown [shown compare]
+        set lines [split [read_text [need compare]] \n]
+        if {![regexp {^Generated by sim/compare_va\.tcl \(`make compare-va`\) on (\d{4}-\d\d-\d\d \d\d:\d\d UTC) from commit ([0-9a-f]+(\+changes)?)\.$} \
+                [lindex $lines 0] -> date commit]} {
+            error "$shown: the first line names no date and commit of its run, found '[string range [lindex $lines 0] 0 80]'"
+        }
+        set header {figure unit schematic model difference tolerance verdict}
+        set records {}
+        set reasons {}
+        set results {}
+        set seen 0
+        set number 0
+        foreach line $lines {
+            incr number
+            if {[regexp {^Result: `(.*)`$} $line -> result]} {
+                lappend results $result
+                continue
+            }
+            if {[regexp {^- (\S+): (.+)$} $line -> name reason]} {
+                dict set reasons $name $reason
+                continue
+            }
+            if {![string match |* $line]} continue
+            set cells [lmap cell [split [string trim [string trim $line] |] |] {string trim $cell}]
+            if {!$seen} {
+                if {$cells ne $header} {
+                    error "$shown: expected the header [join $header {, }], found '[string range $line 0 80]'"
+                }
+                set seen 1
+                continue
+            }
+            if {[regexp {^-+$} [lindex $cells 0]]} continue
+            if {[llength $cells] != [llength $header]} {
+                error "$shown line $number: garbled row '[string range $line 0 80]'"
+            }
+            set record {}
+            foreach key $header cell $cells {
+                dict set record $key $cell
+            }
+            set verdict [dict get $record verdict]
+            set judged [expr {$verdict in {pass miss}}]
+            if {$verdict ni {pass miss error info}} {
+                error "$shown line $number: [dict get $record figure] has the verdict '$verdict'"
+            }
+            foreach key {schematic model difference} {
+                set value [dict get $record $key]
+                if {![clampsize::plain_number $value] && ($judged || $value ne "-")} {
+                    error "$shown line $number: the $key of [dict get $record figure] is '$value', not a number"
+                }
+            }
+            if {[dict exists $records [dict get $record figure]]} {
+                error "$shown gives [dict get $record figure] twice"
+            }
+            dict set records [dict get $record figure] $record
+        }
+        if {!$seen} {
+            error "$shown: no table with the header [join $header {, }]"
+        }
+
+        set expected [lmap row [compare_va::figures [compare_va::ramp_limit $limits]] {dict get $row name}]
+        lappend expected $compare_va::timed.wall_s
+        foreach name $expected {
+            if {![dict exists $records $name]} {
+                error "$shown has no row of $name"
+            }
+        }
+        foreach name [dict keys $records] {
+            if {$name ni $expected} {
+                error "$shown: $name is no figure of make compare-va"
+            }
+        }
+        if {[llength $results] != 1} {
+            error "$shown: expected one result line, found [llength $results]"
+        }
+        set result [lindex $results 0]
+        set follows [compare_va::last_line [lmap record [dict values $records] {
+            dict create name [dict get $record figure] verdict [dict get $record verdict]
+        }]]
+        if {$result ne $follows} {
+            error "$shown: its result '$result' does not follow from its table, which gives '$follows'"
+        }
+        check_after compare schematic
+        check_after compare model
+        return [dict create date $date commit $commit records $records reasons $reasons result $result]
+    }
+
     # Records {bench corner figure value limit verdict} of make cross
     proc read_cross {} {
         set shown [shown cross]
@@ -805,6 +1147,9 @@ namespace eval datasheet {
         set devices [device_rows $engine [read_schematic]]
         set nets [net_rows]
         set cross [cross_summary [read_cross] $rows]
+        set model [read_model [dict get $engine counts cell]]
+        set compare [read_compare $limits_path]
+        set model_table [model_rows $model]
 
         need mc
         check_newer mc
@@ -813,7 +1158,7 @@ namespace eval datasheet {
             dict set mc $name [read_samples $name]
         }
         return [dict create corners $corners rows $rows judged $judged signoff $signoff engine $engine \
-            devices $devices nets $nets cross $cross mc $mc \
+            devices $devices nets $nets cross $cross mc $mc model $model model_table $model_table compare $compare \
             dates [dict create signoff [run_date signoff] cross [run_date cross] mc [run_date mc]]]
     }
 
@@ -982,6 +1327,68 @@ namespace eval datasheet {
         return "$wave at $corner: [join [lmap {key values} $series {string cat $key " = " $values}] {, }]"
     }
 
+    # One timed hbm run on one netlist. Its wall time, start to exit of
+    # ngspice, is the runner's and judges nothing; a run that fails or
+    # prints no peaks fails all the same.
+    proc run_speed {name} {
+        variable root
+        variable speeds
+        variable speed_bench
+        variable folder
+        variable source
+        if {![dict exists $speeds $name]} {
+            error "unknown timed run '$name', expected one of [dict keys $speeds]"
+        }
+        set netlist [dict get $speeds $name netlist]
+        set data [load]
+        set corner [dict get $speed_bench corner]
+        if {![dict exists $data corners $corner]} {
+            error "the limits have no corner $corner for the timed runs"
+        }
+        set conditions [dict get $data corners $corner]
+        if {$netlist eq "model"} {
+            compare_va::check_inputs [path schematic] [path model] [file join $root $source]
+        }
+
+        set run [file join $folder run $name]
+        file delete -force $run
+        file mkdir $run
+        set seconds [file join $run seconds.txt]
+        set parameters [dict create vdd [dict get $conditions vdd] hbm_kv [dict get $speed_bench hbm_kv]]
+        set ::env(OMP_NUM_THREADS) 1
+        clampsize::run_benches [list [dict create \
+            bench [file join $root benches clamp_1v2 [dict get $speed_bench bench].spice] \
+            corner [dict filter $conditions key process res cap temp] parameters $parameters \
+            netlist [need $netlist] folder $run seconds $seconds]]
+        set series [clampsize::bench_series $run {edge_uh vdd_peak_v ipeak_a}]
+        if {[llength [dict get $series edge_uh]] != 2} {
+            error "$run: the hbm bench ran [llength [dict get $series edge_uh]] edges, expected 2"
+        }
+        set wall [read_seconds $seconds]
+
+        set lines [list "wave\t$name" "netlist\t[shown $netlist]" "corner\t$corner" "seconds\t$wall"]
+        dict for {key value} $conditions {
+            lappend lines "$key\t$value"
+        }
+        lappend lines "hbm_kv\t[dict get $speed_bench hbm_kv]"
+        dict for {key values} $series {
+            lappend lines "$key\t$values"
+        }
+        write_text [file join $run figures.tsv] [join $lines \n]\n
+        return "$name at $corner: $wall s, [join [lmap {key values} $series {string cat $key " = " $values}] {, }]"
+    }
+
+    proc read_seconds {path} {
+        if {![file readable $path]} {
+            error "no $path; the runner recorded no wall time"
+        }
+        set text [string trim [read_text $path]]
+        if {![clampsize::plain_number $text] || $text <= 0} {
+            error "$path: the wall time reads '$text', not a positive number"
+        }
+        return $text
+    }
+
     proc read_wave {wave} {
         variable folder
         set path [file join $folder run $wave figures.tsv]
@@ -1105,6 +1512,117 @@ namespace eval datasheet {
         return $cells
     }
 
+    # The section on the Verilog-A view
+    proc view_lines {data waves} {
+        variable model_devices
+        variable speeds
+        variable speed_bench
+        variable source
+        variable view_section
+        set cell [dict get $data engine counts cell]
+        set model [dict get $data model]
+        set view [dict get $data engine view]
+        set compare [dict get $data compare]
+        lassign [split $clampsize::model_corner _] fit_process fit_temp
+        set trips [lmap pair [dict get $view trips] {format "%s V at a VDD of %s V" [number [lindex $pair 1]] [lindex $pair 0]}]
+        set lines {}
+
+        lappend lines "## Verilog-A view" ""
+        lappend lines "$source is a behavioural view of the block, for runs of a larger circuit in which the transistor-level netlist would be too slow. `make build` compiles it with OpenVAF, and bin/clampsize writes its parameters for $cell into [shown model], a subcircuit with the ports VDD and VSS and the inner nodes timer and gate, so that every bench runs on it as on the schematic. The view holds:" ""
+        lappend lines "- the timer resistor, r_flat (1 + tc1 (T - tnom) + tc2 (T - tnom)^2), with the model card's tc1 and tc2, which ngspice leaves out of the transistor-level runs"
+        lappend lines "- the timer capacitor, the C(v) fitted to the table of one cap_unit times its [number [dict get $model cap_units]] units, with the first stage's gates as a fixed load"
+        lappend lines "- the first stage as a switch whose threshold follows VDD, a line through the trip runs of the schematic ([series $trips])"
+        lappend lines "- the last stage's pull-up and pull-down and the restorer, each the fit of its device's ID table scaled by its width"
+        lappend lines "- the clamp gate node, with its C(v) to VSS and its coupling to VDD, both from AC runs of the schematic"
+        lappend lines "- the clamp, the fit of its ID table scaled by its width of [number [dict get $model clamp_w]] um"
+        lappend lines "- the capacitance from VDD to VSS besides the gate" ""
+        lappend lines "Every fit is made at $fit_process and $fit_temp C, so the view is a typical-corner view, and only its timer resistor follows temperature. It leaves out every corner other than $fit_process, the clamp's body diode, so it cannot stand for a negative zap on VDD, and mismatch." ""
+
+        lassign [dict get $data model_table] scalars devices
+        lappend lines "### Parameters" ""
+        lappend lines "The parameters of [shown model] (bin/clampsize, [run_date model]), in the order of $source:" ""
+        lappend lines {*}[table {parameter value unit "what it is"} [lmap row $scalars {
+            lassign $row name value unit words
+            list $name [number $value] $unit $words
+        }]] ""
+        lappend lines "The last stage, the restorer and the clamp share one closed form of ID per um of width, so their parameters are given by device, each named with the device's prefix (up_is, clamp_vt). Voltages are in the n-channel sense, and a p-channel device takes the magnitudes of VGS and VDS." ""
+        set header [list parameter unit "what it is"]
+        foreach {prefix words} $model_devices {
+            lappend header "$words (${prefix}_)"
+        }
+        lappend lines {*}[table $header [lmap row $devices {
+            concat [list "_[lindex $row 0]"] [lrange $row 1 2] [lmap value [lrange $row 3 end] {number $value}]
+        }]] ""
+
+        lappend lines "### Fits" ""
+        lappend lines "The engine fits ln(ID) of each device over its table, C of each capacitance and the threshold as a line over VDD. The residuals below are errors in ln(ID), relative errors in C and errors in V for the threshold, with the engine's bounds (the engine's report, section $view_section). bin/clampsize writes no view whose fits are past a bound." ""
+        set rows {}
+        dict for {key fit} [dict get $view fits] {
+            dict with fit {
+                set bounds [join [lmap {measure value} $bound {string cat "$measure $value"}] {, }]
+                lappend rows [list $words $points $window $rms $largest$unit $bounds$unit [expr {$within ? "within" : "past"}]]
+            }
+        }
+        lappend lines {*}[table {fit points window rms largest bound verdict} $rows] ""
+
+        lappend lines "### Against the schematic" ""
+        set benches {}
+        foreach {run setup} $compare_va::runs {
+            if {[dict get $setup bench] ni $benches} {
+                lappend benches [dict get $setup bench]
+            }
+        }
+        set records [dict get $compare records]
+        set judged [lmap record [dict values $records] {expr {[dict get $record verdict] in {pass miss error} ? [dict get $record figure] : [continue]}}]
+        set missed [lmap record [dict values $records] {expr {[dict get $record verdict] eq "miss" ? [dict get $record figure] : [continue]}}]
+        set errors [lmap record [dict values $records] {expr {[dict get $record verdict] eq "error" ? [dict get $record figure] : [continue]}}]
+        lappend lines "`make compare-va` of [dict get $compare date], from commit [dict get $compare commit], ran the [series $benches] benches at [dict get $compare_va::corner process] with res and cap [dict get $compare_va::corner res], [dict get $compare_va::corner temp] C and the specification's VDD, on the schematic and on the view. The difference is the view's value less the schematic's. The timer peaks and the wall time of its [dict get $compare_va::runs $compare_va::timed hbm_kv] kV runs are shown for information. `make compare-va` can make several of its runs at a time, so the section Speed times runs of its own." ""
+        set columns {figure unit schematic model difference tolerance verdict}
+        lappend lines {*}[table $columns [lmap record [dict values $records] {
+            lmap column $columns {dict get $record $column}
+        }]] ""
+        set words "Every one of the [llength $judged] judged figures is within its tolerance."
+        if {[llength $missed] || [llength $errors]} {
+            set parts {}
+            if {[llength $missed]} {
+                lappend parts "[llength $missed] missed ([series $missed])"
+            }
+            if {[llength $errors]} {
+                lappend parts "[llength $errors] could not be judged ([series $errors])"
+            }
+            set words "Of the [llength $judged] judged figures [join $parts { and }], so the view does not stand for the schematic there."
+        }
+        lappend lines "$words The run ended in `[dict get $compare result]`." ""
+        if {[dict size [dict get $compare reasons]]} {
+            dict for {name reason} [dict get $compare reasons] {
+                lappend lines "- $name: $reason"
+            }
+            lappend lines ""
+        }
+
+        lappend lines "### Speed" ""
+        set first [dict get $waves [lindex [dict keys $speeds] 0]]
+        set kv [wave_figure $waves [lindex [dict keys $speeds] 0] hbm_kv]
+        set edges [wave_figure $waves [lindex [dict keys $speeds] 0] edge_uh]
+        lappend lines "`make datasheet` ran the hbm bench at $kv kV, with both edges, at [dict get $first corner] ([dict get $first temp] C, VDD [dict get $first vdd] V) once on each of three netlists: the view, the schematic and the extracted netlist of the sign-off, which the waveform runs above use. Each run is one single-threaded ngspice, and the three went one at a time after the waveform runs. The wall time is the runner's, from the start of ngspice to its exit, so it includes reading the kit's models." ""
+        set base [wave_figure $waves [lindex [dict keys $speeds] 0] seconds]
+        set rows {}
+        set ratios {}
+        dict for {name setup} $speeds {
+            set seconds [wave_figure $waves $name seconds]
+            set ratio [expr {$seconds / $base}]
+            lappend ratios [format %.3g $ratio]
+            set row [list [dict get $setup words] [wave_figure $waves $name netlist] "[format %.3g $seconds] s" [format %.3g $ratio]]
+            foreach peak [wave_figure $waves $name vdd_peak_v] {
+                lappend row "[number $peak] V"
+            }
+            lappend rows $row
+        }
+        lappend lines {*}[table [concat {netlist file "wall time" "relative to the view"} [lmap edge $edges {string cat "peak VDD, $edge uH"}]] $rows] ""
+        lappend lines "The reader does not know how many cores the machine had nor what else ran on it, so only the ratio carries over: the [series [lmap {name setup} $speeds {dict get $setup words}]] took time in the ratio [join $ratios { : }]. The timing is information only and judges nothing." ""
+        return $lines
+    }
+
     proc render {data commit waves} {
         variable generator
         variable cross_benches
@@ -1119,11 +1637,12 @@ namespace eval datasheet {
         set stages [llength [dict get $counts inv_unit]]
         set lines {}
 
-        lappend lines "Generated by `make datasheet` with $generator from commit $commit, from the `signoff run` of [dict get $dates signoff], the `make cross` run of [dict get $dates cross] and the `make mc` run of [dict get $dates mc]. Edit the generator, not this file." ""
+        lappend lines "Generated by `make datasheet` with $generator from commit $commit, from the `signoff run` of [dict get $dates signoff], the `make cross` run of [dict get $dates cross], the `make mc` run of [dict get $dates mc] and the `make compare-va` run of [dict get $data compare date]. Edit the generator, not this file." ""
         lappend lines "# $cell datasheet" ""
         lappend lines "$cell is an RC-triggered ESD supply clamp with a level restorer, placed between VDD and VSS of a [join $vdds { or }] V supply on SKY130A. It is made of the kit's own devices and needs no bias or enable." ""
         set chain [expr {$stages == 1 ? "The inverter" : "The chain of $stages inverters"}]
         lappend lines "A fast edge on VDD, such as an HBM discharge into the unpowered chip, finds the timer node low, because the timer capacitor holds it at VSS. $chain then drives the clamp gate high, and the wide nfet clamp carries the discharge from VDD to VSS. The timer node charges through the timer resistor, and once it passes the inverter's switching threshold the clamp turns off again. A power-up ramp is slow enough for the timer node to follow VDD, so the clamp stays off. In normal operation the clamp gate is low, and the restorer, a small pfet from VDD to the timer node gated by the clamp gate, holds the timer node at VDD against leakage across the capacitor." ""
+        lappend lines "Besides its schematic and layout, the block has a Verilog-A view for faster runs at the typical corner, which the section Verilog-A view describes." ""
 
         lappend lines "## Devices" ""
         lappend lines "The sizes below are the engine's sizing (bin/clampsize), in whole leaf cells of layout/leaf, and the layout arrays the same leaves. LVS of the sign-off: [check_text $signoff lvs]. Nets are given as drain, gate, source and body, and the last column gives what set each size, as the engine's report states it." ""
@@ -1251,6 +1770,10 @@ namespace eval datasheet {
             [list "simulated, R without tc1, on the extracted block" [with_unit $simulated [dict get $on_row unit]] $signed]]] ""
         set cross_step [dict get $data cross step worst]
         lappend lines "The shortest simulated on-time of the sign-off is [with_unit [dict get $on_entry value] [dict get $on_row unit]] at [dict get $on_entry where], and that of `make cross` [with_unit [lindex $cross_step 0] [dict get $on_row unit]] at [lindex $cross_step 1] ([dict get $dates cross]). Both leave tc1 out as well, which makes the cold on-times read short and the hot ones long." ""
+        set model [dict get $data model]
+        set compare [dict get $data compare]
+        set view_on_time [dict get $compare records step.on_time_us]
+        lappend lines "The timer R of the Verilog-A view carries the model card's temperature coefficient (tc1 of [number [dict get $model tc1]] /C and tc2 of [number [dict get $model tc2]] /C2 from [number [dict get $model tnom]] C), so the view's on-time falls with temperature as the model card's R does. Every other part of the view is fitted at [lindex [split $clampsize::model_corner _] 0] and [lindex [split $clampsize::model_corner _] 1] C, so the view is still a typical corner. [expr {[clampsize::plain_number [dict get $view_on_time model]] ? "Its on-time of [dict get $view_on_time model] us at [dict get $compare_va::corner process] against the schematic's [dict get $view_on_time schematic] us (`make compare-va`, [dict get $compare date]) is no figure to plan with, and the" : "The"}] figure to plan with stays the engine's at $plan_corner (DR17 of the design review)." ""
 
         # HBM
         lappend lines "## HBM discharge" ""
@@ -1372,6 +1895,8 @@ namespace eval datasheet {
         lappend lines "## Area" ""
         lappend lines "The tiled block measures [dict get $layout box] (the engine's report, section Layout), and the sign-off takes [with_unit [dict get $area value] [dict get $area row unit]] from its bounding box, [limit_words [dict get $area row]] ($signed). The leaf cells alone take [with_unit [dict get $engine leaf_area] um2], and the rest holds the wiring, the trunks and the guard ring." ""
 
+        lappend lines {*}[view_lines $data $waves]
+
         # Not run
         set signed_benches [lsort -unique [lmap row [dict get $data rows] {lindex [split [dict get $row figure] .] 0}]]
         set crossed [lsort -unique [lmap bench [dict keys $cross] {lindex [split $bench _] 0}]]
@@ -1379,7 +1904,8 @@ namespace eval datasheet {
         lappend lines "## Not run" ""
         lappend lines "- No CDM, TLP, latch-up or system-level ESD run, and no HBM pulse of the other polarity or between other pins. The hbm bench discharges into VDD alone, with VSS grounded."
         lappend lines "- No check of the current density in the clamp and its metal during the HBM pulse, nor of the clamp's breakdown."
-        lappend lines "- Every simulated figure leaves out the timer resistor's tc1, as the section On-time to plan with explains. The engine's on-time at $plan_corner is the only one that includes it."
+        lappend lines "- Every simulated figure of the schematic and the extracted block leaves out the timer resistor's tc1, as the section On-time to plan with explains. The engine's on-time at $plan_corner includes it, and so does the Verilog-A view, which ran at [dict get $compare_va::corner temp] C only."
+        lappend lines "- The Verilog-A view is judged against the schematic alone, at [dict get $compare_va::corner process] and [dict get $compare_va::corner temp] C in `make compare-va`. It never ran at another corner, with mismatch or under a negative zap, and no bench of the sign-off runs on it."
         lappend lines "- [series $cross_processes] run only in `make cross`, with the [series $crossed] benches. The [series $uncrossed] benches never ran there."
         lappend lines "- Mismatch runs only at [series [lsort -unique $places]], in the sign-off and in `make mc`."
         set notes [dict get $signoff checks drc notes]
@@ -1423,22 +1949,28 @@ namespace eval datasheet {
         file mkdir $folder
         write_plot_data $data
         set dates [dict get $data dates]
-        puts "datasheet: inputs read, from the sign-off run of [dict get $dates signoff], make cross of [dict get $dates cross] and make mc of [dict get $dates mc]"
+        puts "datasheet: inputs read, from the sign-off run of [dict get $dates signoff], make cross of [dict get $dates cross], make mc of [dict get $dates mc] and make compare-va of [dict get $data compare date]"
     }
 
-    proc command_run {wave} {
-        puts "datasheet: [run_wave $wave]"
+    proc command_run {name} {
+        variable speeds
+        if {[dict exists $speeds $name]} {
+            puts "datasheet: [run_speed $name]"
+        } else {
+            puts "datasheet: [run_wave $name]"
+        }
     }
 
     proc command_write {} {
         variable waves
+        variable speeds
         variable folder
         variable plots
         variable pictures
         variable output
         set data [load]
         set figures {}
-        foreach wave [dict keys $waves] {
+        foreach wave [concat [dict keys $waves] [dict keys $speeds]] {
             dict set figures $wave [read_wave $wave]
         }
         set started [file mtime [file join $folder plot.tsv]]
@@ -1458,7 +1990,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set arguments [lrange $argv 1 end]
     if {!(($command in {check write} && [llength $arguments] == 0)
             || ($command eq "run" && [llength $arguments] == 1))} {
-        puts stderr "usage: tclsh sim/datasheet.tcl check | run WAVE | write"
+        puts stderr "usage: tclsh sim/datasheet.tcl check | run RUN | write"
         exit 2
     }
     cd $datasheet::root

@@ -4,7 +4,7 @@ ankle-clamp builds RC-triggered ESD supply clamps on SKY130. A Tcl sizing engine
 
 | block | what it is | state |
 |---|---|---|
-| clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | sized by the engine from spec/clamp_1v2.tcl for 2 kV and 4 kV with both HBM edges, laid out and signed off by `make test`, with its LEF abstract in views/clamp_1v2.lef and its datasheet in doc/clamp_1v2.md (`make datasheet`); its Verilog-A view is not built yet |
+| clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | sized by the engine from spec/clamp_1v2.tcl for 2 kV and 4 kV with both HBM edges, laid out and signed off by `make test`, with its LEF abstract in views/clamp_1v2.lef and its datasheet in doc/clamp_1v2.md (`make datasheet`); its Verilog-A view, models/rc_clamp.va with the parameters that `make build` fits at tt, is held against the schematic by `make compare-va` |
 | stack_clamp_3v3 | two-stack single-RC clamp of 1.8 V devices on a 3.3 V rail | not built yet |
 | clamp_3v3 | the clamp on the kit's 3.3 V devices | not built yet |
 
@@ -22,7 +22,7 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 | `make mc RUNS=N` | Monte Carlo of on-time and switching threshold on the extracted block, N fixed-seed samples at tt, with histograms in build/mc (outside CI) |
 | `make cross` | leak, standby and step on the extracted block at sf and fs with res high and low, and leak at twice the specification's leak at sf and fs with res high at -40 C, judged against the specification and written to doc/cross_clamp_1v2.md (outside CI) |
 | `make compare-va` | runs the step, ramp and leak benches and the hbm bench at 2 and 4 kV on the schematic and on the Verilog-A view of clamp_1v2, at tt with the specification's VDD, CLAMPSIZE_JOBS runs at a time. The view must give the schematic's on-time within 10%, its peak VDD within 0.15 V at each level and edge and its timer node under leak within 20 mV, and the ramp current of both views must stay under the ramp row of the limits. Prints the table and writes build/compare_va/compare.md; refuses to run when either netlist or models/rc_clamp.va is missing, or the .osdi that the view loads is missing or older than models/rc_clamp.va |
-| `make datasheet` | writes doc/clamp_1v2.md and its plots in doc/clamp_1v2/ from the sign-off run that `make test` left, the engine's sizing, `make cross` and `make mc`, after waveform runs of its own on the extracted block in build/datasheet; fails naming any input that is missing, garbled or not made from the built layout (outside CI) |
+| `make datasheet` | writes doc/clamp_1v2.md and its plots in doc/clamp_1v2/ from the sign-off run that `make test` left, the engine's sizing and Verilog-A view, `make compare-va`, `make cross` and `make mc`, after runs of its own in build/datasheet: waveform runs on the extracted block, then one timed hbm run at 4 kV and tt on each of the Verilog-A view, the schematic and the extracted block, one at a time. Fails naming any input that is missing, garbled, or older than the layout or schematic it was made from (outside CI) |
 | `bin/clampsize spec/clamp_1v2.tcl` | sizes the block: build/clamp_1v2/sizing.tcl, counts.tcl, clamp_1v2.spice and report.md; its closing runs use as many cores as `nproc` gives, or CLAMPSIZE_JOBS |
 | `make check-guard-ring` | checks that a closed p+ ring tied to VSS, at least as wide as drawn, surrounds every clamp finger of build/layout/clamp_1v2.mag |
 

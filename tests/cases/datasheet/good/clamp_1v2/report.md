@@ -22,6 +22,22 @@ Written by bin/clampsize from spec/clamp_1v2.tcl and the device tables.
 |---|---|---|---|
 | 1 | 80 | 7 | 50 |
 
+## Verilog-A view
+
+build/clamp_1v2/clamp_1v2_va.spice holds the parameters of models/rc_clamp.va, fitted to the tables at tt and 27 C, so it is a typical-corner view. The devices' fits are of ln(ID) over the table's points above 1 pA/um, with VGS and VDS as magnitudes for a p-channel device; the capacitances' are of C, and the threshold's is a line over VDD through the trip runs.
+
+| fit | points | window | rms | largest | bound |
+|---|---|---|---|---|---|
+| clamp ID table | 315 | all | 0.063 | 0.295 | rms 0.10, max 0.40 |
+| last stage pull-up ID table | 264 | VGS from 0.72 V | 0.092 | 0.299 | rms 0.15, max 0.40 |
+| last stage pull-down ID table | 231 | VGS from 0.72 V, VDS to 3.00 V | 0.031 | 0.221 | rms 0.10, max 0.40 |
+| restorer ID table | 328 | all | 0.147 | 0.443 | rms 0.20, max 0.60 |
+| timer capacitor unit C(v) table | 25 | all | - | 0.029 | max 0.05 |
+| clamp gate C(v), AC runs of the schematic | 11 | all | - | 0.032 | max 0.05 |
+| first stage threshold, trip runs of the schematic | 3 | all | - | 0.004 V | max 0.01 V |
+
+Switching threshold of the trip runs: 0.383 V at VDD 0.72 V, 0.482 V at VDD 0.96 V, 0.568 V at VDD 1.2 V.
+
 ## Layout
 
 Tiled by layout/tile.tcl from these counts.
