@@ -1623,6 +1623,20 @@ namespace eval datasheet {
         return $lines
     }
 
+    # Faults caught by name, and those not caught with their status
+    proc fault_words {faults} {
+        set caught [lmap item $faults {expr {[dict get $item status] eq "pass" ? [dict get $item name] : [continue]}}]
+        set missed [lmap item $faults {expr {[dict get $item status] eq "pass" ? [continue] : "[dict get $item name] ([dict get $item status])"}}]
+        set words "[llength $caught] of [llength $faults] planted faults caught"
+        if {[llength $caught]} {
+            append words ": [join $caught {, }]"
+        }
+        if {[llength $missed]} {
+            append words ". Not caught: [join $missed {, }]"
+        }
+        return $words
+    }
+
     proc render {data commit waves} {
         variable generator
         variable cross_benches
@@ -1663,7 +1677,7 @@ namespace eval datasheet {
             [list LVS [dict get $signoff checks lvs status] [check_text $signoff lvs]] \
             [list extraction [dict get $signoff checks pex status] [check_text $signoff pex]] \
             [list faults [dict get $signoff checks faults status] \
-                "$caught of [llength $faults] planted faults caught: [join [lmap item $faults {dict get $item name}] {, }]"]]
+                [fault_words $faults]]]
         lappend lines {*}[table {check status result} $checks] ""
         lappend lines "Every row is judged at the corners of the specification:" ""
         set rows {}

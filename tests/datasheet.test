@@ -99,6 +99,12 @@ test load-nets {ports and labelled inner nets of the extracted netlist} -body {
 } -result {{VDD port} {VSS port} {timer {labelled inner net}} {gate {labelled inner net}}}
 
 # Verdicts, a value just past and just inside each limit
+test render-fault-not-caught {a fault that was not caught is named apart from those caught} -body {
+    inputs fault_error {signoff/clamp_1v2/report.json report_fault_error.json}
+    set text [datasheet::render [datasheet::load] abc1234 [waves]]
+    list [line_of $text "| faults |*"] [string match {*ended in SIGNOFF FAIL.} [line_of $text "The figures of this section*"]]
+} -result {{| faults | error | 1 of 2 planted faults caught: restorer_removed. Not caught: clamp_width_tenth (error) |} 1}
+
 test verdict-max {a 2 kV peak just above 4.0 V misses, on and below the limit meet} -body {
     set row [row hbm_2kv_peak_vdd]
     list [datasheet::verdict $row 4.001] [datasheet::verdict $row 4.0] [datasheet::verdict $row 3.999]
