@@ -647,4 +647,12 @@ test run-benches-width {a garbled CLAMPSIZE_JOBS is refused} -body {
     unset ::env(CLAMPSIZE_JOBS)
 } -result {cannot run 'two' benches at once}
 
+test run-benches-width-omp {OMP_NUM_THREADS of 1, as the runners set it for ngspice, does not narrow the pool} -body {
+    unset -nocomplain ::env(CLAMPSIZE_JOBS)
+    set ::env(OMP_NUM_THREADS) 1
+    set width [clampsize::parallel_width]
+    unset ::env(OMP_NUM_THREADS)
+    list [expr {$width == [exec env -u OMP_NUM_THREADS nproc]}] [expr {$width >= 1}]
+} -result {1 1}
+
 cleanupTests

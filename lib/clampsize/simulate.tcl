@@ -97,11 +97,12 @@ namespace eval clampsize {
     }
 
     # Runs that may go on at once: CLAMPSIZE_JOBS, or the cores this
-    # process may use
+    # process may use. nproc answers OMP_NUM_THREADS when it is set, and
+    # the runners set it to 1 for ngspice, so it is left out here.
     proc parallel_width {} {
         if {[info exists ::env(CLAMPSIZE_JOBS)]} {
             set width $::env(CLAMPSIZE_JOBS)
-        } elseif {[catch {exec nproc} width]} {
+        } elseif {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} width]} {
             set width 2
         }
         if {![string is integer -strict $width] || $width < 1} {
