@@ -14,11 +14,11 @@ The budget is 50 minutes for .ci/run on 2 cores and 20 minutes on 8.
 | the same under `taskset -c 0,1` | 2 cores | 2 min 3 s | 2026-12-24 | 913eef9 |
 | .ci/run on a clean clone, HOME empty, all benches of clamp_1v2 and six faults | 8 cores | 4 min 8 s | 2026-12-24 | 4b2add4 |
 | the same under `taskset -c 0,1` | 2 cores | 9 min 48 s | 2026-12-24 | 4b2add4 |
-
 | .ci/run on a clean clone, HOME empty, 2 kV and 4 kV rows with both HBM edges, 80 clamp leaves, six faults | 8 cores | 3 min 49 s | 2026-12-24 | f3d30e5 |
 | the same under `taskset -c 0,1` | 2 cores | 9 min 7 s | 2026-12-24 | 51053e2 |
+| .ci/run on a clean clone, HOME empty, `taskset -c 0,1`, with the Verilog-A view, `make compare-va` and eight faults, while other runs used the other six cores | 2 cores | 21 min 30 s | 2026-12-24 | 1daf640 |
 
-The first four rows signed the layout off with the standby bench alone. In the 4b2add4 rows, the spec check takes 2 minutes on 8 cores and under 7 minutes on 2, about 90 transients and 35 operating points on the extracted block. In the last two rows the hbm bench runs two edges for 1 us at two levels and the extracted block holds 7,090 wiring resistors, and all benches run on KLU. The sign-off of clamp_1v2 took 100 s of spec check and 70 s of faults on 8 cores, and 323 s and 119 s under `taskset -c 0,1`, within the 15 minutes that the budget gives it on 2 cores. Commit f3d30e5 differs from 51053e2 only in a refactoring of the engine's closing round that changes no sizing and in a test comment.
+The first four rows signed the layout off with the standby bench alone. In the 4b2add4 rows, the spec check takes 2 minutes on 8 cores and under 7 minutes on 2, about 90 transients and 35 operating points on the extracted block. In the last two rows the hbm bench runs two edges for 1 us at two levels and the extracted block holds 7,090 wiring resistors, and all benches run on KLU. The sign-off of clamp_1v2 took 100 s of spec check and 70 s of faults on 8 cores, and 323 s and 119 s under `taskset -c 0,1`, within the 15 minutes that the budget gives it on 2 cores. Commit f3d30e5 differs from 51053e2 only in a refactoring of the engine's closing round that changes no sizing and in a test comment. In the 1daf640 run the spec check took 763 s and the eight faults 332 s; each fault's build now also fits the Verilog-A view, about 20 s of Tcl, and two faults run `make compare-va`. No run on 8 cores was made at that commit.
 
 ## Sign-off state
 
