@@ -1555,7 +1555,7 @@ namespace eval datasheet {
         }]] ""
 
         lappend lines "### Fits" ""
-        lappend lines "The engine fits ln(ID) of each device over its table, C of each capacitance and the threshold as a line over VDD. The residuals below are errors in ln(ID), relative errors in C and errors in V for the threshold, with the engine's bounds (the engine's report, section $view_section). bin/clampsize writes no view whose fits are past a bound." ""
+        lappend lines "The engine fits ln(ID) of each device over its table, C of each capacitance and the threshold as a line over VDD. The residuals below are errors in ln(ID), relative errors in C and errors in V for the threshold, with the engine's bounds (the engine's report, section $view_section). A fit past its bound is printed by bin/clampsize and makes `make compare-va` refuse the view." ""
         set rows {}
         dict for {key fit} [dict get $view fits] {
             dict with fit {
