@@ -1,0 +1,42 @@
+stack_clamp_3v3 HBM discharge into VDD, chip unpowered
+
+* 100 pF charged to {hbm_kv} kV, through 1.5 kOhm and a series inductance
+* into VDD. The test standard allows a rise of 2 to 10 ns into a short, so
+* the pulse runs twice: 7.5 uH gives the slow end (8.6 ns) and 1.5 uH the
+* fast end (2.0 ns). Every figure is printed once for each edge, after the
+* edge's inductance, so the row holds both.
+* uic starts every node of the block at 0 V, as in an unpowered chip. The
+* run stops once VDD passes 10 V, well past the row's limit, so that a
+* clamp that fails to hold prints a peak of at least 10 V instead of
+* grinding on.
+* mid_peak_v is the largest voltage across the bottom device and
+* nbias_peak_v the highest Nbias during the pulse; no row holds them.
+.options klu
+Xdut vdd 0 stack_clamp_3v3
+Chbm hv 0 100p
+Rhbm hv series 1.5k
+Lhbm series vdd 7.5u
+.ic v(hv)={hbm_kv * 1000}
+
+.control
+set num_threads=1
+save v(vdd) v(xdut.timer) v(xdut.mid) v(xdut.nbias) i(Lhbm)
+stop when v(vdd) > 10
+foreach henry 7.5u 1.5u
+  alter Lhbm $henry
+  tran 0.1n 1u 0 1n uic
+  let edge_uh = @Lhbm[inductance] * 1e6
+  let vdd_peak_v = vecmax(v(vdd))
+  let ipeak_a = vecmax(i(Lhbm))
+  let timer_peak_v = vecmax(v(xdut.timer))
+  let mid_peak_v = vecmax(v(xdut.mid))
+  let nbias_peak_v = vecmax(v(xdut.nbias))
+  echo "edge_uh = $&edge_uh"
+  echo "vdd_peak_v = $&vdd_peak_v"
+  echo "ipeak_a = $&ipeak_a"
+  echo "timer_peak_v = $&timer_peak_v"
+  echo "mid_peak_v = $&mid_peak_v"
+  echo "nbias_peak_v = $&nbias_peak_v"
+end
+.endc
+.end
