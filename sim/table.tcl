@@ -10,6 +10,28 @@ set devices {
     inv_pfet {model sky130_fd_pr__pfet_01v8_lvt polarity -1 w 5  lengths {0.35 0.5 1.0 2.0}}
     restorer {model sky130_fd_pr__pfet_01v8_lvt polarity -1 w 1  lengths {0.35 0.5 1.0}}
 }
+
+# Devices of stack_clamp_3v3, swept to 6 V and summarised at half the
+# 3.3 V rail, which every device sees in steady state
+set stack_device {deck stack_device.spice summary stack_summary.spice rail 6.0 bias 1.65
+    vds {0 0.05 0.1 0.3 0.6 1.0 1.65 2.0 2.5 3.0 3.5 4.0 5.0 6.0} vgs_count 61}
+foreach {key device} {
+    stack_clamp {model sky130_fd_pr__pfet_01v8 polarity -1 w 20 lengths {0.15 0.18 0.25 0.5}}
+    stack_nfet  {model sky130_fd_pr__nfet_01v8 polarity 1  w 5  lengths {0.25}}
+    stack_pfet  {model sky130_fd_pr__pfet_01v8 polarity -1 w 5  lengths {0.25}}
+    weak_nfet   {model sky130_fd_pr__nfet_01v8 polarity 1  w 1  lengths {1.0}}
+    weak_pfet   {model sky130_fd_pr__pfet_01v8 polarity -1 w 1  lengths {1.0}}
+} {
+    dict set devices $key [dict merge $stack_device $device]
+}
+
+# First stages of stack_clamp_3v3: pfet and nfet as w l m, each on the
+# supply of its half in steady state and on the whole rail
+set stack_stages {
+    upper_first {pfet {1 1.0 1} nfet {1 1.0 1}}
+    lower_first {pfet {5 0.25 2} nfet {5 0.25 1}}
+}
+set stack_supplies {1.65 3.3}
 set processes {tt ss ff sf fs}
 set temperatures {m40 -40 27 27 125 125}
 set resistor_options {low nom high}
@@ -192,9 +214,17 @@ proc magnitude {current polarity where} {
     return [expr {abs($current)}]
 }
 
+# A key of a device's entry, or the default of block 1's devices
+proc device_option {device key default} {
+    if {[dict exists $device $key]} {
+        return [dict get $device $key]
+    }
+    return $default
+}
+
 proc device_setup {process temp device l} {
     set polarity [dict get $device polarity]
-    set rail [expr {$polarity > 0 ? 0 : 4.0}]
+    set rail [expr {$polarity > 0 ? 0 : [device_option $device rail 4.0]}]
     set extra ".param polarity=$polarity rail=$rail\n"
     append extra ".subckt dut drain gate source body\n"
     append extra "X0 drain gate source body [dict get $device model] w=[dict get $device w] l=$l\n"
@@ -209,10 +239,13 @@ proc current_table {corner key run} {
     lassign [parse_corner $corner] process temp
     set device [dict get $devices $key]
     set w [dict get $device w]
+    set deck [device_option $device deck device.spice]
+    set vds_grid [device_option $device vds $vds_grid]
+    set vgs_count [device_option $device vgs_count $vgs_count]
     set rows {}
     foreach l [dict get $device lengths] {
         set folder [file join $run l$l]
-        run_ngspice $folder device.spice [device_setup $process $temp $device $l]
+        run_ngspice $folder $deck [device_setup $process $temp $device $l]
         set data [read_data [file join $folder current.data] 3 [expr {[llength $vds_grid] * $vgs_count}]]
         set index 0
         foreach vds $vds_grid {
@@ -228,7 +261,7 @@ proc current_table {corner key run} {
         }
     }
     return [list \
-        "# $key [dict get $device model] w $w corner $corner, from sim/device.spice" \
+        "# $key [dict get $device model] w $w corner $corner, from sim/$deck" \
         "# |ID|/W in A/um over |VGS| and |VDS| in V, l in um" \
         "# source and body on the rail, $process at $temp C, res nom, cap nom, ngspice gmin 1e-15" \
         "l\tvgs\tvds\tid_per_um" {*}$rows]
@@ -262,10 +295,12 @@ proc summary_table {corner key run} {
     lassign [parse_corner $corner] process temp
     set device [dict get $devices $key]
     set w [dict get $device w]
+    set deck [device_option $device summary summary.spice]
+    set bias [device_option $device bias 1.2]
     set rows {}
     foreach l [dict get $device lengths] {
         set folder [file join $run l$l]
-        run_ngspice $folder summary.spice [device_setup $process $temp $device $l]
+        run_ngspice $folder $deck [device_setup $process $temp $device $l]
 
         set sweep [read_data [file join $folder threshold.data] 2 $threshold_count]
         set index 0
@@ -288,10 +323,10 @@ proc summary_table {corner key run} {
         lappend rows [format "%s\t%.4f\t%.4e\t%.4e" $l $vth $ioff [expr {$cgg / $w}]]
     }
     return [list \
-        "# $key [dict get $device model] w $w corner $corner, from sim/summary.spice" \
+        "# $key [dict get $device model] w $w corner $corner, from sim/$deck" \
         "# vth in V where |ID|/W = 0.1 uA x (1 um / L) at |VDS| 0.05 V, interpolated in log |ID|" \
-        "# ioff_per_um in A/um at VGS 0 and |VDS| 1.2 V" \
-        "# cgg_per_um in F/um from an AC run at 1 MHz, |VGS| 1.2 V and VDS 0" \
+        "# ioff_per_um in A/um at VGS 0 and |VDS| $bias V" \
+        "# cgg_per_um in F/um from an AC run at 1 MHz, |VGS| $bias V and VDS 0" \
         "# source and body on the rail, $process at $temp C, res nom, cap nom, ngspice gmin 1e-15" \
         "l\tvth\tioff_per_um\tcgg_per_um" {*}$rows]
 }
@@ -357,6 +392,73 @@ proc capacitor_table {corner run} {
         "vg\tc_farad" {*}$rows]
 }
 
+proc pcap_table {corner run} {
+    lassign [parse_corner $corner] process temp
+    run_ngspice $run pcap.spice [setup_text $process $temp nom ""]
+    set data [read_data [file join $run capacitance.data] 3 34]
+    set rows {}
+    set index 0
+    foreach row $data {
+        lassign $row frequency bias capacitance
+        if {![near $bias [expr {$index * 0.1}]]} {
+            fail "$run/capacitance.data row [expr {$index + 1}]: expected vwg [expr {$index * 0.1}], got $bias"
+        }
+        if {$capacitance <= 0} {
+            fail "$run/capacitance.data row [expr {$index + 1}]: capacitance $capacitance is not positive"
+        }
+        lappend rows [format "%.2f\t%.5e" $bias $capacitance]
+        incr index
+    }
+    return [list \
+        "# timer capacitor unit of stack_clamp_3v3, sky130_fd_pr__pfet_01v8 w 10 l 10 corner $corner, from sim/pcap.spice" \
+        "# small-signal C in F at 1 MHz over vwg, the well (with drain and source) over the gate in V" \
+        "# $process at $temp C, res nom, cap nom, ngspice gmin 1e-15" \
+        "vwg\tc_farad" {*}$rows]
+}
+
+# Input at which the output of a first stage crosses half its supply
+proc stack_inverter_table {corner run} {
+    global stack_stages stack_supplies
+    lassign [parse_corner $corner] process temp
+    set rows {}
+    dict for {stage devices} $stack_stages {
+        lassign [dict get $devices pfet] wp lp mp
+        lassign [dict get $devices nfet] wn ln mn
+        foreach supply $stack_supplies {
+            set folder [file join $run ${stage}_$supply]
+            set parameters ".param supply=$supply pw=$wp pl=$lp pm=$mp nw=$wn nl=$ln nm=$mn\n"
+            run_ngspice $folder stack_inverter.spice [setup_text $process $temp nom $parameters]
+            set data [read_data [file join $folder transfer.data] 2 3301]
+            set half [expr {$supply / 2.0}]
+            set crossings {}
+            set previous ""
+            foreach row $data {
+                lassign $row vin vout
+                if {$previous ne ""} {
+                    lassign $previous vin_low vout_low
+                    if {($vout_low >= $half) != ($vout >= $half)} {
+                        lappend crossings [expr {$vin_low + ($vout_low - $half) / ($vout_low - $vout) * ($vin - $vin_low)}]
+                    }
+                }
+                set previous $row
+            }
+            if {[llength $crossings] != 1} {
+                fail "$folder/transfer.data: output crosses $half V [llength $crossings] times"
+            }
+            if {[lindex $data 0 1] < $half} {
+                fail "$folder/transfer.data: output starts low"
+            }
+            lappend rows [format "%s\t%s\t%.4f" $stage $supply [lindex $crossings 0]]
+        }
+    }
+    return [list \
+        "# first stages of stack_clamp_3v3 corner $corner, from sim/stack_inverter.spice" \
+        "# sky130_fd_pr__pfet_01v8 and sky130_fd_pr__nfet_01v8 as [join [lmap {stage devices} $stack_stages {format "%s %s" $stage $devices}] {, }] (w l m), unloaded" \
+        "# vm in V is the input at which the output crosses half the supply, both over the nfet's source" \
+        "# $process at $temp C, res nom, cap nom, ngspice gmin 1e-15" \
+        "stage\tsupply\tvm" {*}$rows]
+}
+
 proc resistor_table {run} {
     global resistor_options temperatures
     set rows {}
@@ -395,6 +497,10 @@ if {$corner eq "rescap"} {
     set lines [inverter_table $corner $run]
 } elseif {$table eq "capacitor"} {
     set lines [capacitor_table $corner $run]
+} elseif {$table eq "pcap"} {
+    set lines [pcap_table $corner $run]
+} elseif {$table eq "stack_inverter"} {
+    set lines [stack_inverter_table $corner $run]
 } elseif {[dict exists $devices $table]} {
     set lines [current_table $corner $table $run]
 } elseif {[regexp {^(.+)_summary$} $table -> key] && [dict exists $devices $key]} {

@@ -10,7 +10,12 @@ tables_makefile := $(lastword $(MAKEFILE_LIST))
 
 TABLE_CORNERS := $(foreach process,tt ss ff sf fs,$(foreach temp,m40 27 125,$(process)_$(temp)))
 TABLE_DEVICES := clamp inv_nfet inv_pfet restorer
-TABLE_NAMES := $(TABLE_DEVICES) $(addsuffix _summary,$(TABLE_DEVICES)) inverter capacitor
+# stack_clamp_3v3: drive of the clamp and the chain's nfet, summaries of
+# every device kind of its chains
+STACK_DEVICES := stack_clamp stack_nfet
+STACK_SUMMARIES := stack_clamp stack_nfet stack_pfet weak_nfet weak_pfet
+TABLE_NAMES := $(TABLE_DEVICES) $(addsuffix _summary,$(TABLE_DEVICES)) inverter capacitor \
+	$(STACK_DEVICES) $(addsuffix _summary,$(STACK_SUMMARIES)) pcap stack_inverter
 TABLE_FILES := $(foreach corner,$(TABLE_CORNERS),$(foreach name,$(TABLE_NAMES),build/tables/$(corner)/$(name).tsv)) \
 	build/tables/rescap/resistor.tsv
 TABLE_SCRIPTS := sim/table.tcl $(wildcard sim/*.spice)

@@ -12,9 +12,14 @@ namespace eval clampsize {
         summary   {columns {l vth ioff_per_um cgg_per_um} grid {l} words {}}
         inverter  {columns {lp vm} grid {lp} words {}}
         capacitor {columns {vg c_farad} grid {vg} words {}}
+        pcap      {columns {vwg c_farad} grid {vwg} words {}}
+        threshold {columns {stage supply vm} grid {stage supply} words {stage}}
         resistor  {columns {res temp r_ohm} grid {res temp} words {res}}
     }
-    variable table_devices {clamp inv_nfet inv_pfet restorer}
+    variable table_devices {clamp inv_nfet inv_pfet restorer
+        stack_clamp stack_nfet stack_pfet weak_nfet weak_pfet}
+    # Capacitor tables: their kind and the column of the bias
+    variable capacitor_tables {capacitor {capacitor vg} pcap {pcap vwg}}
     variable summary_fields {vth ioff_per_um cgg_per_um}
 
     proc table_fail {message} {
@@ -296,18 +301,25 @@ namespace eval clampsize {
         return [lindex [dict get $table vm] [lsearch -exact -real [dict get $table lp] $lp]]
     }
 
-    # Capacitor unit's C over vg as pairs sorted by vg
-    proc capacitor_curve {corner} {
-        lassign [load_table $corner capacitor capacitor] path table
+    # A capacitor unit's C over its bias as pairs sorted by the bias: the
+    # gate of block 1's cap_unit, or the well over the gate of the pfet
+    # unit of stack_clamp_3v3 (pcap)
+    proc capacitor_curve {corner {name capacitor}} {
+        variable capacitor_tables
+        if {![dict exists $capacitor_tables $name]} {
+            table_fail "unknown capacitor table '$name'; the tables are [dict keys $capacitor_tables]"
+        }
+        lassign [dict get $capacitor_tables $name] kind column
+        lassign [load_table $corner $name $kind] path table
         set pairs {}
-        foreach vg [dict get $table vg] c [dict get $table c_farad] {
+        foreach vg [dict get $table $column] c [dict get $table c_farad] {
             lappend pairs [list $vg $c]
         }
         return [list $path [lsort -real -index 0 $pairs]]
     }
 
-    proc capacitance {corner vg} {
-        lassign [capacitor_curve $corner] path curve
+    proc capacitance {corner vg {name capacitor}} {
+        lassign [capacitor_curve $corner $name] path curve
         lassign [table_bracket $path vg [lmap pair $curve {lindex $pair 0}] $vg] i t
         set c0 [lindex $curve $i 1]
         set c1 [lindex $curve [expr {min($i + 1, [llength $curve] - 1)}] 1]
@@ -315,8 +327,8 @@ namespace eval clampsize {
     }
 
     # Integral of the interpolated capacitance from 0 to v, in coulombs
-    proc charge {corner v} {
-        lassign [capacitor_curve $corner] path curve
+    proc charge {corner v {name capacitor}} {
+        lassign [capacitor_curve $corner $name] path curve
         set axis [lmap pair $curve {lindex $pair 0}]
         if {[lindex $axis 0] != 0} {
             table_fail "$path: the table starts at vg [lindex $axis 0], not at 0"
@@ -329,8 +341,28 @@ namespace eval clampsize {
             set total [expr {$total + 0.5 * ($c0 + $c1) * ($v1 - $v0)}]
         }
         lassign [lindex $curve $i] v0 c0
-        set c_end [capacitance $corner $v]
+        set c_end [capacitance $corner $v $name]
         return [expr {$total + 0.5 * ($c0 + $c_end) * ($v - $v0)}]
+    }
+
+    # Switching threshold of a first stage of stack_clamp_3v3 over its
+    # nfet's source, linear in the supply between the tabulated ones
+    proc stage_threshold {corner stage supply} {
+        lassign [load_table $corner stack_inverter threshold] path table
+        set pairs {}
+        foreach row_stage [dict get $table stage] row_supply [dict get $table supply] vm [dict get $table vm] {
+            if {$row_stage eq $stage} {
+                lappend pairs [list $row_supply $vm]
+            }
+        }
+        if {![llength $pairs]} {
+            table_fail "$path: no stage $stage; the table has [lsort -unique [dict get $table stage]]"
+        }
+        set pairs [lsort -real -index 0 $pairs]
+        lassign [table_bracket $path supply [lmap pair $pairs {lindex $pair 0}] $supply] i t
+        set v0 [lindex $pairs $i 1]
+        set v1 [lindex $pairs [expr {min($i + 1, [llength $pairs] - 1)}] 1]
+        return [expr {$v0 + $t * ($v1 - $v0)}]
     }
 
     # Segment R as ngspice gives it, without the model card's temperature coefficient
