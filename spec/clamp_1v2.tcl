@@ -8,6 +8,7 @@
 # resistance of extracted layouts with 80 and 130 leaves.
 block clamp_1v2
 kit sky130
+topology single
 vdd 1.2
 hbm {capacitance_pf 100.0 resistance_ohm 1500.0 inductance_uh {7.5 1.5}}
 hbm_rows {

@@ -41,6 +41,16 @@ test missing-key {a missing key is named} -body {
     spec_error $spec
 } -result {spec: missing key leak_ua}
 
+test missing-topology {a specification without its topology is refused} -body {
+    set spec [clampsize::read_dict_file $block_spec]
+    dict unset spec topology
+    spec_error $spec
+} -result {spec: missing key topology}
+
+test garbled-topology {a topology the engine does not know is refused} -body {
+    spec_error [spec_with topology single_rc]
+} -result {spec: topology: 'single_rc' is not a topology; the engine knows single, stack}
+
 test missing-inner-key {a missing key inside a group is named} -body {
     set spec [clampsize::read_dict_file $block_spec]
     dict unset spec hbm inductance_uh

@@ -246,7 +246,10 @@ namespace eval clampsize {
     # One closing evaluation of a sizing, judged, with the peak ratio of its
     # binding row
     proc closing_round {spec counts folder} {
-        set figures [closing_figures $spec $counts $folder]
+        return [judge_round $spec $counts [closing_figures $spec $counts $folder]]
+    }
+
+    proc judge_round {spec counts figures} {
         lassign [judge_rows $spec [dict get $figures peaks]] rows binding
         lassign [worst_of min [dict get $figures on_times]] on_time on_corner
         set ratio [expr {[dict get $rows $binding peak] / [dict get $rows $binding limit]}]
@@ -258,7 +261,7 @@ namespace eval clampsize {
         return [dict create counts $counts rows $rows binding $binding ratio $ratio \
             peaks_met $peaks_met met $met \
             peaks [dict get $figures peaks] timer_peaks [dict get $figures timer_peaks] \
-            on_time $on_time on_corner $on_corner tried {}]
+            on_times [dict get $figures on_times] on_time $on_time on_corner $on_corner tried {}]
     }
 
     proc on_time_target {spec} {
@@ -294,18 +297,18 @@ namespace eval clampsize {
 
     # Closing rounds: after a round that misses, every candidate sizing is
     # simulated and the one with the least peak ratio is kept, the first on
-    # a tie
-    proc close_sizing {spec counts folder} {
+    # a tie. A kind of stack_ takes the stack's rounds and candidates.
+    proc close_sizing {spec counts folder {kind ""}} {
         variable closing_rounds
-        set entry [closing_round $spec $counts [file join $folder round1]]
+        set entry [${kind}closing_round $spec $counts [file join $folder round1]]
         dict set entry round 1
         set history [list $entry]
         for {set round 2} {![dict get $entry met] && $round <= $closing_rounds} {incr round} {
             set best {}
             set tried {}
             set index 0
-            foreach candidate [closing_candidates $spec $entry] {
-                set result [closing_round $spec $candidate [file join $folder round${round}_[incr index]]]
+            foreach candidate [${kind}closing_candidates $spec $entry] {
+                set result [${kind}closing_round $spec $candidate [file join $folder round${round}_[incr index]]]
                 lappend tried [dict create counts $candidate ratio [dict get $result ratio]]
                 if {$best eq "" || [dict get $result ratio] < [dict get $best ratio]} {
                     set best $result
@@ -317,6 +320,10 @@ namespace eval clampsize {
         if {[dict get $entry met]} {
             return [dict create counts [dict get $entry counts] history $history]
         }
+        fail "closing runs did not converge in $closing_rounds rounds: [join [${kind}closing_missed $spec $entry] {, }]"
+    }
+
+    proc closing_missed {spec entry} {
         set missed {}
         dict for {row result} [dict get $entry rows] {
             if {![dict get $result met]} {
@@ -326,7 +333,7 @@ namespace eval clampsize {
         if {[dict get $entry on_time] < [on_time_target $spec]} {
             lappend missed "on-time [format %.3f [dict get $entry on_time]] us at [dict get $entry on_corner] (at least [on_time_target $spec])"
         }
-        fail "closing runs did not converge in $closing_rounds rounds: [join $missed {, }]"
+        return $missed
     }
 
     # Standby at the worst of the fifteen corners of the tables. The
@@ -388,6 +395,9 @@ namespace eval clampsize {
     }
 
     proc size_block {spec folder} {
+        if {[dict get $spec topology] eq "stack"} {
+            return [size_stack_block $spec $folder]
+        }
         set timer [size_timer $spec]
         set restorer [size_restorer $spec]
         set clamp [size_clamp_rows $spec]

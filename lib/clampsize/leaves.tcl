@@ -23,12 +23,49 @@ namespace eval clampsize {
         }
     }
 
+    # Leaves of stack_clamp_3v3, which has no layout yet. The clamp finger
+    # leaves its length to the engine, which picks one of these from the
+    # off current. Upper inverters sit in the VDD well with their nfets'
+    # sources on nbias, lower ones in a well on mid. The first upper stage
+    # is weak, because its shoot-through goes into nbias; the lower first
+    # stage has the stronger pfet, so that nbias may rise further before
+    # it switches. The timer resistor, the divider and the tie are
+    # block 1's res_segment leaves and the nbias capacitor its cap_unit.
+    variable stack_leaves {
+        stack_finger {
+            clamp {model sky130_fd_pr__pfet_01v8 w 20.0 lengths {0.15 0.18 0.25 0.5} fingers 2}
+        }
+        upper_first {
+            pfet {model sky130_fd_pr__pfet_01v8 w 1.0 l 1.0 fingers 1}
+            nfet {model sky130_fd_pr__nfet_01v8 w 1.0 l 1.0 fingers 1}
+        }
+        upper_inv {
+            pfet {model sky130_fd_pr__pfet_01v8 w 5.0 l 0.25 fingers 1}
+            nfet {model sky130_fd_pr__nfet_01v8 w 5.0 l 0.25 fingers 1}
+        }
+        lower_first {
+            pfet {model sky130_fd_pr__pfet_01v8 w 5.0 l 0.25 fingers 2}
+            nfet {model sky130_fd_pr__nfet_01v8 w 5.0 l 0.25 fingers 1}
+        }
+        lower_inv {
+            pfet {model sky130_fd_pr__pfet_01v8 w 5.0 l 0.25 fingers 1}
+            nfet {model sky130_fd_pr__nfet_01v8 w 5.0 l 0.25 fingers 2}
+        }
+        pcap_unit {
+            capacitor {model sky130_fd_pr__pfet_01v8 w 10.0 l 10.0 fingers 1}
+        }
+    }
+
     proc leaf {name part} {
         variable leaves
-        if {![dict exists $leaves $name $part]} {
-            error "no leaf cell $name with a device $part"
+        variable stack_leaves
+        if {[dict exists $leaves $name $part]} {
+            return [dict get $leaves $name $part]
         }
-        return [dict get $leaves $name $part]
+        if {[dict exists $stack_leaves $name $part]} {
+            return [dict get $stack_leaves $name $part]
+        }
+        error "no leaf cell $name with a device $part"
     }
 
     # Width one leaf adds to a device

@@ -32,6 +32,9 @@ namespace eval clampsize {
 
     # The quantised sizing, in the form the netlist writer reads back
     proc sizing_dict {counts} {
+        if {[counts_topology $counts] eq "stack"} {
+            return [stack_sizing_dict $counts]
+        }
         set sizes [quantised_sizes $counts]
         set clamp [leaf clamp_finger clamp]
         set chain {}
@@ -55,6 +58,9 @@ namespace eval clampsize {
 
     proc report {spec result source} {
         variable closing_corners
+        if {[dict get $spec topology] eq "stack"} {
+            return [stack_report $spec $result $source]
+        }
         set counts [dict get $result counts]
         set sizes [quantised_sizes $counts]
         set timer [dict get $result timer]
@@ -134,6 +140,172 @@ namespace eval clampsize {
             set tried [lmap candidate [dict get $entry tried] {
                 format "%d/%s=%.3f" [dict get $candidate counts clamp_finger] \
                     [join [dict get $candidate counts inv_unit] ,] [dict get $candidate ratio]
+            }]
+            append line " [format %.3f [dict get $entry on_time]] at [dict get $entry on_corner] | [join $tried {, }] |"
+            lappend lines $line
+        }
+        return [join $lines \n]\n
+    }
+}
+
+# Sizing dict and report of stack_clamp_3v3
+namespace eval clampsize {
+    proc device_size {leafname part units {l ""}} {
+        set device [leaf $leafname $part]
+        if {$l eq ""} {
+            set l [dict get $device l]
+        }
+        return [list w [expr {$units * [leaf_width $leafname $part]}] l $l]
+    }
+
+    proc stage_size {leafname units} {
+        return [list pfet [device_size $leafname pfet $units] nfet [device_size $leafname nfet $units]]
+    }
+
+    proc resistor_size {segments} {
+        set segment [leaf res_segment resistor]
+        return [list w [dict get $segment w] l [expr {$segments * [dict get $segment l]}]]
+    }
+
+    proc unit_area {leafname units} {
+        set device [leaf $leafname capacitor]
+        return [expr {$units * [dict get $device w] * [dict get $device l] * [dict get $device fingers]}]
+    }
+
+    # Device sizes of the stack for the record; widths are each device's
+    # total. bin/clampsize --sizing reads block 1's form only.
+    proc stack_sizing_dict {counts} {
+        set upper [list [stage_size upper_first [dict get $counts upper_first]]]
+        foreach units [dict get $counts upper_inv] {
+            lappend upper [stage_size upper_inv $units]
+        }
+        return [dict create cell [dict get $counts cell] topology stack \
+            clamp [device_size stack_finger clamp [dict get $counts stack_finger] [dict get $counts stack_l]] \
+            resistor [resistor_size [dict get $counts res_segment]] \
+            capacitor [list area [unit_area pcap_unit [dict get $counts pcap_unit]]] \
+            upper $upper \
+            lower [list [stage_size lower_first [dict get $counts lower_first]] \
+                [stage_size lower_inv [dict get $counts lower_inv]]] \
+            divider [list upper [resistor_size [dict get $counts divider_upper]] \
+                lower [resistor_size [dict get $counts divider_lower]]] \
+            tie [resistor_size [dict get $counts tie_segment]] \
+            nbias_capacitor [list area [unit_area cap_unit [dict get $counts cap_unit]]]]
+    }
+
+    proc stage_text {leafname units} {
+        lassign [device_size $leafname pfet $units] - pw - pl
+        lassign [device_size $leafname nfet $units] - nw - nl
+        return "$units $leafname (pfet [format %g $pw] um x $pl um, nfet [format %g $nw] um x $nl um)"
+    }
+
+    proc stack_report {spec result source} {
+        variable closing_corners
+        set counts [dict get $result counts]
+        set clamp [dict get $result clamp]
+        set timer [dict get $result timer]
+        set divider [dict get $result divider]
+        set nbias [dict get $result nbias]
+        set bias [dict get $result bias]
+        set stages [dict get $result stages]
+        lassign [dict get $result rise] rise rise_threshold rise_corner
+        set history [dict get $result history]
+        set last [lindex $history end]
+        set cell [dict get $counts cell]
+        set binding [dict get $last binding]
+        set bound [dict get $last rows $binding]
+        set edges [dict get $spec hbm inductance_uh]
+        set vdd [dict get $spec vdd]
+        set l [dict get $counts stack_l]
+        set width [expr {[dict get $counts stack_finger] * [leaf_width stack_finger clamp]}]
+        set segment [segment_resistance nom 27]
+
+        set lines [list "# $cell sizing report" "" \
+            "Written by bin/clampsize from $source and the device tables. The engine's closing runs simulate the schematic with [format %.3f [stack_bus $spec [dict get $counts stack_finger]]] ohm of bus in series, from the bus model of clamp_1v2 with its leaf part counted for each of the two clamp devices, since the stack has no layout yet; they are not a sign-off." "" \
+            "| value | chosen | set by |" "|---|---|---|"]
+        set tried [lmap entry [dict get $clamp tried] {
+            format "%s um: %.3g uA at %s" [dict get $entry l] [expr {[dict get $entry leak] * 1e6}] [dict get $entry corner]
+        }]
+        lappend lines "| clamp length | $l um | the shortest whose clamp leaks within [format %.3g [expr {[dict get $clamp budget] * 1e6}]] uA at its worst corner, with half the rail across the top device ([join $tried {; }]) |"
+        lappend lines "| clamp, each of the two devices | [format %.0f $width] um x $l um, [dict get $counts stack_finger] stack_finger leaves | first [dict get $clamp leaves] leaves from the stack current at ss_125 with both gates on VSS and mid solved, for [dict get $clamp row] at [dict get $clamp inductance_uh] uH ([format %.3f [dict get $clamp current]] A, [format %.3f [dict get $clamp drop]] V on the stack), then $binding at [closing_place [dict get $bound where]], the least margin in closing run [dict get $last round] |"
+        lappend lines "| timer resistor | [dict get $counts res_segment] res_segment ([format %.1f [dict get [resistor_size [dict get $counts res_segment]] l]] um x [dict get [leaf res_segment resistor] w] um), [format %.0f [expr {[dict get $counts res_segment] * $segment / 1e3}]] kOhm at res nom in ngspice | the least leaf area of resistor and capacitor for the on-time at ff_125 with res low and the model card's R, cap_unit's box standing in for the pfet unit's |"
+        lappend lines "| timer capacitor | [dict get $counts pcap_unit] pcap_unit ([format %.0f [unit_area pcap_unit [dict get $counts pcap_unit]]] um2), timer to nbias | the on-time from nbias to the first stage's [format %.3f [dict get $timer switching]] V threshold on [format %.3f [dict get $timer supply]] V at ff_125, then the closing runs |"
+        set upper [list [stage_text upper_first [dict get $counts upper_first]]]
+        foreach units [dict get $counts upper_inv] {
+            lappend upper [stage_text upper_inv $units]
+        }
+        lappend lines "| upper chain, VDD to nbias | [join $upper {; }] | last stage first [lindex [dict get $stages upper_inv] end] units, sinking the top gate's coupling current at [format %.2f [expr {[dict get $stages slew] * 1e-9}]] V/ns at ss_125, then the closing runs; stages before it a taper of 4 smaller |"
+        lappend lines "| lower predriver, mid to VSS | [stage_text lower_first [dict get $counts lower_first]]; [stage_text lower_inv [dict get $counts lower_inv]] | last stage first [dict get $stages lower_inv] units for the bottom gate from mid at half that slew, then the closing runs |"
+        lappend lines "| bias divider | [dict get $counts divider_upper] and [dict get $counts divider_lower] res_segment, VDD to nbias and nbias to VSS, [format %.0f [expr {[dict get $counts divider_upper] * $segment / 1e3}]] kOhm each at res nom | [format %.2f [expr {[dict get $divider current] * 1e6}]] uA with R at res low and [dict get $divider temp] C, within its [format %.2f [expr {[dict get $divider budget] * 1e6}]] uA share of the standby target |"
+        lappend lines "| tie, mid to nbias | [dict get $counts tie_segment] res_segment | as large as a divider half |"
+        lappend lines "| nbias capacitor | [dict get $counts cap_unit] cap_unit ([format %.0f [unit_area cap_unit [dict get $counts cap_unit]]] um2) | first [dict get $nbias units] units: [format %.1f [expr {[dict get $nbias gate_charge] * 1e12}]] pC of top gate charge and [format %.1f [expr {[dict get $nbias feed_charge] * 1e12}]] pC fed over the on-time, within a rise of [format %.3f $rise] V ([dict get $spec margins nbias_rise] of the lower first stage's [format %.3f $rise_threshold] V threshold at $rise_corner), [format %.3f [expr {[dict get $nbias unit_charge] * 1e12}]] pC a unit at [dict get $nbias unit_corner]; grown with the clamp in the closing runs |"
+
+        lappend lines "" "| figure | predicted | limit | where |" "|---|---|---|---|"
+        dict for {row currents} [hbm_currents $spec] {
+            dict for {inductance peak} $currents {
+                lassign $peak current time
+                lappend lines "| HBM peak current into a short, closed form | [format %.3f $current] A at [format %.1f [expr {$time * 1e9}]] ns | | $row, [dict get $spec hbm_rows $row level_kv] kV, $inductance uH |"
+            }
+        }
+        dict for {row judged} [dict get $last rows] {
+            lappend lines "| peak VDD, $row | [format %.3f [dict get $judged peak]] V | at most [dict get $spec hbm_rows $row peak_vdd_max] V, the engine's target [format %.3f [dict get $judged limit]] V | [closing_place [dict get $judged where]], closing run [dict get $last round] |"
+        }
+        lappend lines "| on-time, model card R over temperature | [format %.3f [dict get $last on_time]] us | at least [dict get $spec on_time_min_us] us, the engine's target [format %.2f [on_time_target $spec]] us | [dict get $last on_corner], closing run [dict get $last round] |"
+        lassign [worst_of min [dict get $last bottom_times]] bottom bottom_corner
+        lappend lines "| bottom device on-time | [format %.3f $bottom] us | at least the top device's at each corner | $bottom_corner, closing run [dict get $last round] |"
+        lassign [dict get $result standby] standby standby_corner
+        lappend lines "| standby current, worst of the tables' corners | [format %.3f [expr {$standby * 1e6}]] uA | at most [dict get $spec standby_max_ua] uA, the engine's target [format %.2f [expr {[standby_target $spec] * 1e6}]] uA | $standby_corner, tables, divider at res low and the model card's R |"
+        lappend lines "| Nbias over VDD, divider by hand | [format %.4f [dict get $bias ratio]] ([format %.3f [expr {$vdd * [dict get $bias ratio]}]] V) | [dict get $spec nbias_ratio min] to [dict get $spec nbias_ratio max] | [dict get $counts divider_lower] over [expr {[dict get $counts divider_upper] + [dict get $counts divider_lower]}] segments |"
+        lappend lines "| Nbias over VDD with the upper chain's leak | [format %.4f [dict get $bias least]] to [format %.4f [dict get $bias greatest]] | [dict get $spec nbias_ratio min] to [dict get $spec nbias_ratio max] | [dict get $bias least_corner] and [dict get $bias greatest_corner], tables, res high |"
+        lappend lines "| largest gate-source or gate-drain voltage in steady state | [format %.3f [dict get $bias oxide]] V | at most [dict get $spec oxide_max_v] V | nbias or VDD less nbias, mid tied to nbias |"
+
+        set header "| HBM row | limit |"
+        set rule "|---|---|"
+        dict for {corner values} $closing_corners {
+            foreach edge $edges {
+                append header " $corner, $edge uH |"
+                append rule "---|"
+            }
+        }
+        lappend lines "" "## HBM rows at the closing corners" "" \
+            "Peak VDD in V of closing run [dict get $last round], with the peaks of mid and nbias during the pulse in brackets. The engine's target is the limit times [dict get $spec margins peak_vdd]." "" \
+            $header $rule
+        dict for {row values} [dict get $spec hbm_rows] {
+            set line "| $row ([dict get $values level_kv] kV) | [dict get $values peak_vdd_max] V |"
+            dict for {corner -} $closing_corners {
+                foreach edge $edges {
+                    set where "$corner $edge"
+                    append line " [format %.3f [dict get $last peaks $row $where]] ([format %.2f [dict get $last mid_peaks $row $where]], [format %.2f [dict get $last nbias_peaks $row $where]]) |"
+                }
+            }
+            lappend lines $line
+        }
+        set line "| on-time of the top and bottom devices (us) | |"
+        dict for {corner -} $closing_corners {
+            append line " [format %.3f [dict get $last on_times $corner]] and [format %.3f [dict get $last bottom_times $corner]] |"
+            foreach edge [lrange $edges 1 end] {
+                append line " |"
+            }
+        }
+        lappend lines $line
+
+        set header "| round | stack_finger | upper_inv | lower_inv | cap_unit | pcap_unit |"
+        set rule "|---|---|---|---|---|---|"
+        dict for {row values} [dict get $spec hbm_rows] {
+            append header " $row (V) |"
+            append rule "---|"
+        }
+        append header " on-time (us) | tried |"
+        append rule "---|---|"
+        lappend lines "" "## Closing runs" "" "Each row's worst peak over the closing corners and edges, and the shortest on-time, of the sizing kept in each round. After a round that misses a peak, the clamp is grown once by itself and the last stages once by themselves, and the sizing with the lower peak ratio of its binding row is kept; the tried column gives both as stack_finger/upper_inv/lower_inv=ratio." "" $header $rule
+        foreach entry $history {
+            set here [dict get $entry counts]
+            set line "| [dict get $entry round] | [dict get $here stack_finger] | [dict get $here upper_inv] | [dict get $here lower_inv] | [dict get $here cap_unit] | [dict get $here pcap_unit] |"
+            dict for {row judged} [dict get $entry rows] {
+                append line " [format %.3f [dict get $judged peak]] at [closing_place [dict get $judged where]][expr {[dict get $judged met] ? "" : ", over"}] |"
+            }
+            set tried [lmap candidate [dict get $entry tried] {
+                format "%d/%s/%d=%.3f" [dict get $candidate counts stack_finger] \
+                    [join [dict get $candidate counts upper_inv] ,] [dict get $candidate counts lower_inv] [dict get $candidate ratio]
             }]
             append line " [format %.3f [dict get $entry on_time]] at [dict get $entry on_corner] | [join $tried {, }] |"
             lappend lines $line

@@ -4,10 +4,15 @@ namespace eval clampsize {
     # Kits this engine has device tables for
     variable kits {sky130}
 
+    # Topologies and the keys of each: single is clamp_1v2's clamp with a
+    # level restorer, stack the two-stack clamp of stack_clamp_3v3
+    variable topologies {single stack}
+
     # Key, kind and bounds of every specification entry
     variable spec_keys {
         block                    name    {}
         kit                      kit     {}
+        topology                 topology {}
         vdd                      number  {> 0 < 5}
         hbm.capacitance_pf       number  {> 0}
         hbm.resistance_ohm       number  {> 0}
@@ -26,6 +31,30 @@ namespace eval clampsize {
         margins.restorer_v       number  {>= 0 < 1}
         margins.restorer_current number  {>= 1 < 100}
         margins.leak             number  {>= 1 < 100}
+    }
+
+    variable stack_spec_keys {
+        block                    name    {}
+        kit                      kit     {}
+        topology                 topology {}
+        vdd                      number  {> 0 < 5}
+        hbm.capacitance_pf       number  {> 0}
+        hbm.resistance_ohm       number  {> 0}
+        hbm.inductance_uh        numbers {>= 0 < 100}
+        hbm_rows                 rows    {}
+        on_time_min_us           number  {> 0 < 100}
+        standby_max_ua           number  {> 0}
+        nbias_ratio.min          number  {> 0 < 1}
+        nbias_ratio.max          number  {> 0 < 1}
+        oxide_max_v              number  {> 0 < 5}
+        bus.wiring_ohm           number  {>= 0 < 10}
+        bus.leaf_ohm             number  {>= 0 < 1000}
+        margins.peak_vdd         number  {> 0 <= 1}
+        margins.on_time          number  {>= 1 < 10}
+        margins.standby          number  {> 0 <= 1}
+        margins.clamp_standby    number  {> 0 <= 1}
+        margins.divider_standby  number  {> 0 <= 1}
+        margins.nbias_rise       number  {> 0 <= 1}
     }
 
     # Keys and bounds of each HBM row, one a level with its peak limit
@@ -126,19 +155,36 @@ namespace eval clampsize {
         return $checked
     }
 
+    # The topology decides which keys the rest of the file must have
+    proc spec_topology {spec} {
+        variable topologies
+        if {[catch {dict size $spec}] || [llength $spec] % 2} {
+            spec_fail "expected a dict, got '$spec'"
+        }
+        set topology [spec_value $spec topology]
+        if {$topology ni $topologies} {
+            spec_fail "topology: '$topology' is not a topology; the engine knows [join $topologies {, }]"
+        }
+        return $topology
+    }
+
     proc check_spec {spec} {
         variable spec_keys
+        variable stack_spec_keys
         variable kits
+        set topology [spec_topology $spec]
+        set keys [expr {$topology eq "stack" ? $stack_spec_keys : $spec_keys}]
         set known {}
-        foreach {path kind range} $spec_keys {
+        foreach {path kind range} $keys {
             lappend known $path
         }
         spec_unknown $spec "" $known
 
         set checked {}
-        foreach {path kind range} $spec_keys {
+        foreach {path kind range} $keys {
             set value [spec_value $spec $path]
             switch -- $kind {
+                topology {}
                 name {
                     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
                         spec_fail "$path: '$value' is not a cell name"
@@ -172,8 +218,31 @@ namespace eval clampsize {
         }
 
         # Relations between keys
+        if {$topology eq "stack"} {
+            return [check_stack_relations $checked]
+        }
         if {[dict get $checked timer_min] >= [dict get $checked vdd]} {
             spec_fail "timer_min: [dict get $checked timer_min] V must lie below vdd"
+        }
+        return $checked
+    }
+
+    proc check_stack_relations {checked} {
+        set vdd [dict get $checked vdd]
+        set low [dict get $checked nbias_ratio min]
+        set high [dict get $checked nbias_ratio max]
+        if {$low >= $high} {
+            spec_fail "nbias_ratio: min $low must lie below max $high"
+        }
+        # With mid tied to nbias every oxide sees nbias or VDD less nbias,
+        # so no divider does better than half the supply
+        set least [expr {$vdd * max(0.5, $low, 1.0 - $high)}]
+        if {[dict get $checked oxide_max_v] < $least} {
+            spec_fail "oxide_max_v: [dict get $checked oxide_max_v] V lies below the [format %.3f $least] V that an Nbias within its ratio leaves at best"
+        }
+        set shares [expr {[dict get $checked margins clamp_standby] + [dict get $checked margins divider_standby]}]
+        if {$shares > 1.0} {
+            spec_fail "margins: clamp_standby and divider_standby take [format %.3g $shares] of the standby target together, more than all of it"
         }
         return $checked
     }
