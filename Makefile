@@ -6,7 +6,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH := tclsh
 
-BLOCKS := clamp_1v2
+BLOCKS := clamp_1v2 stack_clamp_3v3
+# Blocks with drawn leaves, which the tiler lays out and the LEF writer abstracts
+LAYOUT_BLOCKS := clamp_1v2
 
 include sim/tables.mk
 include sim/mc.mk
@@ -34,13 +36,12 @@ osdi:
 
 build-%: osdi
 	$(TCLSH) bin/clampsize spec/$*.tcl --out build/$*
-	rm -f build/layout/$*.mag build/layout/$*.gds
-	TILE_COUNTS=build/$*/counts.tcl TILE_OUT=build/layout \
+	rm -f build/layout/$*.mag build/layout/$*.gds build/views/$*.lef
+	$(if $(filter $*,$(LAYOUT_BLOCKS)),TILE_COUNTS=build/$*/counts.tcl TILE_OUT=build/layout \
 		TILE_REPORT=build/$*/report.md TILE_SPEC=spec/$*.tcl \
-		$(MAGIC) layout/tile.tcl </dev/null
-	rm -f build/views/$*.lef
-	LEF_CELL=$* LEF_LAYOUT=build/layout/$* LEF_OUT=build/views/$*.lef \
-		$(MAGIC) layout/lef.tcl </dev/null
+		$(MAGIC) layout/tile.tcl </dev/null)
+	$(if $(filter $*,$(LAYOUT_BLOCKS)),LEF_CELL=$* LEF_LAYOUT=build/layout/$* LEF_OUT=build/views/$*.lef \
+		$(MAGIC) layout/lef.tcl </dev/null)
 
 check-guard-ring:
 	$(MAGIC) layout/check_guard_ring.tcl build/layout/clamp_1v2.mag </dev/null

@@ -1,0 +1,118 @@
+# The engine's predictions for stack_clamp_3v3 against ngspice runs of the
+# schematic that `make build` wrote; the stack has no layout yet
+package require tcltest
+namespace import tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $root lib]
+package require clampsize
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+
+set built [file join $root build stack_clamp_3v3]
+set schematic [file join $built stack_clamp_3v3.spice]
+set benches [file join $root benches stack_clamp_3v3]
+set typical {process tt res nom cap nom temp 27}
+
+proc predicted {name} {
+    set predicted [clampsize::read_dict_file [file join $::built predicted.tcl]]
+    if {![dict exists $predicted $name]} {
+        error "build/stack_clamp_3v3/predicted.tcl has no $name"
+    }
+    return [dict get $predicted $name]
+}
+
+proc near {value expected tolerance} {
+    puts "[format %.4g $value] against [format %.4g $expected]"
+    if {abs($value - $expected) <= $tolerance * abs($expected)} {
+        return near
+    }
+    return "$value, expected $expected within [expr {$tolerance * 100}]%"
+}
+
+# Peak VDD of the hbm bench on a netlist at the corner and edge of the
+# engine's worst 2 kV peak
+proc worst_peak {netlist folder} {
+    variable ::clampsize::closing_corners
+    lassign [dict get [predicted peak_worst] hbm_2kv_peak_vdd] peak where
+    lassign $where corner edge
+    clampsize::run_bench [file join $::benches hbm.spice] [dict get $::clampsize::closing_corners $corner] \
+        {vdd 3.3 hbm_kv 2} $netlist $folder {}
+    set series [clampsize::bench_series $folder {edge_uh vdd_peak_v}]
+    set index [lsearch -exact -real [dict get $series edge_uh] $edge]
+    if {$index < 0} {
+        error "the hbm bench in $folder ran no edge of $edge uH"
+    }
+    return [list [lindex [dict get $series vdd_peak_v] $index] $peak]
+}
+
+# Nbias in steady state at tt: an op of the sized schematic against the
+# divider's ratio worked by hand from the leaf counts, which the engine's
+# prediction must equal
+test nbias-typical {Nbias of the sized schematic at tt against the divider by hand} -body {
+    set counts [clampsize::read_counts [file join $built counts.tcl]]
+    set hand [expr {3.3 * [dict get $counts divider_lower] \
+        / double([dict get $counts divider_upper] + [dict get $counts divider_lower])}]
+    set folder [makeDirectory stack_nbias]
+    set channel [open [file join $folder op.spice] w]
+    puts $channel [join {
+        "stack_clamp_3v3 steady state"
+        "Xdut vdd 0 stack_clamp_3v3"
+        "Vdd vdd 0 {vdd}"
+        ".control"
+        "set num_threads=1"
+        "op"
+        "let nbias_v = v(xdut.nbias)"
+        "let mid_v = v(xdut.mid)"
+        {echo "nbias_v = $&nbias_v"}
+        {echo "mid_v = $&mid_v"}
+        ".endc"
+        ".end"
+    } \n]
+    close $channel
+    set figures [clampsize::run_bench [file join $folder op.spice] $typical {vdd 3.3} $schematic \
+        [file join $folder run] {nbias_v mid_v}]
+    list [near [dict get $figures nbias_v] $hand 0.02] [near [predicted nbias_v] $hand 1e-9]
+} -result {near near}
+
+# The closing runs put the bus model in series, which the written
+# schematic leaves out, so the bench on the schematic reads somewhat lower
+test peak-worst {the predicted 2 kV peak against the hbm bench on the schematic at the worst corner} -body {
+    lassign [worst_peak $schematic [makeDirectory stack_peak]] bench peak
+    near $bench $peak 0.10
+} -result near
+
+# The written schematic with the bus put back as the engine's runs have it
+# must give the engine's own figure
+test peak-worst-bus {the hbm bench on the schematic with the bus model gives the predicted peak} -body {
+    set channel [open $schematic r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set bus [predicted bus_ohm]
+    set split {}
+    foreach line $lines {
+        if {[string match X* $line]} {
+            set line [regsub -all {\mVSS\M} [regsub -all {\mVDD\M} $line vdd_devices] vss_devices]
+        }
+        lappend split $line
+        if {[string match .subckt* $line]} {
+            lappend split "Rbus_vdd VDD vdd_devices [expr {$bus / 2.0}]" "Rbus_vss vss_devices VSS [expr {$bus / 2.0}]"
+        }
+    }
+    set folder [makeDirectory stack_peak_bus]
+    set netlist [file join $folder stack_clamp_3v3.spice]
+    set channel [open $netlist w]
+    puts $channel [join $split \n]
+    close $channel
+    lassign [worst_peak $netlist [file join $folder run]] bench peak
+    near $bench $peak 0.01
+} -result near
+
+# On-time at tt: the engine's charge-time estimate against the step bench
+test on-time-typical {the predicted on-time against the step bench on the schematic at tt} -body {
+    set figures [clampsize::run_bench [file join $benches step.spice] $typical {vdd 3.3} $schematic \
+        [makeDirectory stack_step] {on_time_us}]
+    near [dict get $figures on_time_us] [predicted on_time_tt_us] 0.25
+} -result near
+
+cleanupTests

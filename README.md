@@ -5,7 +5,7 @@ ankle-clamp builds RC-triggered ESD supply clamps on SKY130. A Tcl sizing engine
 | block | what it is | state |
 |---|---|---|
 | clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | sized by the engine from spec/clamp_1v2.tcl for 2 kV and 4 kV with both HBM edges, laid out and signed off by `make test`, with its LEF abstract in views/clamp_1v2.lef, its Verilog-A view of the typical corner (models/rc_clamp.va with the parameters that `make build` fits, held to the schematic by `make compare-va`) and its datasheet in doc/clamp_1v2.md (`make datasheet`) |
-| stack_clamp_3v3 | two-stack single-RC clamp of 1.8 V devices on a 3.3 V rail | not built yet |
+| stack_clamp_3v3 | two-stack single-RC clamp of 1.8 V devices on a 3.3 V rail: two pfet_01v8 clamp devices in their own wells, one RC timer in the upper half, an nbias divider at half the rail | sized by the engine from spec/stack_clamp_3v3.tcl, closed with its hbm and step benches on the schematic, which `make build` writes; no layout, LEF or Verilog-A view yet |
 | clamp_3v3 | the clamp on the kit's 3.3 V devices | not built yet |
 
 What is not met or not built yet is listed in signoff/pending, one row each.
@@ -16,14 +16,14 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 |---|---|
 | `make` | builds the netlists and layouts, then signs every block off |
 | `make test` | runs the unit tests, builds, runs the guard ring check on the built layout, signs every block off, holds the engine's predictions against the benches on the extracted block (`make compare`), holds the Verilog-A view against the schematic (`make compare-va`), and prints signoff/pending |
-| `make build` | device tables, sizing, netlists, Verilog-A views, layouts and LEF abstracts of every block, into build/, without signing off. OpenVAF compiles models/rc_clamp.va into build/osdi/rc_clamp.osdi on every build. The abstract (build/views/NAME.lef, Magic's `lef write -pinonly`) has VDD and VSS as power and ground pins on metal 4 at the trunk edges; the sign-off's rebuilt check holds views/NAME.lef equal to it, so copy it there after any change that moves the layout |
+| `make build` | device tables, sizing, netlists, Verilog-A views, layouts and LEF abstracts of every block, into build/, without signing off. Blocks outside LAYOUT_BLOCKS in the Makefile (stack_clamp_3v3 for now) stop at the netlist. OpenVAF compiles models/rc_clamp.va into build/osdi/rc_clamp.osdi on every build. The abstract (build/views/NAME.lef, Magic's `lef write -pinonly`) has VDD and VSS as power and ground pins on metal 4 at the trunk edges; the sign-off's rebuilt check holds views/NAME.lef equal to it, so copy it there after any change that moves the layout |
 | `make build BLOCKS=NAME` | the same for one block, leaving the others as they are; every fault of the sign-off builds this way |
 | `make tables` | the device tables from scratch, into build/tables (parallel under `make -j`) |
 | `make mc RUNS=N` | Monte Carlo of on-time and switching threshold on the extracted block, N fixed-seed samples at tt, with histograms in build/mc (outside CI) |
 | `make cross` | leak, standby and step on the extracted block at sf and fs with res high and low, and leak at twice the specification's leak at sf and fs with res high at -40 C, judged against the specification and written to doc/cross_clamp_1v2.md (outside CI) |
 | `make compare-va` | runs the step, ramp and leak benches and the hbm bench at 2 and 4 kV on the schematic and on the Verilog-A view of clamp_1v2, at tt with the specification's VDD, CLAMPSIZE_JOBS runs at a time. The view must give the schematic's on-time within 10%, its peak VDD within 0.15 V at each level and edge and its timer node under leak within 20 mV, and the ramp current of both views must stay under the ramp row of the limits. Prints the table and writes build/compare_va/compare.md; refuses to run when either netlist or models/rc_clamp.va is missing, or the .osdi that the view loads is missing or older than models/rc_clamp.va |
 | `make datasheet` | writes doc/clamp_1v2.md and its plots in doc/clamp_1v2/ from the sign-off run that `make test` left, the engine's sizing, `make cross` and `make mc`, after waveform runs of its own on the extracted block in build/datasheet; fails naming any input that is missing, garbled or not made from the built layout (outside CI) |
-| `bin/clampsize spec/clamp_1v2.tcl` | sizes the block: build/clamp_1v2/sizing.tcl, counts.tcl, clamp_1v2.spice and report.md; its closing runs use as many cores as `nproc` gives, or CLAMPSIZE_JOBS. It then fits the Verilog-A view's parameters to the tt tables and to trip and AC runs of the schematic, refuses a fit past its bound, and writes build/clamp_1v2/clamp_1v2_va.spice (a subcircuit clamp_1v2 with the same ports and internal node names, so every bench runs on it) and the fits' section of report.md |
+| `bin/clampsize spec/clamp_1v2.tcl` | sizes the block: build/clamp_1v2/sizing.tcl, counts.tcl, clamp_1v2.spice and report.md; its closing runs use as many cores as `nproc` gives, or CLAMPSIZE_JOBS. For spec/stack_clamp_3v3.tcl it writes the same files and no Verilog-A view, and `--sizing` reads block 1's sizing files only. It then fits the Verilog-A view's parameters to the tt tables and to trip and AC runs of the schematic, refuses a fit past its bound, and writes build/clamp_1v2/clamp_1v2_va.spice (a subcircuit clamp_1v2 with the same ports and internal node names, so every bench runs on it) and the fits' section of report.md |
 | `make check-guard-ring` | checks that a closed p+ ring tied to VSS, at least as wide as drawn, surrounds every clamp finger of build/layout/clamp_1v2.mag |
 
 `make test` is what CI runs through .ci/run.

@@ -13,6 +13,10 @@ The engine takes spec/clamp_1v2.tcl and the device tables in build/tables and wo
 | CORNER/inverter.tsv | switching threshold of the inverter leaf for each pfet length |
 | CORNER/capacitor.tsv | small-signal C of one capacitor unit from 0 to 1.2 V |
 | rescap/resistor.tsv | R of one resistor segment at res low, nom and high, at -40, 27 and 125 C |
+| CORNER/stack_clamp.tsv, stack_nfet.tsv | drain current per um of the stack's clamp pfet at each length and of its chain nfet, over VGS and VDS 0 to 6 V (sim/stack_device.spice) |
+| CORNER/KEY_summary.tsv of stack_clamp, stack_nfet, stack_pfet, weak_nfet, weak_pfet | as above, with the off current at 1.65 V and the gate capacitance at 1.65 V, half the 3.3 V rail (sim/stack_summary.spice) |
+| CORNER/pcap.tsv | small-signal C of the stack's pfet timer capacitor unit over the well-to-gate voltage from 0 to 3.3 V |
+| CORNER/stack_inverter.tsv | switching threshold of the stack's two first stages on 1.65 and 3.3 V |
 
 The tables run with gmin at 1e-15 so that cold off currents of a few fA per um are not swamped. The sign-off benches keep ngspice's default.
 
@@ -37,3 +41,29 @@ The peak VDD of an HBM pulse comes early, while the stage is still pulling the c
 Each row must hold its limit times the peak margin (0.9) at every closing corner and edge. The row with the least margin is the one that sets the clamp width, and the report names it with its corner and edge. After a round that misses a peak, the engine grows the clamp by a fifth twice over, once with the last stage as it was and once with the stage grown by a fifth too, and keeps the sizing whose binding row has the lower peak ratio. A larger stage adds drain capacitance to the clamp gate and raised the fast-edge peak on the schematic (at 92 clamp leaves, 3.79 V at 4 kV and ss_hot with 7 stage units against 3.98 V with 14, in runs of the hbm bench on the engine's netlist with its bus model, made on 2026-12-24 outside the make targets), so growing both by rule would cost area and standby current for nothing. While the on-time is short the capacitor grows. At most eight rounds are run.
 
 The standby current is checked last at the worst of the fifteen corners of the tables, which is fs at 125 C, where the off pfet of the stage leaks about three times more than at ff. The leaf area is checked against the area row.
+
+# How the engine sizes stack_clamp_3v3
+
+The stack has two pfet_01v8 clamp devices in series, each in its own well on its source, with mid between them. The RC timer sits in the upper half: res_segment leaves from VDD to timer and a pfet MOS capacitor (pcap_unit) from timer to nbias. Four inverters between VDD and nbias drive the top gate (the first one weak, W 1 and L 1, because its shoot-through goes into nbias), and two between mid and VSS drive the bottom gate from nbias. A divider of two equal res_segment strings holds nbias at half the rail, a tie of the same size keeps mid on nbias against the stack's leakage, and cap_unit leaves from nbias to VSS hold nbias low during an event. spec/stack_clamp_3v3.tcl says `topology stack`, which gives it a key set of its own. The engine writes build/stack_clamp_3v3 as for block 1, without a Verilog-A view, and `make build` stops at the netlist because the stack has no leaves drawn yet. The bus model is block 1's, with its leaf part counted for each of the two devices, until the stack's layout can be measured.
+
+## Clamp
+
+The stack current comes from the tables with both gates on VSS: mid is solved by bisection so that the top device (VGS the drop, VDS the drop less mid) and the bottom one (VGS and VDS both mid) carry the same current. The width of each device is then found as for block 1, at ss and 125 C, for every HBM row and edge at its limit times the peak margin, less the bus drop. The length is the shortest of 0.15, 0.18, 0.25 and 0.5 um whose clamp, sized at that length, leaks within its share of the standby target (clamp_standby) at the worst of the fifteen corners, with half the rail across the top device. The off current per um at ff and 125 C falls from about 90 nA at 0.15 um to under 1 nA at 0.18 um and a few pA at 0.25 um, so with the tables of 2026-12-24 the 0.15 um clamp would leak 272 uA and the 0.18 um one 2.6 uA, against 0.5 uA, and the engine takes 0.25 um.
+
+## Stages, timer and bias
+
+Both clamp gates sit in wells on their sources, so a rising rail drags them up, and at the fast edge the 2 kV peak comes before the last stages have pulled them down. Each last stage's nfet is therefore sized to sink the gate's coupling current while the rail climbs to the row's target within L/R of the fastest edge (1 ns), the lower one at half that slew. The stages before them are a taper of 4 smaller. The lower first stage has a pfet twice its nfet, so that nbias may rise further before it switches.
+
+The timer's RC is set by the on-time at ff, res low and 125 C with the model card's R, charging from nbias to the first stage's threshold with nbias risen as far as it may. The split between R and C is the one with the least leaf area, with cap_unit's box standing in for the pcap unit until it is drawn. The divider halves take their share of the standby target (divider_standby) with R at res low and 125 C.
+
+The nbias capacitor must take the top gate's charge, which the last upper stage pushes into nbias while it holds the gate down as VDD rises, and the current that the divider, the tie and the timer feed into nbias over the on-time. It is sized so that nbias rises by at most nbias_rise of the lower first stage's least threshold on the whole rail, using the tabulated C(v) of cap_unit from 0 V, where the MOS capacitor is in depletion. Both the charge and the allowed rise are rough, and the closing runs decide.
+
+## Closing runs
+
+The hbm and step benches of benches/stack_clamp_3v3 run on the sized schematic with the bus model at ss_hot, ff_hot and ff_cold, as for block 1. After a round that misses a peak, one candidate grows the clamp by a fifth, with the nbias capacitor in proportion, and the other grows both last stages by half with the stages before them tapered. On the schematic the stages, a small part of the block, set the fast edge's peak as much as the clamp does. A short on-time grows the timer capacitor. The step bench also prints bottom_on_us, the time the bottom gate stays below half of mid, and a round is met only where it is at least the top's on_time_us at every closing corner; otherwise the nbias capacitor grows.
+
+`make build` on 2026-12-24 gave 104 leaves a device (4,160 um at 0.25 um), last stages of 35 and 27 units and 155 nbias capacitor units after four rounds. Its worst 2 kV peak was 5.36 V at ss_hot with the fast edge, against the engine's target of 5.4 V, and its shortest on-time 1.56 us at ff_hot. In its runs the bottom device's on-time ends within a few ns of the top one's, because when the top device turns off, mid falls and the bottom gate's measure ends with it. In the third round it ended 4 ns early at ff_hot, which cost a round and 26 nbias capacitor units.
+
+The on-time that the engine predicts at tt for comparison with the step bench takes nbias lifted by the top gate's charge alone, rather than by the whole allowed rise that the sizing assumes. In the run above that was 0.53 V and 1.66 us, against 1.94 us from the step bench on the schematic at tt (tests/after/stack.test), where nbias sat at 0.41 V after the step and 0.58 V when the timer tripped. With the whole allowed rise of 0.80 V the prediction was 1.53 us.
+
+Standby is checked last at the worst of the tables' corners, with the divider at res low and the model card's R, and so are Nbias and the oxide voltage: the divider's ratio, and the ratio at every corner with the upper chain's off current lifting nbias, must lie within the specification's window, and with mid tied to nbias every gate-source and gate-drain voltage is nbias or VDD less nbias.
