@@ -1,22 +1,87 @@
-# clamp_1v2 on the extracted layout at sf and fs, res high and low: tclsh sim/cross.tcl netlist|run BENCH CORNER|judge
+# A block beyond its sign-off corners, clamp_1v2 on the extracted layout by default:
+# tclsh sim/cross.tcl ?-block NAME? netlist ?SCHEMATIC?|run BENCH CORNER|judge
 
 set cross_root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $cross_root lib]
 package require clampsize
+package require sha1
 
 namespace eval cross {
     variable root $::cross_root
-    variable benches {standby leak leak_twice step}
-    variable rows {standby standby_current leak timer_with_leak step on_time}
-    variable processes {sf fs}
-    variable resistances {high low}
-    variable temperatures {m40 -40 27 27 125 125}
-    variable vdd 1.2
+
+    # Settings of each block; use_block sets the variables of the same names.
+    # A check is judged against one row on the runs of its bench. Where a
+    # bench prints several figures, the first check's goes in result.tsv
+    # and every other in FIGURE.tsv next to it. The extra idd_ma of
+    # clamp_1v2 is the supply_figure that its twice-leak deck prints.
+    variable blocks {
+        clamp_1v2 {
+            top clamp_1v2
+            benches {standby leak leak_twice step}
+            checks {standby leak leak_twice step}
+            rows {standby standby_current leak timer_with_leak step on_time}
+            check_benches {}
+            extras {leak_twice idd_ma}
+            processes {sf fs}
+            resistances {high low}
+            temperatures {m40 -40 27 27 125 125}
+            supplies {}
+            vdd 1.2
+            netlist_kind extracted
+            netlist_keys {source extracted}
+            layout build/layout/clamp_1v2.mag
+            extracted build/extracted/clamp_1v2.spice
+            schematic ""
+            config signoff/clamp_1v2.toml
+            limits signoff/clamp_1v2.limits.toml
+            folder build/cross
+            report doc/cross_clamp_1v2.md
+            report_command report
+            twice_bench leak_twice
+        }
+        stack_clamp_3v3 {
+            top stack_clamp_3v3
+            benches {bias}
+            checks {nbias_ratio oxide_stress}
+            rows {nbias_ratio nbias_ratio oxide_stress oxide_stress}
+            check_benches {nbias_ratio bias oxide_stress bias}
+            extras {nbias_ratio {mid_ratio vds_max_v body_max_v}}
+            processes {sf fs}
+            resistances {high low}
+            temperatures {m40 -40 125 125}
+            supplies {3v0 3.0 3v6 3.6}
+            vdd 3.3
+            netlist_kind schematic
+            netlist_keys {source written sha1 first_line}
+            layout ""
+            extracted ""
+            schematic build/stack_clamp_3v3/stack_clamp_3v3.spice
+            config signoff/stack_clamp_3v3.toml
+            limits signoff/stack_clamp_3v3.limits.toml
+            folder build/cross_stack_clamp_3v3
+            report doc/cross_stack_clamp_3v3.md
+            report_command stack_report
+            twice_bench ""
+        }
+    }
+    variable block ""
+
+    proc use_block {name} {
+        variable blocks
+        variable block
+        if {![dict exists $blocks $name]} {
+            error "unknown block '$name', expected one of [join [dict keys $blocks] {, }]"
+        }
+        dict for {key value} [dict get $blocks $name] {
+            variable $key
+            set $key $value
+        }
+        set block $name
+    }
 
     # The leak bench again at twice the specification's leak, for DR13 of
     # the design review. Its deck is made in the run folder from the signed-off
     # one, which must keep the 1 uA of the timer_with_leak row.
-    variable twice_bench leak_twice
     variable twice_source leak
     variable twice_corners {sf_high_m40 fs_high_m40}
     variable leak_line {Ileak xdut.timer 0 1u}
@@ -40,13 +105,6 @@ namespace eval cross {
         }
     }
 
-    variable layout build/layout/clamp_1v2.mag
-    variable extracted build/extracted/clamp_1v2.spice
-    variable config signoff/clamp_1v2.toml
-    variable limits signoff/clamp_1v2.limits.toml
-    variable folder build/cross
-    variable report doc/cross_clamp_1v2.md
-
     proc read_text {path} {
         set channel [open $path r]
         set text [read $channel]
@@ -65,15 +123,23 @@ namespace eval cross {
 
     # Corners
 
+    # A supply label follows the temperature where the block runs at more than one VDD
     proc corners {} {
         variable processes
         variable resistances
         variable temperatures
+        variable supplies
         set names {}
         foreach process $processes {
             foreach res $resistances {
                 foreach {label temp} $temperatures {
-                    lappend names ${process}_${res}_$label
+                    if {![llength $supplies]} {
+                        lappend names ${process}_${res}_$label
+                        continue
+                    }
+                    foreach {supply volts} $supplies {
+                        lappend names ${process}_${res}_${label}_$supply
+                    }
                 }
             }
         }
@@ -106,21 +172,85 @@ namespace eval cross {
         variable processes
         variable resistances
         variable temperatures
-        if {![regexp {^([a-z]+)_([a-z]+)_([a-z0-9]+)$} $name -> process res label]
-                || $process ni $processes || $res ni $resistances || ![dict exists $temperatures $label]} {
+        if {[lindex [corner_parts $name] 0] ne $name} {
             error "unknown corner '$name'"
         }
+        lassign [lrange [corner_parts $name] 1 3] process res label
         return [dict create process $process res $res cap $res temp [dict get $temperatures $label]]
+    }
+
+    proc corner_vdd {name} {
+        variable supplies
+        variable vdd
+        corner $name
+        if {![llength $supplies]} {
+            return $vdd
+        }
+        return [dict get $supplies [lindex [corner_parts $name] 4]]
+    }
+
+    # {name process res temperature supply}, or {} for a name of no corner
+    proc corner_parts {name} {
+        variable processes
+        variable resistances
+        variable temperatures
+        variable supplies
+        set pattern {^([a-z]+)_([a-z]+)_([a-z0-9]+)$}
+        if {[llength $supplies]} {
+            set pattern {^([a-z]+)_([a-z]+)_([a-z0-9]+)_([a-z0-9]+)$}
+        }
+        if {![regexp $pattern $name -> process res label supply]
+                || $process ni $processes || $res ni $resistances || ![dict exists $temperatures $label]
+                || ([llength $supplies] && ![dict exists $supplies $supply])} {
+            return {}
+        }
+        return [list $name $process $res $label $supply]
+    }
+
+    # Checks and the benches they read
+    proc check_bench {check} {
+        variable check_benches
+        if {[dict exists $check_benches $check]} {
+            return [dict get $check_benches $check]
+        }
+        return $check
+    }
+
+    proc bench_checks {bench} {
+        variable checks
+        return [lmap check $checks {expr {[check_bench $check] eq $bench ? $check : [continue]}}]
+    }
+
+    # Every figure a run of BENCH must print: each check's, then the others
+    proc bench_figures {limits bench} {
+        set figures {}
+        foreach check [bench_checks $bench] {
+            lappend figures [dict get [bench_row $limits $check] figure]
+        }
+        foreach check [bench_checks $bench] {
+            lappend figures {*}[extra_figures $check]
+        }
+        return $figures
+    }
+
+    # The file of one figure in a run folder
+    proc figure_file {limits bench folder figure} {
+        if {$figure eq [lindex [bench_figures $limits $bench] 0]} {
+            return [file join $folder result.tsv]
+        }
+        return [file join $folder $figure.tsv]
     }
 
     # Specification rows
 
     # Only the keys of [[spec]] tables that the judge needs are read.
-    # Inline tables and arrays are skipped.
+    # Inline tables and arrays are skipped. A row with both max and min has
+    # the sense range and the limit {min max}.
     proc read_limits {path} {
         variable rows
         set limits {}
-        foreach {bench name} $rows {
+        foreach {check name} $rows {
+            set bench [check_bench $check]
             set spec [clampsize::spec_row $path $name]
             set where "$path line [dict get $spec line], row $name"
             if {![dict exists $spec figure] || ![regexp {^([a-z_]+)\.([A-Za-z0-9_]+)$} [dict get $spec figure] -> row_bench figure]} {
@@ -130,18 +260,34 @@ namespace eval cross {
                 error "$where: figure [dict get $spec figure] is not of the $bench bench"
             }
             set senses {}
+            set garbled {}
             foreach sense {max min} {
-                if {[dict exists $spec $sense] && [clampsize::plain_number [dict get $spec $sense]]} {
+                if {![dict exists $spec $sense]} continue
+                if {[clampsize::plain_number [dict get $spec $sense]]} {
                     lappend senses $sense
+                } else {
+                    lappend garbled $sense
                 }
             }
-            if {[llength $senses] != 1} {
+            if {![llength $senses]} {
                 error "$where: expected a number in one of max and min"
             }
-            set sense [lindex $senses 0]
+            if {[llength $garbled]} {
+                error "$where: $garbled is not a number"
+            }
             set unit [expr {[dict exists $spec unit] ? [dict get $spec unit] : ""}]
-            dict set limits $bench [dict create row $name figure $figure sense $sense \
-                limit [dict get $spec $sense] unit $unit]
+            if {[llength $senses] == 2} {
+                set sense range
+                set limit [list [dict get $spec min] [dict get $spec max]]
+                if {[lindex $limit 0] > [lindex $limit 1]} {
+                    error "$where: min [lindex $limit 0] is above max [lindex $limit 1]"
+                }
+            } else {
+                set sense [lindex $senses 0]
+                set limit [dict get $spec $sense]
+            }
+            dict set limits $check [dict create row $name figure $figure sense $sense \
+                limit $limit unit $unit]
         }
         return $limits
     }
@@ -156,12 +302,11 @@ namespace eval cross {
         return [dict get $limits $bench]
     }
 
-    # Figures printed besides the judged one
-    proc extra_figures {bench} {
-        variable twice_bench
-        variable supply_figure
-        if {$bench eq $twice_bench} {
-            return [list $supply_figure]
+    # Figures printed besides the judged one, read with the check's records
+    proc extra_figures {check} {
+        variable extras
+        if {[dict exists $extras $check]} {
+            return [dict get $extras $check]
         }
         return {}
     }
@@ -172,20 +317,42 @@ namespace eval cross {
             error "'$value' is not a number"
         }
         set limit [dict get $row limit]
-        if {[dict get $row sense] eq "max"} {
-            return [expr {$value <= $limit ? "pass" : "miss"}]
+        switch [dict get $row sense] {
+            max {
+                return [expr {$value <= $limit ? "pass" : "miss"}]
+            }
+            min {
+                return [expr {$value >= $limit ? "pass" : "miss"}]
+            }
+            range {
+                lassign $limit low high
+                return [expr {$value >= $low && $value <= $high ? "pass" : "miss"}]
+            }
         }
-        return [expr {$value >= $limit ? "pass" : "miss"}]
+        error "unknown sense '[dict get $row sense]'"
     }
 
-    # The corner furthest toward the limit, as {value corner}
+    # The corner furthest toward the limit, as {value corner}. Within a
+    # range that is the corner nearest either end.
     proc worst {row values} {
-        return [clampsize::worst_of [dict get $row sense] $values]
+        if {[dict get $row sense] ne "range"} {
+            return [clampsize::worst_of [dict get $row sense] $values]
+        }
+        lassign [dict get $row limit] low high
+        set margins [dict map {corner value} $values {
+            expr {min($value - $low, $high - $value)}
+        }]
+        set corner [lindex [clampsize::worst_of min $margins] 1]
+        return [list [dict get $values $corner] $corner]
     }
 
     proc limit_text {row} {
+        set limit [dict get $row limit]
+        if {[dict get $row sense] eq "range"} {
+            return [string trim "at least [lindex $limit 0] and at most [lindex $limit 1] [dict get $row unit]"]
+        }
         set words [dict get {max "at most" min "at least"} [dict get $row sense]]
-        return [string trim "$words [dict get $row limit] [dict get $row unit]"]
+        return [string trim "$words $limit [dict get $row unit]"]
     }
 
     # Extracted netlist
@@ -217,15 +384,40 @@ namespace eval cross {
 
     # The runs read a copy, so that an extraction during the runs cannot mix two layouts.
     proc take_netlist {netlist layout command folder} {
+        variable top
         set state [check_netlist $netlist $layout $command]
         file mkdir $folder
-        file copy -force $netlist [file join $folder clamp_1v2.spice]
+        file copy -force $netlist [file join $folder $top.spice]
         set extracted [clock format [file mtime $netlist] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
         write_text [file join $folder netlist.tsv] "source\t$netlist\nextracted\t$extracted\n"
         return $state
     }
 
+    # Schematic
+
+    # A block without a layout runs on a schematic netlist, the engine's or a
+    # stand-in. The record keeps its checksum and first line, so the report
+    # says which netlist it was.
+    proc take_schematic {source folder} {
+        variable top
+        if {![file readable $source]} {
+            error "cannot read the schematic $source"
+        }
+        set text [read_text $source]
+        if {![regexp -nocase -line "^\\.subckt\\s+$top\\s" $text]} {
+            error "$source: no subcircuit $top"
+        }
+        file mkdir $folder
+        file copy -force $source [file join $folder $top.spice]
+        set written [clock format [file mtime $source] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
+        set first [string trim [string trimleft [lindex [split $text \n] 0] "* \t"]]
+        set first [string map {\t " "} $first]
+        write_text [file join $folder netlist.tsv] [join [list "source\t$source" "written\t$written" \
+            "sha1\t[sha1::sha1 -hex -file $source]" "first_line\t$first"] \n]\n
+    }
+
     proc netlist_record {folder} {
+        variable netlist_keys
         set path [file join $folder netlist.tsv]
         if {![file readable $path]} {
             error "$path: no record of the netlist the runs used"
@@ -238,7 +430,7 @@ namespace eval cross {
             }
             dict set record {*}$fields
         }
-        foreach key {source extracted} {
+        foreach key $netlist_keys {
             if {![dict exists $record $key]} {
                 error "$path: no $key"
             }
@@ -286,7 +478,6 @@ namespace eval cross {
     # when ngspice printed every figure as a finite number; otherwise
     # error.txt holds the reason.
     proc run_point {deck figures corner netlist folder {derive {}}} {
-        variable vdd
         file delete -force $folder
         file mkdir $folder
         set result [file join $folder result.tsv]
@@ -300,7 +491,7 @@ namespace eval cross {
                 set deck [{*}$derive $deck [file join $folder deck.spice]]
             }
             set ::env(OMP_NUM_THREADS) 1
-            set printed [clampsize::run_bench $deck [corner $corner] [dict create vdd $vdd] \
+            set printed [clampsize::run_bench $deck [corner $corner] [dict create vdd [corner_vdd $corner]] \
                 $netlist $folder $figures]
             foreach figure $figures {
                 set value [dict get $printed $figure]
@@ -350,28 +541,32 @@ namespace eval cross {
         return $value
     }
 
-    # One record a run: bench corner figure value limit verdict message extra,
-    # where extra is a dict of the figures printed besides the judged one.
-    # A run whose extra figures cannot be read has failed.
+    # One record a check at each corner of its bench: check corner figure
+    # value limit verdict message extra, where extra is a dict of the figures
+    # printed besides the judged one. A run whose extra figures cannot be
+    # read has failed.
     proc collect {runs limits} {
+        variable checks
         set records {}
-        foreach point [points] {
-            lassign $point bench corner
-            set row [bench_row $limits $bench]
+        foreach check $checks {
+            set bench [check_bench $check]
+            set row [bench_row $limits $check]
             set figure [dict get $row figure]
-            set folder [file join $runs $bench $corner]
-            if {[catch {
-                set value [read_result [file join $folder result.tsv] $figure]
-                set extra {}
-                foreach name [extra_figures $bench] {
-                    dict set extra $name [read_result [file join $folder $name.tsv] $name]
+            foreach corner [bench_corners $bench] {
+                set folder [file join $runs $bench $corner]
+                if {[catch {
+                    set value [read_result [figure_file $limits $bench $folder $figure] $figure]
+                    set extra {}
+                    foreach name [extra_figures $check] {
+                        dict set extra $name [read_result [figure_file $limits $bench $folder $name] $name]
+                    }
+                } message]} {
+                    regsub -all {\s+} [string trim $message] " " message
+                    lappend records [list $check $corner $figure - [limit_text $row] failed $message {}]
+                    continue
                 }
-            } message]} {
-                regsub -all {\s+} [string trim $message] " " message
-                lappend records [list $bench $corner $figure - [limit_text $row] failed $message {}]
-                continue
+                lappend records [list $check $corner $figure $value [limit_text $row] [judge $row $value] "" $extra]
             }
-            lappend records [list $bench $corner $figure $value [limit_text $row] [judge $row $value] "" $extra]
         }
         return $records
     }
@@ -384,11 +579,11 @@ namespace eval cross {
         return [join $lines \n]\n
     }
 
-    # Worst of each bench over the runs that gave a figure: bench -> {value corner verdict}
+    # Worst of each check over the runs that gave a figure: check -> {value corner verdict}
     proc worst_of_benches {records limits} {
-        variable benches
+        variable checks
         set worst {}
-        foreach bench $benches {
+        foreach bench $checks {
             set values {}
             set verdicts {}
             foreach record $records {
@@ -414,7 +609,7 @@ namespace eval cross {
             lassign $record bench corner figure value limit verdict message
             set unit [dict get [bench_row $limits $bench] unit]
             if {$verdict eq "miss"} {
-                lappend lines "$bench $figure at $corner: $value $unit, $limit"
+                lappend lines "$bench $figure at $corner: [string trim "$value $unit"], $limit"
             } elseif {$verdict eq "failed"} {
                 lappend lines "$bench at $corner failed: $message"
             }
@@ -542,15 +737,155 @@ namespace eval cross {
         return [join $lines \n]\n
     }
 
+    # Report of a schematic block at several supplies
+
+    # A figure printed besides a judged one, from whichever record holds it
+    proc extra_value {records corner figure} {
+        foreach record $records {
+            lassign $record name place judged value limit verdict message extra
+            if {$place eq $corner && [dict exists $extra $figure]} {
+                return [dict get $extra $figure]
+            }
+        }
+        return ""
+    }
+
+    proc supply_table {records cell_command} {
+        variable processes
+        variable resistances
+        variable temperatures
+        variable supplies
+        set header "| process, res and cap |"
+        set rule "|---|"
+        foreach {label temp} $temperatures {
+            foreach {supply volts} $supplies {
+                append header " $temp C, $volts V |"
+                append rule "---|"
+            }
+        }
+        set lines [list $header $rule]
+        foreach process $processes {
+            foreach res $resistances {
+                set line "| $process, $res |"
+                foreach {label temp} $temperatures {
+                    foreach {supply volts} $supplies {
+                        append line " [{*}$cell_command ${process}_${res}_${label}_$supply] |"
+                    }
+                }
+                lappend lines $line
+            }
+        }
+        return $lines
+    }
+
+    proc extra_cell {records figure corner} {
+        set value [extra_value $records $corner $figure]
+        return [expr {$value eq "" ? "run failed" : $value}]
+    }
+
+    # ROWS are the limits read from the file that the variable limits names
+    proc stack_report {records rows worst netlist date} {
+        variable checks
+        variable schematic
+        variable supplies
+        variable top
+        variable limits
+        set volts [lmap {label value} $supplies {set value}]
+        set source [dict get $netlist source]
+
+        set lines [list "Generated by sim/cross.tcl on $date from $source, sha1 [dict get $netlist sha1], modified [dict get $netlist written]." ""]
+        lappend lines "# $top at sf and fs" ""
+        lappend lines "The sign-off of $top runs tt, ss and ff at 3.3 V. `make cross BLOCK=$top` runs its bias bench at the corners it leaves out: sf and fs with res and cap both high or both low, at -40 and 125 C, with VDD at [join $volts { and }] V. A corner is named process_res_temperature_supply, so fs_high_m40_3v6 is fs with res and cap high at -40 C and [lindex $volts end] V. Each figure is judged against its row of $limits." ""
+        set stand_in ""
+        if {$source ne $schematic} {
+            set stand_in " It is a stand-in for the engine's netlist ($schematic), so the figures below belong to the stand-in's sizes."
+        }
+        lappend lines "The block has no layout yet, so the runs use a schematic netlist, $source, whose first line reads \"[dict get $netlist first_line]\".$stand_in" ""
+
+        lappend lines "| row | figure | limit | worst corner | worst value | verdict |" "|---|---|---|---|---|---|"
+        foreach check $checks {
+            set row [bench_row $rows $check]
+            set pick [dict get $worst $check]
+            if {$pick eq ""} {
+                set pick {- - "no run gave a figure"}
+            } else {
+                lset pick 0 [string trim "[lindex $pick 0] [dict get $row unit]"]
+            }
+            lassign $pick value corner verdict
+            lappend lines "| [dict get $row row] | [check_bench $check].[dict get $row figure] | [limit_text $row] | $corner | $value | $verdict |"
+        }
+        lappend lines ""
+        lappend lines "ngspice leaves the resistors' temperature coefficient out, so R is flat over temperature in these runs. The divider and the tie from mid to Nbias are all res_xhigh_po, so the coefficient leaves their ratio alone and only changes how stiff the divider is against the devices' leakage. The model card's R at 125 C is about [format %.2f [clampsize::resistor_temperature_factor nom 125]] times the flat one, which makes the divider stiffer there than these runs show." ""
+
+        foreach check $checks {
+            set row [bench_row $rows $check]
+            set unit [dict get $row unit]
+            lappend lines "## [dict get $row row]: [check_bench $check].[dict get $row figure][expr {$unit eq "" ? "" : " ($unit)"}], [limit_text $row]" ""
+            lappend lines {*}[supply_table $records [list cell $records $check]] ""
+        }
+
+        lappend lines "## mid and the other voltages across devices" ""
+        lappend lines "Nothing but the two clamp devices' leakage and the tie to Nbias holds mid, so mid_ratio (mid over VDD) is given at every corner. The bias bench also prints the largest drain-source voltage (vds_max_v) and the largest voltage from a body to any other terminal (body_max_v) of any MOS device. No row judges them."
+        set limit [expr {[dict exists $rows oxide_stress] ? [dict get $rows oxide_stress limit] : ""}]
+        set text ""
+        foreach figure {vds_max_v body_max_v} {
+            set values {}
+            foreach corner [corners] {
+                set value [extra_value $records $corner $figure]
+                if {$value ne ""} {
+                    dict set values $corner $value
+                }
+            }
+            if {![dict size $values] || $limit eq ""} continue
+            lassign [clampsize::worst_of max $values] value corner
+            set side [expr {$value > $limit ? "above" : "within"}]
+            append text " The greatest $figure is $value V at $corner, $side the $limit V that the oxide_stress row allows across gate oxide."
+        }
+        lset lines end "[lindex $lines end]$text"
+        lappend lines ""
+        foreach {figure words} {mid_ratio "mid over VDD" vds_max_v "largest drain-source voltage (V)" body_max_v "largest body voltage (V)"} {
+            lappend lines "### $figure: $words" ""
+            lappend lines {*}[supply_table $records [list extra_cell $records $figure]] ""
+        }
+
+        lappend lines "## Misses" ""
+        set missed [misses $records $rows]
+        if {[llength $missed]} {
+            foreach line $missed {
+                lappend lines "- $line"
+            }
+        } else {
+            lappend lines "Each of the [llength $records] figures of the [llength [points]] runs meets its row."
+        }
+        return [join $lines \n]\n
+    }
+
     # Commands
 
-    proc command_netlist {} {
+    # A schematic block may name a stand-in for its netlist
+    proc command_netlist {args} {
         variable extracted
         variable layout
         variable config
         variable folder
-        set state [take_netlist $extracted $layout [list signoff extract $config] $folder]
-        puts "cross: $extracted $state, copied to $folder/clamp_1v2.spice"
+        variable netlist_kind
+        variable schematic
+        variable top
+        variable block
+        if {$netlist_kind eq "extracted"} {
+            if {[llength $args]} {
+                error "$block runs on its extracted layout, not on [lindex $args 0]"
+            }
+            set state [take_netlist $extracted $layout [list signoff extract $config] $folder]
+            puts "cross: $extracted $state, copied to $folder/$top.spice"
+            return
+        }
+        if {[llength $args] > 1} {
+            error "expected at most one schematic, got $args"
+        }
+        set source [expr {[llength $args] ? [lindex $args 0] : $schematic}]
+        take_schematic $source $folder
+        puts "cross: schematic $source copied to $folder/$top.spice"
     }
 
     proc command_run {bench corner} {
@@ -566,16 +901,16 @@ namespace eval cross {
         if {$corner ni [bench_corners $bench]} {
             error "$bench does not run at $corner"
         }
-        set row [bench_row [read_limits $limits] $bench]
-        set figures [list [dict get $row figure] {*}[extra_figures $bench]]
+        variable top
+        set figures [bench_figures [read_limits $limits] $bench]
         set run [file join $folder run $bench $corner]
         set derive {}
-        set deck [file join benches clamp_1v2 $bench.spice]
+        set deck [file join benches $top $bench.spice]
         if {$bench eq $twice_bench} {
-            set deck [file join benches clamp_1v2 $twice_source.spice]
+            set deck [file join benches $top $twice_source.spice]
             set derive twice_deck
         }
-        set value [run_point $deck $figures $corner [file join $folder clamp_1v2.spice] $run $derive]
+        set value [run_point $deck $figures $corner [file join $folder $top.spice] $run $derive]
         set printed [list "[lindex $figures 0] = $value"]
         foreach figure [lrange $figures 1 end] {
             lappend printed "$figure = [read_result [file join $run $figure.tsv] $figure]"
@@ -584,17 +919,18 @@ namespace eval cross {
     }
 
     proc command_judge {} {
-        variable benches
+        variable checks
         variable limits
         variable folder
         variable report
+        variable report_command
         set rows [read_limits $limits]
         set netlist [netlist_record $folder]
         set records [collect [file join $folder run] $rows]
         write_text [file join $folder results.tsv] [results_table $records]
         set worst [worst_of_benches $records $rows]
         set date [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
-        write_text $report [report $records $rows $worst $netlist $date]
+        write_text $report [$report_command $records $rows $worst $netlist $date]
 
         foreach record $records {
             lassign $record bench corner figure value limit verdict message extra
@@ -603,14 +939,14 @@ namespace eval cross {
                 puts "cross: $bench $corner $figure = $value, [join $printed {, }], $verdict"
             }
         }
-        foreach bench $benches {
+        foreach bench $checks {
             set row [bench_row $rows $bench]
             if {[dict get $worst $bench] eq ""} {
                 puts "cross: $bench worst: no run gave [dict get $row figure]"
                 continue
             }
             lassign [dict get $worst $bench] value corner verdict
-            puts "cross: $bench worst [dict get $row figure] = $value [dict get $row unit] at $corner, $verdict ([limit_text $row])"
+            puts "cross: $bench worst [dict get $row figure] = [string trim "$value [dict get $row unit]"] at $corner, $verdict ([limit_text $row])"
         }
         set missed [misses $records $rows]
         foreach line $missed {
@@ -624,17 +960,25 @@ namespace eval cross {
     }
 }
 
+cross::use_block clamp_1v2
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set block clamp_1v2
+    if {[lindex $argv 0] eq "-block"} {
+        set block [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
-    set usage "usage: tclsh sim/cross.tcl netlist | run BENCH CORNER | judge"
-    if {!(($command in {netlist judge} && [llength $arguments] == 0)
+    set usage "usage: tclsh sim/cross.tcl ?-block NAME? netlist ?SCHEMATIC? | run BENCH CORNER | judge"
+    if {!(($command eq "judge" && [llength $arguments] == 0)
+            || ($command eq "netlist" && [llength $arguments] <= 1)
             || ($command eq "run" && [llength $arguments] == 2))} {
         puts stderr $usage
         exit 2
     }
     cd $cross::root
-    if {[catch {cross::command_$command {*}$arguments} message]} {
+    if {[catch {cross::use_block $block; cross::command_$command {*}$arguments} message]} {
         puts stderr "cross: $message"
         exit 1
     }

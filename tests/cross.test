@@ -499,4 +499,290 @@ test worst-twice-last {the lower twice-leak timer node is found when it comes la
     cross::worst [cross::bench_row $limits leak_twice] {sf_high_m40 1.19 fs_high_m40 0.54}
 } -result {0.54 fs_high_m40}
 
+# stack_clamp_3v3: the bias bench on its schematic at sf and fs, 3.0 and 3.6 V
+
+# Runs SCRIPT with the stack's settings and goes back to clamp_1v2's
+proc stack {script} {
+    cross::use_block stack_clamp_3v3
+    set status [catch {uplevel 1 $script} result options]
+    cross::use_block clamp_1v2
+    return -options $options $result
+}
+
+set stack_limits [stack {cross::read_limits [file join $root signoff stack_clamp_3v3.limits.toml]}]
+
+proc stack_row {check} {
+    return [dict get $::stack_limits $check]
+}
+
+# A stack folder with passing figures at every corner, changed by
+# {figure corner value} triples; a value of "none" leaves the file out.
+proc stack_runs {name changes {source build/stack_clamp_3v3/stack_clamp_3v3.spice}} {
+    set folder [makeDirectory $name]
+    write_file [file join $folder netlist.tsv] [join [list "source\t$source" "written\t2026-01-01 00:00 UTC" \
+        "sha1\t0123456789abcdef0123456789abcdef01234567" "first_line\tstack_clamp_3v3 from a test"] \n]\n
+    set table {}
+    foreach corner [stack {cross::corners}] {
+        foreach {figure value} {nbias_ratio 0.5 oxide_max_v 1.65 mid_ratio 0.5 vds_max_v 1.65 body_max_v 3.3} {
+            dict set table $corner $figure $value
+        }
+    }
+    foreach {figure corner value} $changes {
+        dict set table $corner $figure $value
+    }
+    dict for {corner figures} $table {
+        dict for {figure value} $figures {
+            if {$value eq "none"} continue
+            set path [stack {cross::figure_file $::stack_limits bias [file join $folder run bias $corner] $figure}]
+            write_file $path "$figure\t$value\n"
+        }
+    }
+    return $folder
+}
+
+proc stack_judge {folder} {
+    return [stack {judge_folder $folder}]
+}
+
+test stack-block-unknown {an unknown block is refused, naming the blocks there are} -body {
+    failure {cross::use_block nokit}
+} -result {unknown block 'nokit', expected one of clamp_1v2, stack_clamp_3v3}
+
+test stack-block-back {block 1's settings come back whole after the stack's} -body {
+    stack {cross::corners}
+    list [llength [cross::points]] $cross::folder $cross::report [cross::corner_vdd fs_high_m40]
+} -result {38 build/cross doc/cross_clamp_1v2.md 1.2}
+
+test stack-limits-rows {the two rows come from the locked limits, Nbias with both ends} -body {
+    lmap check {nbias_ratio oxide_stress} {
+        dict with stack_limits $check {list $row $figure $sense $limit $unit}
+    }
+} -result {{nbias_ratio nbias_ratio range {0.45 0.55} {}} {oxide_stress oxide_max_v max 1.98 V}}
+
+test stack-limits-half-word {a row with one number and one word fails, naming the word's key} -body {
+    string match "[file join $cases limits_stack_half_word.toml] line *, row nbias_ratio: max is not a number" \
+        [failure {stack {cross::read_limits [file join $cases limits_stack_half_word.toml]}}]
+} -result 1
+
+test stack-limits-inverted {a row whose min lies above its max fails} -body {
+    string match "[file join $cases limits_stack_inverted.toml] line *, row nbias_ratio: min 0.55 is above max 0.45" \
+        [failure {stack {cross::read_limits [file join $cases limits_stack_inverted.toml]}}]
+} -result 1
+
+# Corners
+test stack-points {the bias bench runs at sixteen corners, each with its own supply} -body {
+    stack {
+        set names [lmap point [cross::points] {lindex $point 1}]
+        list [llength $names] [lsort -unique [lmap point [cross::points] {lindex $point 0}]] [lrange $names 0 3] \
+            [cross::corner fs_high_m40_3v6] [cross::corner_vdd fs_high_m40_3v6] [cross::corner_vdd sf_low_125_3v0]
+    }
+} -result {16 bias {sf_high_m40_3v0 sf_high_m40_3v6 sf_high_125_3v0 sf_high_125_3v6} {process fs res high cap high temp -40} 3.6 3.0}
+
+test stack-corner-unknown {corners outside the stack's list are refused, and block 1 refuses the stack's} -body {
+    list [stack {failure {cross::corner fs_high_27_3v0}}] [stack {failure {cross::corner fs_high_m40_3v3}}] \
+        [stack {failure {cross::corner fs_high_m40}}] [stack {failure {cross::corner_vdd tt_nom_m40_3v0}}] \
+        [failure {cross::corner fs_high_m40_3v6}]
+} -result {{unknown corner 'fs_high_27_3v0'} {unknown corner 'fs_high_m40_3v3'} {unknown corner 'fs_high_m40'} {unknown corner 'tt_nom_m40_3v0'} {unknown corner 'fs_high_m40_3v6'}}
+
+test stack-points-make {make cross BLOCK=stack_clamp_3v3 asks for a result of exactly the runs the judge reads} -body {
+    set listed [exec make --no-print-directory -s -C $root -f sim/cross.mk BLOCK=stack_clamp_3v3 \
+        {--eval=cross-list: ; @echo $(CROSS_RESULTS)} cross-list]
+    set expected [stack {lmap point [cross::points] {
+        lassign $point bench corner
+        string cat build/cross_stack_clamp_3v3/run/ $bench / $corner /result.tsv
+    }}]
+    list [llength $listed] [expr {[lsort $listed] eq [lsort $expected]}]
+} -result {16 1}
+
+test stack-make-commands {make cross keeps block 1's commands and gives the stack its own} -body {
+    set block1 [exec make --no-print-directory -n -C $root cross]
+    set stack [exec make --no-print-directory -n -C $root cross BLOCK=stack_clamp_3v3 CROSS_NETLIST=tests/cases/stack/prototype.spice]
+    list [lrange [split $block1 \n] 0 1] [lindex [split $block1 \n] end] \
+        [lrange [split $stack \n] 0 1] [lindex [split $stack \n] end]
+} -result {{{rm -rf build/cross} {tclsh sim/cross.tcl netlist}} {tclsh sim/cross.tcl judge} {{rm -rf build/cross_stack_clamp_3v3} {tclsh sim/cross.tcl -block stack_clamp_3v3 netlist tests/cases/stack/prototype.spice}} {tclsh sim/cross.tcl -block stack_clamp_3v3 judge}}
+
+# Judge, just past and just inside each end
+test stack-judge-nbias-low {nbias_ratio just below 0.45 misses and just above passes} -body {
+    list [cross::judge [stack_row nbias_ratio] 0.4499] [cross::judge [stack_row nbias_ratio] 0.4501] [cross::judge [stack_row nbias_ratio] 0.45]
+} -result {miss pass pass}
+
+test stack-judge-nbias-high {nbias_ratio just above 0.55 misses and just below passes} -body {
+    list [cross::judge [stack_row nbias_ratio] 0.5501] [cross::judge [stack_row nbias_ratio] 0.5499] [cross::judge [stack_row nbias_ratio] 0.55]
+} -result {miss pass pass}
+
+test stack-judge-oxide {oxide_max_v just above 1.98 V misses and just below passes} -body {
+    list [cross::judge [stack_row oxide_stress] 1.9801] [cross::judge [stack_row oxide_stress] 1.9799] [cross::judge [stack_row oxide_stress] 1.98]
+} -result {miss pass pass}
+
+test stack-judge-not-number {the judge refuses an Nbias ratio that is not a number} -body {
+    failure {cross::judge [stack_row nbias_ratio] inf}
+} -result {'inf' is not a number}
+
+# Worst, in both orders
+test stack-worst-low-first {the Nbias ratio nearest the lower end is found when it comes first} -body {
+    cross::worst [stack_row nbias_ratio] {sf_high_125_3v0 0.46 fs_low_m40_3v6 0.52}
+} -result {0.46 sf_high_125_3v0}
+
+test stack-worst-low-last {the Nbias ratio nearest the lower end is found when it comes last} -body {
+    cross::worst [stack_row nbias_ratio] {fs_low_m40_3v6 0.52 sf_high_125_3v0 0.46}
+} -result {0.46 sf_high_125_3v0}
+
+test stack-worst-high-first {the Nbias ratio nearest the upper end is found when it comes first} -body {
+    cross::worst [stack_row nbias_ratio] {fs_high_125_3v6 0.54 sf_low_m40_3v0 0.48}
+} -result {0.54 fs_high_125_3v6}
+
+test stack-worst-high-last {the Nbias ratio nearest the upper end is found when it comes last} -body {
+    cross::worst [stack_row nbias_ratio] {sf_low_m40_3v0 0.48 fs_high_125_3v6 0.54}
+} -result {0.54 fs_high_125_3v6}
+
+test stack-worst-outside {an Nbias ratio outside the range is worse than one inside near the other end} -body {
+    list [cross::worst [stack_row nbias_ratio] {a 0.4499 b 0.5499}] [cross::worst [stack_row nbias_ratio] {b 0.5499 a 0.4499}]
+} -result {{0.4499 a} {0.4499 a}}
+
+test stack-worst-oxide-first {the largest oxide voltage is found when it comes first} -body {
+    cross::worst [stack_row oxide_stress] {sf_high_125_3v6 1.81 fs_low_m40_3v0 1.50}
+} -result {1.81 sf_high_125_3v6}
+
+test stack-worst-oxide-last {the largest oxide voltage is found when it comes last} -body {
+    cross::worst [stack_row oxide_stress] {fs_low_m40_3v0 1.50 sf_high_125_3v6 1.81}
+} -result {1.81 sf_high_125_3v6}
+
+# Judge on folders
+test stack-judge-folder-pass {a stack folder of passing figures passes} -body {
+    set folder [stack_runs stack_pass {}]
+    list {*}[stack_judge $folder] [verdicts $folder]
+} -result {0 {} {}}
+
+test stack-judge-folder-misses {a figure just past each end and each row fails the judge and is listed} -body {
+    set folder [stack_runs stack_misses {nbias_ratio sf_high_125_3v0 0.4499 nbias_ratio fs_low_m40_3v6 0.5501 oxide_max_v sf_high_125_3v6 1.9801}]
+    lassign [stack_judge $folder] status message
+    set report [read_file [file join $folder report.md]]
+    list $status $message [verdicts $folder] \
+        [string match "*- oxide_stress oxide_max_v at sf_high_125_3v6: 1.9801 V, at most 1.98 V*" $report] \
+        [string match "*- nbias_ratio nbias_ratio at sf_high_125_3v0: 0.4499, at least 0.45 and at most 0.55*" $report]
+} -result {1 {3 of 32 figures missed or failed} {nbias_ratio sf_high_125_3v0 miss nbias_ratio fs_low_m40_3v6 miss oxide_stress sf_high_125_3v6 miss} 1 1}
+
+test stack-judge-folder-inside {figures just inside each end pass the judge} -body {
+    set folder [stack_runs stack_inside {nbias_ratio sf_high_125_3v0 0.4501 nbias_ratio fs_low_m40_3v6 0.5499 oxide_max_v sf_high_125_3v6 1.9799}]
+    list {*}[stack_judge $folder] [verdicts $folder]
+} -result {0 {} {}}
+
+test stack-result-missing {a run without its oxide figure fails that row only} -body {
+    set folder [stack_runs stack_no_oxide {oxide_max_v fs_high_m40_3v0 none}]
+    list {*}[stack_judge $folder] [verdicts $folder]
+} -result {1 {1 of 32 figures missed or failed} {oxide_stress fs_high_m40_3v0 failed}}
+
+test stack-result-garbled {an oxide figure with its unit glued on fails} -body {
+    set folder [stack_runs stack_garbled {oxide_max_v fs_high_m40_3v0 1.8V}]
+    lassign [stack_judge $folder] status message
+    set records [stack {cross::collect [file join $folder run] $::stack_limits}]
+    set record [lsearch -inline -index 1 [lsearch -all -inline -index 0 $records oxide_stress] fs_high_m40_3v0]
+    list $status $message [lindex $record 5] [string match "*oxide_max_v = '1.8V' is not a number" [lindex $record 6]]
+} -result {1 {1 of 32 figures missed or failed} failed 1}
+
+test stack-extra-missing {a run without mid_ratio fails its Nbias row, since the report must show mid} -body {
+    set folder [stack_runs stack_no_mid {mid_ratio sf_low_125_3v6 none}]
+    list {*}[stack_judge $folder] [verdicts $folder]
+} -result {1 {1 of 32 figures missed or failed} {nbias_ratio sf_low_125_3v6 failed}}
+
+test stack-no-results {a folder without any run fails every figure} -body {
+    set folder [makeDirectory stack_none]
+    set records [stack {cross::collect $folder $::stack_limits}]
+    list [lsort -unique [lmap record $records {lindex $record 5}]] [llength $records]
+} -result {failed 32}
+
+test stack-no-netlist-record {the judge fails without the record of the schematic} -body {
+    set folder [stack_runs stack_no_record {}]
+    file delete [file join $folder netlist.tsv]
+    stack_judge $folder
+} -result [list 1 "[file join [temporaryDirectory] stack_no_record netlist.tsv]: no record of the netlist the runs used"]
+
+test stack-record-no-sha1 {a record of the schematic without its checksum fails} -body {
+    set folder [stack_runs stack_no_sha1 {}]
+    set path [file join $folder netlist.tsv]
+    write_file $path [join [lsearch -all -inline -not [split [read_file $path] \n] sha1*] \n]
+    stack_judge $folder
+} -result [list 1 "[file join [temporaryDirectory] stack_no_sha1 netlist.tsv]: no sha1"]
+
+# Report
+test stack-report-engine {the report names the engine's schematic and its checksum and calls it no stand-in} -body {
+    set folder [stack_runs stack_engine {}]
+    stack_judge $folder
+    set report [read_file [file join $folder report.md]]
+    list [string match "Generated by sim/cross.tcl on * UTC from build/stack_clamp_3v3/stack_clamp_3v3.spice, sha1 0123456789abcdef0123456789abcdef01234567, modified 2026-01-01 00:00 UTC." \
+        [lindex [split $report \n] 0]] [string match "*stand-in*" $report] \
+        [string match "*first line reads \"stack_clamp_3v3 from a test\"*" $report]
+} -result {1 0 1}
+
+test stack-report-stand-in {a report on another netlist says it is a stand-in} -body {
+    set folder [stack_runs stack_stand_in {} tests/cases/stack/prototype.spice]
+    stack_judge $folder
+    set report [read_file [file join $folder report.md]]
+    list [string match "*from tests/cases/stack/prototype.spice, sha1*" [lindex [split $report \n] 0]] \
+        [string match "*It is a stand-in for the engine's netlist (build/stack_clamp_3v3/stack_clamp_3v3.spice)*" $report]
+} -result {1 1}
+
+test stack-report-body {the report gives the greatest body voltage against the oxide row's limit, in both orders} -body {
+    set above [stack_runs stack_body_above {body_max_v fs_low_125_3v6 3.6 body_max_v sf_high_m40_3v0 1.2}]
+    set within [stack_runs stack_body_within [concat {*}[lmap corner [stack {cross::corners}] {list body_max_v $corner 1.5}] {body_max_v sf_high_m40_3v0 1.9}]]
+    stack_judge $above
+    stack_judge $within
+    list [string match "*The greatest body_max_v is 3.6 V at fs_low_125_3v6, above the 1.98 V*" [read_file [file join $above report.md]]] \
+        [string match "*The greatest body_max_v is 1.9 V at sf_high_m40_3v0, within the 1.98 V*" [read_file [file join $within report.md]]]
+} -result {1 1}
+
+test stack-report-mid {the report gives mid over VDD at every corner} -body {
+    set folder [stack_runs stack_mid {mid_ratio fs_high_125_3v6 0.4987}]
+    stack_judge $folder
+    set report [read_file [file join $folder report.md]]
+    set start [string first "### mid_ratio" $report]
+    set table [string range $report $start [string first "### vds_max_v" $report]]
+    list [regexp -all {\| 0\.5 } $table] [string match "*| fs, high | 0.5 | 0.5 | 0.5 | 0.4987 |*" $table]
+} -result {15 1}
+
+# Schematic netlist
+test stack-schematic-record {the schematic is copied with its checksum and first line} -body {
+    set folder [makeDirectory stack_take]
+    stack {cross::take_schematic [file join $root tests cases stack prototype.spice] $folder}
+    set record [stack {cross::netlist_record $folder}]
+    list [dict get $record sha1] [dict get $record first_line] \
+        [expr {[read_file [file join $folder stack_clamp_3v3.spice]] eq [read_file [file join $root tests cases stack prototype.spice]]}]
+} -result [list [exec sha1sum [file join $root tests cases stack prototype.spice] | cut -d " " -f 1] \
+    {stack_clamp_3v3 prototype, hand-written: the topology the engine sizes, with sizes found by hand} 1]
+
+test stack-schematic-missing {a missing schematic fails, naming it} -body {
+    failure {stack {cross::take_schematic [file join $cases no_such_schematic.spice] [makeDirectory stack_take_missing]}}
+} -result "cannot read the schematic [file join $cases no_such_schematic.spice]"
+
+test stack-schematic-other-cell {a netlist without the stack's subcircuit fails} -body {
+    set folder [makeDirectory stack_take_other]
+    list [failure {stack {cross::take_schematic [file join $cases stack_no_subcircuit.spice] $folder}}] \
+        [file exists [file join $folder netlist.tsv]]
+} -result [list "[file join $cases stack_no_subcircuit.spice]: no subcircuit stack_clamp_3v3" 0]
+
+test stack-netlist-argument {block 1 refuses a schematic in place of its extracted layout} -body {
+    failure {cross::command_netlist tests/cases/stack/prototype.spice}
+} -result {clamp_1v2 runs on its extracted layout, not on tests/cases/stack/prototype.spice}
+
+# ngspice on a divider at half the rail: every figure is half the corner's supply
+test stack-run-supply {a run takes its supply from the corner and keeps every figure} -body {
+    set folder [file join [makeDirectory runs] stack_supply]
+    set deck [file join $root benches stack_clamp_3v3 bias.spice]
+    set figures [stack {cross::bench_figures $::stack_limits bias}]
+    set high [stack {cross::run_point $deck $figures fs_high_m40_3v6 [file join $cases stack_divider.spice] $folder}]
+    set kept [lmap figure [lrange $figures 1 end] {
+        format %.4f [cross::read_result [file join $folder $figure.tsv] $figure]
+    }]
+    set low [stack {cross::run_point $deck $figures sf_low_125_3v0 [file join $cases stack_divider.spice] [file join [makeDirectory runs] stack_supply_low]}]
+    list $figures [format %.4f $high] $kept [format %.4f $low] \
+        [format %.4f [cross::read_result [file join [temporaryDirectory] runs stack_supply_low oxide_max_v.tsv] oxide_max_v]]
+} -result {{nbias_ratio oxide_max_v mid_ratio vds_max_v body_max_v} 0.5000 {1.8000 0.5000 1.8000 1.8000} 0.5000 1.5000}
+
+test stack-run-no-netlist {a stack run on a missing netlist fails and leaves no result} -body {
+    set folder [file join [makeDirectory runs] stack_no_netlist]
+    set deck [file join $root benches stack_clamp_3v3 bias.spice]
+    list [failure {stack {cross::run_point $deck {nbias_ratio} fs_high_m40_3v6 [file join $cases no_such_netlist.spice] $folder}}] \
+        [file exists [file join $folder result.tsv]]
+} -result [list "cannot read [file join $cases no_such_netlist.spice]" 0]
+
 cleanupTests
