@@ -5,7 +5,7 @@ ankle-clamp builds RC-triggered ESD supply clamps on SKY130. A Tcl sizing engine
 | block | what it is | state |
 |---|---|---|
 | clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | sized by the engine from spec/clamp_1v2.tcl for 2 kV and 4 kV with both HBM edges, laid out and signed off by `make test`, with its LEF abstract in views/clamp_1v2.lef, its Verilog-A view of the typical corner (models/rc_clamp.va with the parameters that `make build` fits, held to the schematic by `make compare-va`) and its datasheet in doc/clamp_1v2.md (`make datasheet`) |
-| stack_clamp_3v3 | two-stack single-RC clamp of 1.8 V devices on a 3.3 V rail | not built yet |
+| stack_clamp_3v3 | two-stack single-RC clamp of 1.8 V devices on a 3.3 V rail | benches and a sign-off configuration on the schematic (no layout yet), and `make cross BLOCK=stack_clamp_3v3`; the engine does not size it yet, so no netlist of it is built |
 | clamp_3v3 | the clamp on the kit's 3.3 V devices | not built yet |
 
 What is not met or not built yet is listed in signoff/pending, one row each.
@@ -21,6 +21,7 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 | `make tables` | the device tables from scratch, into build/tables (parallel under `make -j`) |
 | `make mc RUNS=N` | Monte Carlo of on-time and switching threshold on the extracted block, N fixed-seed samples at tt, with histograms in build/mc (outside CI) |
 | `make cross` | leak, standby and step on the extracted block at sf and fs with res high and low, and leak at twice the specification's leak at sf and fs with res high at -40 C, judged against the specification and written to doc/cross_clamp_1v2.md (outside CI) |
+| `make cross BLOCK=stack_clamp_3v3` | the bias bench of the stack on build/stack_clamp_3v3/stack_clamp_3v3.spice, or on the netlist that `CROSS_NETLIST=PATH` names, at sf and fs with res high and low, -40 and 125 C, and 3.0 and 3.6 V. It is judged against the nbias_ratio and oxide_stress rows and written to doc/cross_stack_clamp_3v3.md, whose first line names the netlist with its sha1 (outside CI) |
 | `make compare-va` | runs the step, ramp and leak benches and the hbm bench at 2 and 4 kV on the schematic and on the Verilog-A view of clamp_1v2, at tt with the specification's VDD, CLAMPSIZE_JOBS runs at a time. The view must give the schematic's on-time within 10%, its peak VDD within 0.15 V at each level and edge and its timer node under leak within 20 mV, and the ramp current of both views must stay under the ramp row of the limits. Prints the table and writes build/compare_va/compare.md; refuses to run when either netlist or models/rc_clamp.va is missing, or the .osdi that the view loads is missing or older than models/rc_clamp.va |
 | `make datasheet` | writes doc/clamp_1v2.md and its plots in doc/clamp_1v2/ from the sign-off run that `make test` left, the engine's sizing, `make cross` and `make mc`, after waveform runs of its own on the extracted block in build/datasheet; fails naming any input that is missing, garbled or not made from the built layout (outside CI) |
 | `bin/clampsize spec/clamp_1v2.tcl` | sizes the block: build/clamp_1v2/sizing.tcl, counts.tcl, clamp_1v2.spice and report.md; its closing runs use as many cores as `nproc` gives, or CLAMPSIZE_JOBS. It then fits the Verilog-A view's parameters to the tt tables and to trip and AC runs of the schematic, refuses a fit past its bound, and writes build/clamp_1v2/clamp_1v2_va.spice (a subcircuit clamp_1v2 with the same ports and internal node names, so every bench runs on it) and the fits' section of report.md |
@@ -31,6 +32,16 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 ## Sign-off
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/NAME.toml` means a block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, so the block is not signed off yet. The limits and the first pending list are locked by the specification and copied into signoff/ unchanged.
+
+signoff/stack_clamp_3v3.toml signs the stack off on its schematic, build/stack_clamp_3v3/stack_clamp_3v3.spice, until its layout lands. It sets `layout = ""`, and `parasitics = "rc"` for when the layout comes. The ROW/schematic items hold the schematic to the nbias_ratio and oxide_stress rows, while those rows themselves and the width-ratio sweep rows stay in signoff/pending. Its benches, in benches/stack_clamp_3v3:
+
+| bench | what it prints |
+|---|---|
+| bias | the op at {vdd}: nbias_ratio and mid_ratio (Nbias and mid over VDD), and oxide_max_v, vds_max_v and body_max_v, the largest gate-source or gate-drain, drain-source and body-to-terminal voltage of any MOS device. These are worked out from the named nets, so the bench lists every device with its nets, and tests/stack_bias.test fails when that list and the netlist's devices differ |
+| standby | idd_ua, the supply current of the op at {vdd} |
+| hbm | vdd_peak_v, ipeak_a and timer_peak_v at each of the standard's two edges, and mid_peak_v and nbias_peak_v, which no row holds |
+| step | on_time_us, the time the top clamp gate stays below half the supply after a 10 ns step, and bottom_on_us for the bottom gate |
+| ramp | clamp_peak_ma, the peak supply current of a 100 us power-up. The specification gives it no row, and `signoff` runs no bench that no row uses, so the configuration adds a stretch row of its own with no limit |
 
 ## Requirements
 
