@@ -825,7 +825,7 @@ namespace eval cross {
         }
 
         lappend lines "## mid and the other voltages across devices" ""
-        lappend lines "Nothing but the two clamp devices' leakage and the tie to Nbias holds mid, so mid_ratio (mid over VDD) is given at every corner. The bias bench also prints the largest drain-source voltage (vds_max_v) and the largest voltage from a body to any other terminal (body_max_v) of any MOS device. No row judges them."
+        lappend lines "mid is held only by leakage, of the two clamp devices and of the lower predriver that it supplies, and by its tie to Nbias, so mid_ratio (mid over VDD) is given at every corner. The bias bench also prints the largest drain-source voltage (vds_max_v) and the largest voltage from a body to any other terminal (body_max_v) of any MOS device. No row judges them."
         set limit [expr {[dict exists $rows oxide_stress] ? [dict get $rows oxide_stress limit] : ""}]
         set text ""
         foreach figure {vds_max_v body_max_v} {

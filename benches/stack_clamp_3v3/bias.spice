@@ -2,8 +2,9 @@ stack_clamp_3v3 steady state at {vdd}: Nbias, mid and the voltage across every d
 
 * Nbias and mid over VDD, and the largest gate-source or gate-drain,
 * drain-source and body voltages of any MOS device, which the 1.8 V devices
-* must keep within 1.98 V. mid is held only by the clamp devices' leakage
-* and its tie to Nbias, so its level is printed too.
+* must keep within 1.98 V. mid is held only by leakage (of the clamp
+* devices and of the lower predriver, which it supplies) and by its tie to
+* Nbias, so its level is printed too.
 * An op is the steady state here, because the stack holds no latch: nothing
 * feeds back to the timer node or the upper chain, and the tie leaves mid
 * one level to settle at. tests/stack_bias.test holds the op against a
