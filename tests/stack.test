@@ -599,17 +599,17 @@ test stack-netlist {device lines of the small counts} -body {
     {XR2 res1 timer VSS sky130_fd_pr__res_xhigh_po_0p35 L=6.5} \
     {XMcap timer nbias timer timer sky130_fd_pr__pfet_01v8 W=10.0 L=10.0 m=3} \
     {XMpu1 upper1 timer VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=1.0} \
-    {XMnu1 upper1 timer nbias VSS sky130_fd_pr__nfet_01v8 W=1.0 L=1.0} \
+    {XMnu1 upper1 timer nbias nbias sky130_fd_pr__nfet_01v8 W=1.0 L=1.0} \
     {XMpu2 upper2 upper1 VDD VDD sky130_fd_pr__pfet_01v8 W=5.0 L=0.25} \
-    {XMnu2 upper2 upper1 nbias VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.25} \
+    {XMnu2 upper2 upper1 nbias nbias sky130_fd_pr__nfet_01v8 W=5.0 L=0.25} \
     {XMpu3 upper3 upper2 VDD VDD sky130_fd_pr__pfet_01v8 W=5.0 L=0.25 m=2}]
 
 test stack-netlist-rest {the last stages, the predriver and the bias network} -body {
     lrange [device_lines [clampsize::netlist $small]] 10 end
 } -result [list \
-    {XMnu3 upper3 upper2 nbias VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.25 m=2} \
+    {XMnu3 upper3 upper2 nbias nbias sky130_fd_pr__nfet_01v8 W=5.0 L=0.25 m=2} \
     {XMpu4 gate_top upper3 VDD VDD sky130_fd_pr__pfet_01v8 W=5.0 L=0.25 m=4} \
-    {XMnu4 gate_top upper3 nbias VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.25 m=4} \
+    {XMnu4 gate_top upper3 nbias nbias sky130_fd_pr__nfet_01v8 W=5.0 L=0.25 m=4} \
     {XMpl1 lower1 nbias mid mid sky130_fd_pr__pfet_01v8 W=5.0 L=0.25 m=2} \
     {XMnl1 lower1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=5.0 L=0.25} \
     {XMpl2 gate_bottom lower1 mid mid sky130_fd_pr__pfet_01v8 W=5.0 L=0.25 m=3} \
@@ -740,10 +740,11 @@ test stack-closing-tie {on equal peak ratios the wider clamp is kept} -setup {
     restore_stack
 } -result 120
 
-# The bottom device turning off 0.1 us before the top one at ff_cold
-# grows the nbias capacitor by 1.05 x 1.6 / 1.5
-test stack-closing-bottom {a bottom device that turns off first grows the nbias capacitor} -setup {
-    scripted_stack [list [stack_figures 5.3 {ss_hot 2.0 ff_hot 1.4 ff_cold 1.6} {ff_cold 1.5}] [stack_figures 5.3]]
+# The bottom device turning off at 1.2 us at ff_cold, short of the 1.3 us
+# target, grows the nbias capacitor by the growth of 1.2, which is more
+# than 1.05 x 1.3 / 1.2
+test stack-closing-bottom {a bottom device that turns off before the on-time's target grows the nbias capacitor} -setup {
+    scripted_stack [list [stack_figures 5.3 {ss_hot 2.0 ff_hot 1.4 ff_cold 1.6} {ff_cold 1.2}] [stack_figures 5.3]]
 } -body {
     set closed [clampsize::close_sizing [checked] $sized [makeDirectory stack_closing] stack_]
     set first [lindex [dict get $closed history] 0]
@@ -751,17 +752,18 @@ test stack-closing-bottom {a bottom device that turns off first grows the nbias 
         [dict get $closed counts stack_finger]
 } -cleanup {
     restore_stack
-} -result {{ff_cold 1.5} 0 120 100}
+} -result {{ff_cold 1.2} 0 120 100}
 
-test stack-closing-bottom-equal {a bottom device that turns off with the top one is met} -setup {
-    scripted_stack [list [stack_figures 5.3 {ss_hot 2.0 ff_hot 1.4 ff_cold 1.6} {ff_cold 1.6}]]
+test stack-closing-bottom-target {a bottom device on for the 1.3 us target is met, and one 1 ns short of it and of the top one is not} -setup {
+    scripted_stack [list [stack_figures 5.3 {ss_hot 2.0 ff_hot 1.4 ff_cold 1.6} {ff_cold 1.299}] \
+        [stack_figures 5.3 {ss_hot 2.0 ff_hot 1.4 ff_cold 1.6} {ff_cold 1.3}]]
 } -body {
     llength [dict get [clampsize::close_sizing [checked] $sized [makeDirectory stack_closing] stack_] history]
 } -cleanup {
     restore_stack
-} -result 1
+} -result 2
 
-test stack-closing-on-time {an on-time just short of 1.3 us grows the timer capacitor} -setup {
+test stack-closing-on-time {an on-time just short of 1.3 us grows the timer capacitor, and the bottom device that ends with it grows nothing} -setup {
     scripted_stack [list [stack_figures 5.3 {ss_hot 2.0 ff_hot 1.299 ff_cold 1.6}] [stack_figures 5.3]]
 } -body {
     set closed [clampsize::close_sizing [checked] $sized [makeDirectory stack_closing] stack_]
@@ -771,12 +773,12 @@ test stack-closing-on-time {an on-time just short of 1.3 us grows the timer capa
 } -result {7 100}
 
 test stack-closing-gives-up {rounds that never hold the bottom device end in an error naming it} -setup {
-    scripted_stack [lrepeat 8 [stack_figures 5.3 {ss_hot 2.0 ff_hot 1.4 ff_cold 1.6} {ss_hot 1.9}]]
+    scripted_stack [lrepeat 8 [stack_figures 5.3 {ss_hot 2.0 ff_hot 1.4 ff_cold 1.6} {ss_hot 1.2}]]
 } -body {
     catch {clampsize::close_sizing [checked] $sized [makeDirectory stack_closing] stack_} message
     list [llength $::closing_seen] $message
 } -cleanup {
     restore_stack
-} -result {8 {sizing: closing runs did not converge in 8 rounds: bottom on-time 1.900 us at ss_hot, short of the top's 2.000 us}}
+} -result {8 {sizing: closing runs did not converge in 8 rounds: bottom on-time 1.200 us at ss_hot, short of the target of 1.300 us}}
 
 cleanupTests

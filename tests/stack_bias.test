@@ -246,17 +246,17 @@ test bias-port-names {other port names of the subcircuit stand for VDD and VSS} 
     coverage $bias $path
 } -result {}
 
-test bias-body-moved {an nfet of the upper chain moved to a body on Nbias is named, and so is its line} -body {
+test bias-body-moved {an nfet of the upper chain moved from its p-well on Nbias to a body on VSS is named, and so is its line} -body {
     coverage $bias [edited_prototype body_moved {
-        {XMu2n upper2 upper1 nbias VSS} {XMu2n upper2 upper1 nbias nbias}
+        {XMu2n upper2 upper1 nbias nbias} {XMu2n upper2 upper1 nbias VSS}
     }]
-} -result {{xmu2n on drain upper2, gate upper1, source nbias, body nbias has no line in the bench} {the line on drain upper2, gate upper1, source nbias, body vss matches no device}}
+} -result {{xmu2n on drain upper2, gate upper1, source nbias, body vss has no line in the bench} {the line on drain upper2, gate upper1, source nbias, body nbias matches no device}}
 
 test bias-extra-stage {a fifth stage on a new net is named, device by device} -body {
     coverage $bias [edited_prototype extra_stage {
-        {* lower predriver} "XMu5p upper4 gate_top VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25\nXMu5n upper4 gate_top nbias VSS sky130_fd_pr__nfet_01v8 W=1 L=0.25\n* lower predriver"
+        {* lower predriver} "XMu5p upper4 gate_top VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25\nXMu5n upper4 gate_top nbias nbias sky130_fd_pr__nfet_01v8 W=1 L=0.25\n* lower predriver"
     }]
-} -result {{xmu5p on drain upper4, gate gate_top, source vdd, body vdd has no line in the bench} {xmu5n on drain upper4, gate gate_top, source nbias, body vss has no line in the bench}}
+} -result {{xmu5p on drain upper4, gate gate_top, source vdd, body vdd has no line in the bench} {xmu5n on drain upper4, gate gate_top, source nbias, body nbias has no line in the bench}}
 
 test bias-device-removed {a line whose device has gone is named} -body {
     coverage $bias [edited_prototype removed {
@@ -308,8 +308,10 @@ test bias-wrong-net {a net read from another net's voltage fails} -body {
 
 proc source_stand_in {name voltages} {
     set lines [list "* stand-in for stack_clamp_3v3: sources on the named nets" ".subckt stack_clamp_3v3 VDD VSS"]
+    # Each net through 1 ohm, since ngspice cannot start an op from a
+    # nodeset on a node that a source holds
     dict for {net volts} $voltages {
-        lappend lines "V$net $net VSS $volts"
+        lappend lines "V$net ${net}_source VSS $volts" "R$net ${net}_source $net 1"
     }
     lappend lines ".ends stack_clamp_3v3"
     set path [file join [makeDirectory stand_ins] $name.spice]

@@ -17,6 +17,11 @@ stack_clamp_3v3 steady state at {vdd}: Nbias, mid and the voltage across every d
 * to them and they are not listed.
 .options klu
 Xdut vdd 0 stack_clamp_3v3
+* Without these starting points, the op at sf and -40 C with 3.6 V settled
+* on nbias at -38 V, a solution of no physical circuit. A nodeset only
+* starts the Newton iterations there; the op still finds its own solution.
+.nodeset v(xdut.nbias)={vdd / 2} v(xdut.mid)={vdd / 2} v(xdut.timer)={vdd}
++ v(xdut.gate_top)={vdd} v(xdut.gate_bottom)={vdd / 2}
 Vdd vdd 0 {vdd}
 
 .control
@@ -54,13 +59,13 @@ let worst = larger(worst, device(v_vss, v_nbias, v_vss, v_vss))
 
 * upper chain, VDD to Nbias
 let worst = larger(worst, device(v_upper1, v_timer, v_vdd, v_vdd))
-let worst = larger(worst, device(v_upper1, v_timer, v_nbias, v_vss))
+let worst = larger(worst, device(v_upper1, v_timer, v_nbias, v_nbias))
 let worst = larger(worst, device(v_upper2, v_upper1, v_vdd, v_vdd))
-let worst = larger(worst, device(v_upper2, v_upper1, v_nbias, v_vss))
+let worst = larger(worst, device(v_upper2, v_upper1, v_nbias, v_nbias))
 let worst = larger(worst, device(v_upper3, v_upper2, v_vdd, v_vdd))
-let worst = larger(worst, device(v_upper3, v_upper2, v_nbias, v_vss))
+let worst = larger(worst, device(v_upper3, v_upper2, v_nbias, v_nbias))
 let worst = larger(worst, device(v_gate_top, v_upper3, v_vdd, v_vdd))
-let worst = larger(worst, device(v_gate_top, v_upper3, v_nbias, v_vss))
+let worst = larger(worst, device(v_gate_top, v_upper3, v_nbias, v_nbias))
 
 * lower predriver, mid to VSS
 let worst = larger(worst, device(v_lower1, v_nbias, v_mid, v_mid))

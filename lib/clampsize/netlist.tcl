@@ -195,12 +195,15 @@ namespace eval clampsize {
     }
 
     # pfet and nfet of one inverter stage of a leaf, nfet source and body given
+    # Each nfet's body is on its source: the upper chain's nfets sit in a
+    # p-well on nbias inside a deep n-well, so that no terminal pair of a
+    # 1.8 V device sees the whole rail
     proc stage_lines {name leafname units input output high nfet_source} {
         set pfet [leaf $leafname pfet]
         set nfet [leaf $leafname nfet]
         return [list \
             [device_line Mp$name $output $input $high $high $pfet [expr {$units * [dict get $pfet fingers]}]] \
-            [device_line Mn$name $output $input $nfet_source VSS $nfet [expr {$units * [dict get $nfet fingers]}]]]
+            [device_line Mn$name $output $input $nfet_source $nfet_source $nfet [expr {$units * [dict get $nfet fingers]}]]]
     }
 
     proc stack_netlist {counts {source ""} {bus 0}} {

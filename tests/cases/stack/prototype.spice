@@ -36,15 +36,15 @@ XR28 r27 r28 VSS sky130_fd_pr__res_xhigh_po_0p35 L=6.5
 XR29 r28 r29 VSS sky130_fd_pr__res_xhigh_po_0p35 L=6.5
 XR30 r29 timer VSS sky130_fd_pr__res_xhigh_po_0p35 L=6.5
 XMcap timer nbias timer timer sky130_fd_pr__pfet_01v8 W=10 L=10 m=8
-* upper chain, VDD to nbias
+* upper chain, VDD to nbias, nfets in a p-well on nbias
 XMu1p upper1 timer VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1
-XMu1n upper1 timer nbias VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+XMu1n upper1 timer nbias nbias sky130_fd_pr__nfet_01v8 W=1 L=1
 XMu2p upper2 upper1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
-XMu2n upper2 upper1 nbias VSS sky130_fd_pr__nfet_01v8 W=1 L=0.25
+XMu2n upper2 upper1 nbias nbias sky130_fd_pr__nfet_01v8 W=1 L=0.25
 XMu3p upper3 upper2 VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.25
-XMu3n upper3 upper2 nbias VSS sky130_fd_pr__nfet_01v8 W=5 L=0.25
+XMu3n upper3 upper2 nbias nbias sky130_fd_pr__nfet_01v8 W=5 L=0.25
 XMu4p gate_top upper3 VDD VDD sky130_fd_pr__pfet_01v8 W=25 L=0.25 m=2
-XMu4n gate_top upper3 nbias VSS sky130_fd_pr__nfet_01v8 W=25 L=0.25 m=2
+XMu4n gate_top upper3 nbias nbias sky130_fd_pr__nfet_01v8 W=25 L=0.25 m=2
 * lower predriver, mid to VSS
 XMl1p lower1 nbias mid mid sky130_fd_pr__pfet_01v8 W=5 L=0.25
 XMl1n lower1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.25
