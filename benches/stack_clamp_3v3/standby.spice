@@ -4,6 +4,11 @@ stack_clamp_3v3 standby supply current
 * (see the bias bench).
 .options klu
 Xdut vdd 0 stack_clamp_3v3
+* Without these starting points, the op at sf and -40 C with 3.6 V settled
+* on nbias at -38 V, a solution of no physical circuit. A nodeset only
+* starts the Newton iterations there; the op still finds its own solution.
+.nodeset v(xdut.nbias)={vdd / 2} v(xdut.mid)={vdd / 2} v(xdut.timer)={vdd}
++ v(xdut.gate_top)={vdd} v(xdut.gate_bottom)={vdd / 2}
 Vdd vdd 0 {vdd}
 
 .control
