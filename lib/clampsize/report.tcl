@@ -251,7 +251,7 @@ namespace eval clampsize {
         }
         lappend lines "| on-time, model card R over temperature | [format %.3f [dict get $last on_time]] us | at least [dict get $spec on_time_min_us] us, the engine's target [format %.2f [on_time_target $spec]] us | [dict get $last on_corner], closing run [dict get $last round] |"
         lassign [worst_of min [dict get $last bottom_times]] bottom bottom_corner
-        lappend lines "| bottom device on-time | [format %.3f $bottom] us | at least the top device's at each corner | $bottom_corner, closing run [dict get $last round] |"
+        lappend lines "| bottom device on-time | [format %.3f $bottom] us | at least the on-time's target at each corner where it ends ahead of the top device | $bottom_corner, closing run [dict get $last round] |"
         lassign [dict get $result standby] standby standby_corner
         lappend lines "| standby current, worst of the tables' corners | [format %.3f [expr {$standby * 1e6}]] uA | at most [dict get $spec standby_max_ua] uA, the engine's target [format %.2f [expr {[standby_target $spec] * 1e6}]] uA | $standby_corner, tables, divider at res low and the model card's R |"
         lappend lines "| Nbias over VDD, divider by hand | [format %.4f [dict get $bias ratio]] ([format %.3f [expr {$vdd * [dict get $bias ratio]}]] V) | [dict get $spec nbias_ratio min] to [dict get $spec nbias_ratio max] | [dict get $counts divider_lower] over [expr {[dict get $counts divider_upper] + [dict get $counts divider_lower]}] segments |"

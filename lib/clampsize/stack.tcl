@@ -416,13 +416,18 @@ namespace eval clampsize {
     }
 
     # A round as block 1's, and the corners at which the bottom device
-    # turned off before the top one
+    # turned off before the on-time's target and ahead of the top one. The
+    # stack conducts only while both devices are on, so the bottom device is
+    # held to the same target. Once the top one turns off, mid falls and the
+    # bottom gate's measure ends with it, a few ns either side of the top's,
+    # so a bottom device within 1% of the top one has not ended it first.
     proc stack_closing_round {spec counts folder} {
         set figures [stack_closing_figures $spec $counts $folder]
         set entry [judge_round $spec $counts $figures]
+        set target [on_time_target $spec]
         set short {}
         dict for {name bottom} [dict get $figures bottom_times] {
-            if {$bottom < [dict get $figures on_times $name]} {
+            if {$bottom < $target && $bottom < 0.99 * [dict get $figures on_times $name]} {
                 dict set short $name $bottom
             }
         }
@@ -439,8 +444,8 @@ namespace eval clampsize {
     # stages grown with the stages before them tapered. The stages are a
     # small part of the block and set the fast edge's peak as much as the
     # clamp does, so they grow faster. A short on-time grows the timer
-    # capacitor and a bottom device that turns off first grows the nbias
-    # capacitor.
+    # capacitor and a bottom device that turns off before the on-time's
+    # target grows the nbias capacitor.
     proc stack_closing_candidates {spec entry} {
         variable growth
         variable stack_stage_growth
@@ -466,9 +471,9 @@ namespace eval clampsize {
         }
         if {[dict size [dict get $entry bottom_short]]} {
             set factor $growth
+            set target [on_time_target $spec]
             dict for {name bottom} [dict get $entry bottom_short] {
-                set on [dict get $entry on_times $name]
-                set factor [expr {$bottom > 0 ? max($factor, 1.05 * $on / $bottom) : max($factor, 2.0)}]
+                set factor [expr {$bottom > 0 ? max($factor, 1.05 * $target / $bottom) : max($factor, 2.0)}]
             }
             set candidates [lmap counts $candidates {
                 dict replace $counts cap_unit [expr {int(ceil([dict get $counts cap_unit] * $factor))}]
@@ -480,7 +485,7 @@ namespace eval clampsize {
     proc stack_closing_missed {spec entry} {
         set missed [closing_missed $spec $entry]
         dict for {name bottom} [dict get $entry bottom_short] {
-            lappend missed "bottom on-time [format %.3f $bottom] us at $name, short of the top's [format %.3f [dict get $entry on_times $name]] us"
+            lappend missed "bottom on-time [format %.3f $bottom] us at $name, short of the target of [format %.3f [on_time_target $spec]] us"
         }
         return $missed
     }

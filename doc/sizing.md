@@ -60,9 +60,9 @@ The nbias capacitor must take the top gate's charge, which the last upper stage 
 
 ## Closing runs
 
-The hbm and step benches of benches/stack_clamp_3v3 run on the sized schematic with the bus model at ss_hot, ff_hot and ff_cold, as for block 1. After a round that misses a peak, one candidate grows the clamp by a fifth, with the nbias capacitor in proportion, and the other grows both last stages by half with the stages before them tapered. On the schematic the stages, a small part of the block, set the fast edge's peak as much as the clamp does. A short on-time grows the timer capacitor. The step bench also prints bottom_on_us, the time the bottom gate stays below half of mid, and a round is met only where it is at least the top's on_time_us at every closing corner; otherwise the nbias capacitor grows.
+The hbm and step benches of benches/stack_clamp_3v3 run on the sized schematic with the bus model at ss_hot, ff_hot and ff_cold, as for block 1. After a round that misses a peak, one candidate grows the clamp by a fifth, with the nbias capacitor in proportion, and the other grows both last stages by half with the stages before them tapered. On the schematic the stages, a small part of the block, set the fast edge's peak as much as the clamp does. A short on-time grows the timer capacitor. The step bench also prints bottom_on_us, the time the bottom gate stays below half of mid. The stack conducts only while both devices are on, so a round is met only where the bottom device stays on for the on-time's target too, unless it ends within 1% of the top device, whose turn-off ends it; otherwise the nbias capacitor grows.
 
-`make build` on 2026-12-24 gave 104 leaves a device (4,160 um at 0.25 um), last stages of 35 and 27 units and 155 nbias capacitor units after four rounds. Its worst 2 kV peak was 5.36 V at ss_hot with the fast edge, against the engine's target of 5.4 V, and its shortest on-time 1.56 us at ff_hot. In its runs the bottom device's on-time ends within a few ns of the top one's, because when the top device turns off, mid falls and the bottom gate's measure ends with it. In the third round it ended 4 ns early at ff_hot, which cost a round and 26 nbias capacitor units.
+An earlier rule held the bottom device to the top one's on-time at every closing corner. Because the bottom gate's measure ends a few ns either side of the top one's, that rule grew the nbias capacitor in three rounds from 155 to 224 units with the upper chain's nfets in a p-well on nbias, with no gain in conduction time, and was replaced by the one above.
 
 The on-time that the engine predicts at tt for comparison with the step bench takes nbias lifted by the top gate's charge alone, rather than by the whole allowed rise that the sizing assumes. In the run above that was 0.53 V and 1.66 us, against 1.94 us from the step bench on the schematic at tt (tests/after/stack.test), where nbias sat at 0.41 V after the step and 0.58 V when the timer tripped. With the whole allowed rise of 0.80 V the prediction was 1.53 us.
 
