@@ -35,8 +35,8 @@ The design review of the plan raised nineteen findings, DR1 to DR11 in its first
    * - DR5
      - block 2's rows and its sweep fault cannot be shown without its layout and a bias bench
      - medium
-     - none yet: stack_clamp_3v3 is not built, and signoff/pending lists it with its fault
-     - none yet
+     - the engine sizes stack_clamp_3v3 and writes its schematic; signoff/stack_clamp_3v3.toml runs the bias bench on it, so nbias_ratio and oxide_stress are held on the schematic (ROW/schematic) and stay on signoff/pending until the layout. The sweep and its fault are not built yet
+     - the ``signoff run signoff/stack_clamp_3v3.toml``, nbias_ratio/schematic and oxide_stress/schematic at the five corners; ``make cross BLOCK=stack_clamp_3v3``, in doc/cross_stack_clamp_3v3.md; tests/stack_bias.test
    * - DR6
      - about 90 transients on an extracted clamp at one to two core-minutes each would not fit CI on 2 cores
      - medium
