@@ -748,7 +748,7 @@ test stack-schematic-record {the schematic is copied with its checksum and first
     list [dict get $record sha1] [dict get $record first_line] \
         [expr {[read_file [file join $folder stack_clamp_3v3.spice]] eq [read_file [file join $root tests cases stack prototype.spice]]}]
 } -result [list [exec sha1sum [file join $root tests cases stack prototype.spice] | cut -d " " -f 1] \
-    {stack_clamp_3v3 prototype, hand-written: the topology the engine sizes, with sizes found by hand} 1]
+    {stack_clamp_3v3 prototype, hand-written: the topology the engine sizes, with sizes chosen over trial runs at tt} 1]
 
 test stack-schematic-missing {a missing schematic fails, naming it} -body {
     failure {stack {cross::take_schematic [file join $cases no_such_schematic.spice] [makeDirectory stack_take_missing]}}

@@ -184,14 +184,11 @@ namespace eval clampsize {
     # on-time, of one sizing at the closing corners, from the hbm and step
     # benches on the schematic with the bus model in series. Keys of the
     # peaks are the corner and the edge's inductance in uH.
-    proc closing_figures {spec counts folder} {
+    # The hbm runs of every HBM row and the step run at each closing corner
+    proc closing_jobs {spec cell netlist folder} {
         variable closing_corners
         variable root
-        file mkdir $folder
-        set netlist [file join $folder [dict get $counts cell].spice]
-        write_text $netlist [netlist $counts "" [bus_resistance $spec [dict get $counts clamp_finger]]]
-        set benches [file join $root benches [dict get $counts cell]]
-
+        set benches [file join $root benches $cell]
         set jobs {}
         dict for {name corner} $closing_corners {
             dict for {row values} [dict get $spec hbm_rows] {
@@ -202,7 +199,15 @@ namespace eval clampsize {
             lappend jobs [dict create bench [file join $benches step.spice] corner $corner \
                 parameters [dict create vdd [dict get $spec vdd]] netlist $netlist folder [file join $folder step_$name]]
         }
-        run_benches $jobs
+        return $jobs
+    }
+
+    proc closing_figures {spec counts folder} {
+        variable closing_corners
+        file mkdir $folder
+        set netlist [file join $folder [dict get $counts cell].spice]
+        write_text $netlist [netlist $counts "" [bus_resistance $spec [dict get $counts clamp_finger]]]
+        run_benches [closing_jobs $spec [dict get $counts cell] $netlist $folder]
 
         set peaks {}
         set timer_peaks {}

@@ -374,23 +374,10 @@ namespace eval clampsize {
 
     proc stack_closing_figures {spec counts folder} {
         variable closing_corners
-        variable root
         file mkdir $folder
         set netlist [file join $folder [dict get $counts cell].spice]
         write_text $netlist [stack_netlist $counts "" [stack_bus $spec [dict get $counts stack_finger]]]
-        set benches [file join $root benches [dict get $counts cell]]
-
-        set jobs {}
-        dict for {name corner} $closing_corners {
-            dict for {row values} [dict get $spec hbm_rows] {
-                lappend jobs [dict create bench [file join $benches hbm.spice] corner $corner \
-                    parameters [dict create vdd [dict get $spec vdd] hbm_kv [dict get $values level_kv]] \
-                    netlist $netlist folder [file join $folder hbm_${row}_$name]]
-            }
-            lappend jobs [dict create bench [file join $benches step.spice] corner $corner \
-                parameters [dict create vdd [dict get $spec vdd]] netlist $netlist folder [file join $folder step_$name]]
-        }
-        run_benches $jobs
+        run_benches [closing_jobs $spec [dict get $counts cell] $netlist $folder]
 
         set figures {}
         dict for {name corner} $closing_corners {

@@ -47,9 +47,9 @@ proc worst_peak {netlist folder} {
 }
 
 # Nbias in steady state at tt: an op of the sized schematic against the
-# divider's ratio worked by hand from the leaf counts, which the engine's
+# divider's ratio of segments from the leaf counts, a hand calculation, which the engine's
 # prediction must equal
-test nbias-typical {Nbias of the sized schematic at tt against the divider by hand} -body {
+test nbias-typical {Nbias of the sized schematic at tt against the divider's ratio of segments} -body {
     set counts [clampsize::read_counts [file join $built counts.tcl]]
     set hand [expr {3.3 * [dict get $counts divider_lower] \
         / double([dict get $counts divider_upper] + [dict get $counts divider_lower])}]

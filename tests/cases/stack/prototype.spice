@@ -1,4 +1,4 @@
-* stack_clamp_3v3 prototype, hand-written: the topology the engine sizes, with sizes found by hand
+* stack_clamp_3v3 prototype, hand-written: the topology the engine sizes, with sizes chosen over trial runs at tt
 * at tt (1.47 us on-time, 5.90 and 7.19 V at 2 kV on the slow and fast edge, Nbias 0.500 of VDD)
 .subckt stack_clamp_3v3 VDD VSS
 * clamp stack, each pfet in its own well on its source
