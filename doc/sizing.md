@@ -62,8 +62,10 @@ The nbias capacitor must take the top gate's charge, which the last upper stage 
 
 The hbm and step benches of benches/stack_clamp_3v3 run on the sized schematic with the bus model at ss_hot, ff_hot and ff_cold, as for block 1. After a round that misses a peak, one candidate grows the clamp by a fifth, with the nbias capacitor in proportion, and the other grows both last stages by half with the stages before them tapered. On the schematic the stages, a small part of the block, set the fast edge's peak as much as the clamp does. A short on-time grows the timer capacitor. The step bench also prints bottom_on_us, the time the bottom gate stays below half of mid. The stack conducts only while both devices are on, so a round is met only where the bottom device stays on for the on-time's target too, unless it ends within 1% of the top device, whose turn-off ends it; otherwise the nbias capacitor grows.
 
-An earlier rule held the bottom device to the top one's on-time at every closing corner. Because the bottom gate's measure ends a few ns either side of the top one's, that rule grew the nbias capacitor in three rounds from 155 to 224 units with the upper chain's nfets in a p-well on nbias, with no gain in conduction time, and was replaced by the one above.
+An earlier rule held the bottom device to the top one's on-time at every closing corner. Because the bottom gate's measure ends a few ns either side of the top one's, that rule grew the nbias capacitor in three rounds from 129 to 224 units, with no gain in conduction time, and was replaced by the one above.
 
-The on-time that the engine predicts at tt for comparison with the step bench takes nbias lifted by the top gate's charge alone, rather than by the whole allowed rise that the sizing assumes. In the run above that was 0.53 V and 1.66 us, against 1.94 us from the step bench on the schematic at tt (tests/after/stack.test), where nbias sat at 0.41 V after the step and 0.58 V when the timer tripped. With the whole allowed rise of 0.80 V the prediction was 1.53 us.
+`make build BLOCKS=stack_clamp_3v3` at commit 253120b (2026-12-24) gave 104 leaves a device (4,160 um at 0.25 um), upper stages of 3, 9 and 35 units, a lower last stage of 27 units, 51 timer segments with 7 pcap units and 129 nbias capacitor units, after three rounds. Its worst 2 kV peak was 5.377 V at ss_hot with the fast edge, against the engine's target of 5.4 V, and its shortest on-time 1.479 us at ff_hot with the model card's R.
+
+The on-time that the engine predicts at tt for comparison with the step bench takes nbias lifted by the top gate's charge alone, rather than by the whole allowed rise that the sizing assumes. For that build the lift was 0.59 V and the prediction 1.90 us, against 1.85 us from the step bench on the schematic at tt (tests/after/stack.test, run on 2026-12-24 at 253120b). In an earlier build, taking the whole allowed rise of 0.80 V put the prediction 27% below the bench.
 
 Standby is checked last at the worst of the tables' corners, with the divider at res low and the model card's R, and so are Nbias and the oxide voltage: the divider's ratio, and the ratio at every corner with the upper chain's off current lifting nbias, must lie within the specification's window, and with mid tied to nbias every gate-source and gate-drain voltage is nbias or VDD less nbias.
