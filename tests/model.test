@@ -337,6 +337,14 @@ test fit-capacitance-garbled {a pair without C, a word and a NaN fail} -body {
     set verdicts
 } -result {{garbled: '0.3' is no voltage and positive capacitance} {garbled: '0.3 abc' is no voltage and positive capacitance} {garbled: '0.3 NaN' is no voltage and positive capacitance} {garbled: 'x 3e-13' is no voltage and positive capacitance}}
 
+test fit-capacitance-order {a curve whose voltages do not rise, or repeat one, fails} -body {
+    set curve [tanh_curve]
+    set swapped [lreplace $curve 3 4 [lindex $curve 4] [lindex $curve 3]]
+    set repeated [lreplace $curve 4 4 [list [lindex $curve 3 0] [lindex $curve 4 1]]]
+    list [string match "swapped: the voltages are not in rising order at *" [failure {clampsize::fit_capacitance $swapped swapped}]] \
+        [string match "repeated: the voltages are not in rising order at *" [failure {clampsize::fit_capacitance $repeated repeated}]]
+} -result {1 1}
+
 test fit-capacitance-not-positive {a zero or negative C fails} -body {
     list [failure {clampsize::fit_capacitance [lreplace [tanh_curve] 3 3 {0.15 0}] zero}] \
         [failure {clampsize::fit_capacitance [lreplace [tanh_curve] 3 3 {0.15 -2e-13}] negative}]

@@ -200,11 +200,16 @@ namespace eval clampsize {
         if {[llength $curve] < 5} {
             error "$where: only [llength $curve] points to fit"
         }
+        set previous ""
         foreach pair $curve {
             lassign $pair v c
             if {![plain_number $v] || ![plain_number $c] || $c <= 0} {
                 error "$where: '$pair' is no voltage and positive capacitance"
             }
+            if {$previous ne "" && $v <= $previous} {
+                error "$where: the voltages are not in rising order at $v V"
+            }
+            set previous $v
         }
         set low [lindex $curve 0 1]
         set high [lindex $curve end 1]
