@@ -17,8 +17,9 @@ The budget is 50 minutes for .ci/run on 2 cores and 20 minutes on 8.
 | .ci/run on a clean clone, HOME empty, 2 kV and 4 kV rows with both HBM edges, 80 clamp leaves, six faults | 8 cores | 3 min 49 s | 2026-12-24 | f3d30e5 |
 | the same under `taskset -c 0,1` | 2 cores | 9 min 7 s | 2026-12-24 | 51053e2 |
 | .ci/run on a clean clone, HOME empty, `taskset -c 0,1`, with the Verilog-A view, `make compare-va` and eight faults, while other runs used the other six cores | 2 cores | 21 min 30 s | 2026-12-24 | 1daf640 |
+| the same with stack_clamp_3v3 sized, built and signed off on its schematic | 2 cores | 27 min 47 s | 2026-12-24 | fafa541 |
 
-The first four rows signed the layout off with the standby bench alone. In the 4b2add4 rows, the spec check takes 2 minutes on 8 cores and under 7 minutes on 2, about 90 transients and 35 operating points on the extracted block. In the last two rows the hbm bench runs two edges for 1 us at two levels and the extracted block holds 7,090 wiring resistors, and all benches run on KLU. The sign-off of clamp_1v2 took 100 s of spec check and 70 s of faults on 8 cores, and 323 s and 119 s under `taskset -c 0,1`, within the 15 minutes that the budget gives it on 2 cores. Commit f3d30e5 differs from 51053e2 only in a refactoring of the engine's closing round that changes no sizing and in a test comment. In the 1daf640 run the spec check took 763 s and the eight faults 332 s; each fault's build now also fits the Verilog-A view, about 20 s of Tcl, and two faults run `make compare-va`. No run on 8 cores was made at that commit.
+The first four rows signed the layout off with the standby bench alone. In the 4b2add4 rows, the spec check takes 2 minutes on 8 cores and under 7 minutes on 2, about 90 transients and 35 operating points on the extracted block. In the last two rows the hbm bench runs two edges for 1 us at two levels and the extracted block holds 7,090 wiring resistors, and all benches run on KLU. The sign-off of clamp_1v2 took 100 s of spec check and 70 s of faults on 8 cores, and 323 s and 119 s under `taskset -c 0,1`, within the 15 minutes that the budget gives it on 2 cores. Commit f3d30e5 differs from 51053e2 only in a refactoring of the engine's closing round that changes no sizing and in a test comment. In the 1daf640 run the spec check took 763 s and the eight faults 332 s; each fault's build now also fits the Verilog-A view, about 20 s of Tcl, and two faults run `make compare-va`. No run on 8 cores was made at that commit. In the fafa541 run, the device tables of both blocks, the stack's closing runs and the stack's sign-off on its schematic came in; clamp_1v2's spec check took 566 s and its faults 526 s, and the stack's sign-off 66 s of spec check, against its budget of 10 minutes on 2 cores, with another session's runs on the other cores.
 
 ## Sign-off state
 
@@ -39,6 +40,8 @@ The runs at 4b2add4 signed clamp_1v2 off with the engine sizing for 2 kV alone a
 | trip_mismatch (stretch) | sigma 0.99 mV | tt, 30 samples | at most 30 mV |
 
 The fast edge sets the peak at every corner. Its peak comes within the first nanosecond, while the supply charges only the block's own capacitance, so it is about 0.6 V above the slow edge's and falls only slowly as the clamp grows. The engine's closing runs on the schematic with its bus model gave 3.426 V and 3.869 V for the same two rows at ss_hot, 0.05 to 0.13 V above the extracted block.
+
+`signoff run signoff/stack_clamp_3v3.toml` in that run ended in SIGNOFF OPEN, as planned until the stack has a layout: nbias_ratio and oxide_stress met on the schematic at the five corners, the three sweep rows open for want of the sweep bench, and the stretch rows met on the schematic (a 2 kV peak of at most 5.35 V at ss_hot, standby of at most 1.6 uA at ff_hot and an on-time of at least 1.43 us at ff_cold, on the flat ngspice R).
 
 ## Bus resistance of the layout
 
