@@ -7,6 +7,6 @@ namespace eval clampsize {
     variable root [file dirname [file dirname $here]]
 }
 
-foreach part {leaves sizing netlist spec hbm simulate tables limits engine stack report model} {
+foreach part {leaves sizing netlist spec hbm simulate tables limits engine stack widths report model} {
     source [file join $clampsize::here $part.tcl]
 }

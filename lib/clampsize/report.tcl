@@ -258,6 +258,8 @@ namespace eval clampsize {
         lappend lines "| Nbias over VDD with the upper chain's leak | [format %.4f [dict get $bias least]] to [format %.4f [dict get $bias greatest]] | [dict get $spec nbias_ratio min] to [dict get $spec nbias_ratio max] | [dict get $bias least_corner] and [dict get $bias greatest_corner], tables, res high |"
         lappend lines "| largest gate-source or gate-drain voltage in steady state | [format %.3f [dict get $bias oxide]] V | at most [dict get $spec oxide_max_v] V | nbias or VDD less nbias, mid tied to nbias |"
 
+        lappend lines {*}[width_report [dict get $result study] [dict get $result split] [dict get $clamp leaves]]
+
         set header "| HBM row | limit |"
         set rule "|---|---|"
         dict for {corner values} $closing_corners {
@@ -311,5 +313,22 @@ namespace eval clampsize {
             lappend lines $line
         }
         return [join $lines \n]\n
+    }
+
+    proc width_report {study split leaves} {
+        set low [lindex [width_shares] 0]
+        set high [lindex [width_shares] end]
+        set lines [list "" "## Width ratio" "" \
+            "The square law puts the maximum of a stack of fixed total width at equal widths. A top share of $low or $high gives a sum of 1/z of [format %.2f [inverse_width_sum [list $low [expr {1.0 - $low}]]]] against [format %.0f [inverse_width_sum [square_law_optimum 2]]], so [format %.2f [square_law_ratio [list $low [expr {1.0 - $low}]]]] of the peak current, a drop of [format %.0f [square_law_drop_pct $low]]%." "" \
+            "On the tables the stack current is found at every top share from $low to $high in steps of 0.05 with mid solved, each body on its source and both gates on VSS. The share at the maximum takes steps within 0.1% of the greatest as equal and picks the one nearest equal widths. The peak between steps is the vertex of the parabola through the greatest step and its neighbours, and the drops are below the greatest step." "" \
+            "| corner | VDD | share at the maximum | peak between steps | stack current at the peak | drop at $low | drop at $high |" \
+            "|---|---|---|---|---|---|---|"]
+        dict for {supply corners} $study {
+            dict for {name peak} $corners {
+                lappend lines "| $name ([dict get $peak table_corner]) | [format %.3f [dict get $peak vdd_v]] V | [dict get $peak share] | [format %.3f [dict get $peak fit_share]] | [format %.3f [expr {[dict get $peak fit_current] * 1e6}]] uA/um | [format %.1f [dict get $peak drop_low_pct]]% | [format %.1f [dict get $peak drop_high_pct]]% |"
+            }
+        }
+        lappend lines "" "The clamp takes its widths from the maximum at [dict get $split corner] at the clamping drop, a top share of [dict get $split share]: [dict get $split top] and [dict get $split bottom] of [expr {2 * $leaves}] leaves, equal widths, before the closing runs."
+        return $lines
     }
 }

@@ -175,8 +175,8 @@ namespace eval clampsize {
         }
     }
 
-    proc bench_log {folder} {
-        set log [file join $folder run.log]
+    proc bench_log {folder {name run.log}} {
+        set log [file join $folder $name]
         if {![file readable $log]} {
             error "no ngspice log in $folder"
         }

@@ -517,7 +517,20 @@ namespace eval clampsize {
         return [expr {0.5 * ($low + $high)}]
     }
 
-    proc stack_predictions {spec counts closing} {
+    # The tables' width study at the clamping drop, for the sweep bench, or
+    # at the rail
+    proc width_predictions {study {supply clamping}} {
+        set corners {}
+        dict for {name peak} [dict get $study $supply] {
+            dict set corners $name [dict create share [dict get $peak share] \
+                fit_share [dict get $peak fit_share] fit_current_a_per_um [dict get $peak fit_current] \
+                drop_low_pct [dict get $peak drop_low_pct] drop_high_pct [dict get $peak drop_high_pct] \
+                current_a_per_um [lmap point [dict get $peak points] {lindex $point 1}]]
+        }
+        return $corners
+    }
+
+    proc stack_predictions {spec counts closing study} {
         set vdd [dict get $spec vdd]
         set rise [nbias_lift $spec $counts tt_27]
         set supply [expr {$vdd - $rise}]
@@ -545,12 +558,18 @@ namespace eval clampsize {
             standby_ff_hot_ua [expr {[stack_standby $spec $counts ff_125] * 1e6}] \
             nbias_ratio [divider_ratio $counts] \
             nbias_v [expr {$vdd * [divider_ratio $counts]}] \
-            bus_ohm [stack_bus $spec [dict get $counts stack_finger]]]
+            bus_ohm [stack_bus $spec [dict get $counts stack_finger]] \
+            sweep_vdd_v [dict get $study clamping tt vdd_v] \
+            sweep_shares [width_shares] \
+            width_optimum [width_predictions $study] \
+            width_optimum_rail [width_predictions $study rail]]
     }
 
     proc size_stack_block {spec folder} {
         set clamp [stack_length $spec]
         set l [dict get $clamp l]
+        set study [width_study $l [dict get $clamp drop] [dict get $spec vdd]]
+        set split [stack_width_split $study [dict get $clamp leaves]]
         set stages [stack_stages $spec $l [dict get $clamp leaves]]
         set rise [nbias_rise $spec]
         set timer [stack_timer $spec [lindex $rise 0]]
@@ -573,6 +592,7 @@ namespace eval clampsize {
         set bias [check_bias $spec $counts]
         return [dict create counts $counts clamp $clamp stages $stages rise $rise timer $timer \
             divider $divider nbias $nbias standby $standby bias $bias history [dict get $closed history] \
-            predicted [stack_predictions $spec $counts [lindex [dict get $closed history] end]]]
+            study $study split $split \
+            predicted [stack_predictions $spec $counts [lindex [dict get $closed history] end] $study]]
     }
 }

@@ -115,4 +115,24 @@ test on-time-typical {the predicted on-time against the step bench on the schema
     near [dict get $figures on_time_us] [predicted on_time_tt_us] 0.25
 } -result near
 
+# The engine's width study at tt against the sweep bench, run as signoff
+# runs it at tt on the sized schematic: the stack current at a share of
+# 0.50 and the step at the maximum
+test sweep-typical {the tables' stack current at equal widths and share at the maximum against the sweep at tt} -body {
+    set folder [makeDirectory stack_sweep]
+    set header [file join $folder header.spice]
+    clampsize::write_text $header "[clampsize::model_header tt nom nom 27]\n"
+    set output [exec env SIGNOFF_DIR=[file join $folder run] SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$schematic \
+        [info nameofexecutable] [file join $root sim sweep.tcl]]
+    set figures [clampsize::printed_figures $output]
+    set counts [clampsize::read_counts [file join $built counts.tcl]]
+    set total [expr {2 * [dict get $counts stack_finger] * [clampsize::leaf_width stack_finger clamp]}]
+    set optimum [dict get [predicted width_optimum] tt]
+    set index [lsearch -exact [predicted sweep_shares] 0.50]
+    set engine [expr {[lindex [dict get $optimum current_a_per_um] $index] * $total}]
+    puts "share at the maximum [dict get $figures peak_ratio] in the sweep, [dict get $optimum share] on the tables"
+    list [expr {[dict get $figures total_um] == $total}] [near [dict get $figures equal_a] $engine 0.05] \
+        [expr {[dict get $figures peak_ratio] eq [dict get $optimum share]}]
+} -result {1 near 1}
+
 cleanupTests

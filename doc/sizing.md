@@ -50,6 +50,12 @@ The stack has two pfet_01v8 clamp devices in series, each in its own well on its
 
 The stack current comes from the tables with both gates on VSS: mid is solved by bisection so that the top device (VGS the drop, VDS the drop less mid) and the bottom one (VGS and VDS both mid) carry the same current. The width of each device is then found as for block 1, at ss and 125 C, for every HBM row and edge at its limit times the peak margin, less the bus drop. The length is the shortest of 0.15, 0.18, 0.25 and 0.5 um whose clamp, sized at that length, leaks within its share of the standby target (clamp_standby) at the worst of the fifteen corners, with half the rail across the top device. The off current per um at ff and 125 C falls from about 90 nA at 0.15 um to under 1 nA at 0.18 um and a few pA at 0.25 um, so with the tables of 2026-12-24 the 0.15 um clamp would leak 272 uA and the 0.18 um one 2.6 uA, against 0.5 uA, and the engine takes 0.25 um.
 
+## Width ratio
+
+For a fixed total width the square law of section II.b of "New Considerations for MOSFET Power Clamps" puts the most current at equal widths: a stack carries (Vgs - Vt)^2 / (2 sum(1/z_i)), and the sum is least when the z_i are equal. With a top share s the sum is 1/s + 1/(1 - s), 4 at equal widths and 6.25 at 0.2 or 0.8, so the current at either end is 0.64 of the peak. Our gates are not at the same level, though: with both on VSS the top device has the whole drop as its VGS and the bottom one only mid. So the engine also finds the optimum on the tables. At each top share from 0.20 to 0.80 in steps of 0.05 it solves mid as above for a total of 1 um, at the five sign-off corners, with VDD at the clamping drop of the widest row and at the rail.
+
+The share at the maximum is a step of the sweep. Steps within 0.1% of the greatest current count as equal, because the tables' interpolation cannot tell them apart, and of those the one nearest equal widths is kept (the lower share where two are equally near). A parabola through the greatest step and its neighbours estimates the peak between steps, and the drops at 0.20 and 0.80 are taken below the greatest step. The clamp takes its widths from the maximum at ss_hot at the clamping drop. The leaf counts have one stack_finger count for both devices, so a maximum that would put different leaf counts on the two devices stops the engine rather than being rounded to equal widths. With the tables built on 2026-12-24 the maximum is at 0.50 at every corner and both supplies, with the parabola's vertex between 0.508 and 0.513, and the ends lie 38% to 45% below it. The report lists every corner, and predicted.tcl gives the currents at the clamping drop for the sweep bench, which repeats the study in ngspice (doc/stack_clamp_3v3.md).
+
 ## Stages, timer and bias
 
 Both clamp gates sit in wells on their sources, so a rising rail drags them up, and at the fast edge the 2 kV peak comes before the last stages have pulled them down. Each last stage's nfet is therefore sized to sink the gate's coupling current while the rail climbs to the row's target within L/R of the fastest edge (1 ns), the lower one at half that slew. The stages before them are a taper of 4 smaller. The lower first stage has a pfet twice its nfet, so that nbias may rise further before it switches.
