@@ -20,6 +20,8 @@ The budget is 50 minutes for .ci/run on 2 cores and 20 minutes on 8.
 
 The first four rows signed the layout off with the standby bench alone. In the 4b2add4 rows, the spec check takes 2 minutes on 8 cores and under 7 minutes on 2, about 90 transients and 35 operating points on the extracted block. In the last two rows the hbm bench runs two edges for 1 us at two levels and the extracted block holds 7,090 wiring resistors, and all benches run on KLU. The sign-off of clamp_1v2 took 100 s of spec check and 70 s of faults on 8 cores, and 323 s and 119 s under `taskset -c 0,1`, within the 15 minutes that the budget gives it on 2 cores. Commit f3d30e5 differs from 51053e2 only in a refactoring of the engine's closing round that changes no sizing and in a test comment. In the 1daf640 run the spec check took 763 s and the eight faults 332 s; each fault's build now also fits the Verilog-A view, about 20 s of Tcl, and two faults run `make compare-va`. No run on 8 cores was made at that commit.
 
+The sign-off of stack_clamp_3v3 at ec539fc, with the sweep bench and the fault sweep_max_at_wrong_end, took 157 s under `taskset -c 0,1` (38 s of spec check and 119 s for the fault, whose build sizes the stack again), within the 10 minutes that the budget gives it on 2 cores. The `make build BLOCKS=stack_clamp_3v3` before it took 125 s the same way. .ci/run was not run at that commit.
+
 ## Sign-off state
 
 The runs at 4b2add4 signed clamp_1v2 off with the engine sizing for 2 kV alone and the hbm bench at 7.5 uH alone. The stretch row hbm_4kv_peak_vdd was missed at every corner then, worst 9.49 V at ff_cold, and the fast edge would have missed the binding 2 kV row (DR12 and DR19 of the design review).
