@@ -35,8 +35,8 @@ The design review of the plan raised nineteen findings, DR1 to DR11 in its first
    * - DR5
      - block 2's rows and its sweep fault cannot be shown without its layout and a bias bench
      - medium
-     - the engine sizes stack_clamp_3v3 and writes its schematic; signoff/stack_clamp_3v3.toml runs the bias bench on it, so nbias_ratio and oxide_stress are held on the schematic (ROW/schematic) and stay on signoff/pending until the layout. The sweep and its fault are not built yet
-     - the ``signoff run signoff/stack_clamp_3v3.toml``, nbias_ratio/schematic and oxide_stress/schematic at the five corners; ``make cross BLOCK=stack_clamp_3v3``, in doc/cross_stack_clamp_3v3.md; tests/stack_bias.test
+     - the engine sizes stack_clamp_3v3 and writes its schematic; signoff/stack_clamp_3v3.toml runs the bias bench on it, and the width-ratio sweep in command form on the kit's models, so nbias_ratio, oxide_stress and the three sweep rows are held on the schematic (ROW/schematic) and stay on signoff/pending until the layout; the fault sweep_max_at_wrong_end is planted and caught
+     - the ``signoff run signoff/stack_clamp_3v3.toml``, the five /schematic items at the five corners and the fault; ``make cross BLOCK=stack_clamp_3v3``, in doc/cross_stack_clamp_3v3.md; tests/stack_bias.test and tests/widths.test
    * - DR6
      - about 90 transients on an extracted clamp at one to two core-minutes each would not fit CI on 2 cores
      - medium
