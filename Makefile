@@ -7,7 +7,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH := tclsh
 
 BLOCKS := clamp_1v2 stack_clamp_3v3
-# Blocks with drawn leaves, which the tiler lays out and the LEF writer abstracts
+# Blocks with a floorplan in layout/floorplan, which the tiler lays out and
+# the LEF writer abstracts
 LAYOUT_BLOCKS := clamp_1v2
 
 include sim/tables.mk
@@ -39,7 +40,7 @@ build-%: osdi
 	rm -f build/layout/$*.mag build/layout/$*.gds build/views/$*.lef
 	$(if $(filter $*,$(LAYOUT_BLOCKS)),TILE_COUNTS=build/$*/counts.tcl TILE_OUT=build/layout \
 		TILE_REPORT=build/$*/report.md TILE_SPEC=spec/$*.tcl \
-		$(MAGIC) layout/tile.tcl </dev/null)
+		$(MAGIC) layout/floorplan/$*.tcl </dev/null)
 	$(if $(filter $*,$(LAYOUT_BLOCKS)),LEF_CELL=$* LEF_LAYOUT=build/layout/$* LEF_OUT=build/views/$*.lef \
 		$(MAGIC) layout/lef.tcl </dev/null)
 

@@ -134,7 +134,7 @@ test guard_ring-7.1 {the layout built from the first sizing passes} -body {
     exec tclsh bin/clampsize --sizing tests/cases/sizing/first_sizing.tcl --out $out
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     exec env TILE_COUNTS=[file join $out counts.tcl] TILE_OUT=$out \
-        magic -dnull -noconsole -rcfile $rcfile layout/tile.tcl </dev/null >/dev/null 2>@1
+        magic -dnull -noconsole -rcfile $rcfile layout/floorplan/clamp_1v2.tcl </dev/null >/dev/null 2>@1
     outcome [file join $out clamp_1v2.mag]
 } -result {0 {guard ring: PASS}}
 
@@ -143,7 +143,7 @@ test guard_ring-7.2 {the layout built from the 130-leaf sizing passes} -body {
     exec tclsh bin/clampsize --sizing tests/cases/sizing/clamp_130.tcl --out $out
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     exec env TILE_COUNTS=[file join $out counts.tcl] TILE_OUT=$out \
-        magic -dnull -noconsole -rcfile $rcfile layout/tile.tcl </dev/null >/dev/null 2>@1
+        magic -dnull -noconsole -rcfile $rcfile layout/floorplan/clamp_1v2.tcl </dev/null >/dev/null 2>@1
     outcome [file join $out clamp_1v2.mag]
 } -result {0 {guard ring: PASS}}
 

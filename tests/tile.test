@@ -1,4 +1,4 @@
-# The tiler on leaf counts of our own: row pairs, refused counts, the 4 kV sizings
+# The floorplan of clamp_1v2 on leaf counts of our own: row pairs, refused counts, the 4 kV sizings
 package require tcltest
 namespace import tcltest::*
 
@@ -17,7 +17,7 @@ proc tile {counts name} {
     set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set out [makeDirectory tile_$name]
     set status [catch {exec env TILE_COUNTS=$counts TILE_OUT=$out \
-        magic -dnull -noconsole -rcfile $rcfile layout/tile.tcl </dev/null 2>@1} output]
+        magic -dnull -noconsole -rcfile $rcfile layout/floorplan/clamp_1v2.tcl </dev/null 2>@1} output]
     set lines [lsearch -all -inline [split $output \n] {tile: *}]
     return [list $status [lindex $lines end] $out]
 }
@@ -62,6 +62,11 @@ test tile-garbled {counts that are no dict fail} -body {
 test tile-missing {a missing counts file fails} -body {
     lassign [tile [file join $cases no_such_counts.tcl] missing] status line
     list $status [string match "tile: sizing: cannot read *no_such_counts.tcl" $line]
+} -result {1 1}
+
+test tile-other-cell {the counts of another cell fail} -body {
+    lassign [tile [file join $cases other_cell.tcl] other_cell] status line
+    list $status [string match "tile: *other_cell.tcl holds the counts of clamp_2v5, not of clamp_1v2" $line]
 } -result {1 1}
 
 # Outputs

@@ -1,0 +1,384 @@
+# Drawing code shared by the floorplans in layout/floorplan (Magic Tcl, batch); sizes in um
+
+set root [pwd]
+lappend auto_path [file join $root lib]
+package require clampsize
+
+# Leaf bands
+# Band edges of the leaves, from the leaf cells in layout/leaf. A band runs
+# the full width of its leaf; x ranges are given only for strips and pads.
+set bands {
+    clamp_finger {
+        vss {0.0 10.04} vdd {10.44 20.24} gate {20.47 20.84} overhang 0.635
+    }
+    ring_straight {width 1.0 length 2.0}
+    res_segment {pad_x {0.38 0.89} bottom_pad {0.33 2.43} top_pad {8.83 10.93}}
+    cap_unit {timer {11.00 11.60} vss {0.0 0.60}}
+    inverter {vss {0.0 0.60} out {2.80 3.28} in {5.96 6.44} vdd {11.92 12.52} nwell {6.20 12.52}}
+}
+
+proc band {leaf name} {
+    return [dict get $::bands $leaf $name]
+}
+
+# Boxes and vias
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc um {value} {
+    return "[grid $value]um"
+}
+
+proc paint_box {layers x0 y0 x1 y1} {
+    box [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] \
+        [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
+    foreach layer $layers {
+        paint $layer
+    }
+}
+
+# Metal from one level to another with vias between, each via area inset so
+# the metal above encloses it.
+proc via_stack {x0 y0 x1 y1 from to} {
+    set metals {metal1 metal2 metal3 metal4 metal5}
+    set vias {via1 via2 via3 via4}
+    paint_box [lrange $metals $from-1 $to-1] $x0 $y0 $x1 $y1
+    for {set level $from} {$level < $to} {incr level} {
+        paint_box [lindex $vias $level-1] [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] \
+            [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+    }
+}
+
+# Supply trunk on metal 3 and 4 with a via3 array over its whole length
+proc trunk {x0 y0 x1 y1} {
+    paint_box {metal3 metal4} $x0 $y0 $x1 $y1
+    paint_box via3 [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+}
+
+proc label_at {text layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $text c $layer
+}
+
+# Leaves
+proc fixed_size {leaf} {
+    variable sizes
+    if {![info exists sizes($leaf)]} {
+        set sizes($leaf) [clampsize::leaf_box $leaf]
+    }
+    return $sizes($leaf)
+}
+
+# Places a leaf so that its FIXED_BBOX, after the orientation, has its
+# lower-left corner at (x, y). Magic's getcell refpoints are in lambda unless
+# given in um, and a leaf's paint may not reach its FIXED_BBOX.
+proc place {leaf orientation x y} {
+    lassign [fixed_size $leaf] width height
+    switch -- $orientation {
+        0 {set child [list 0 0]}
+        v {set child [list 0 $height]}
+        h {set child [list $width 0]}
+        90 {set child [list $width 0]}
+        180 {set child [list $width $height]}
+        270 {set child [list 0 $height]}
+        default {error "unknown orientation $orientation"}
+    }
+    lassign $child cx cy
+    getcell $leaf $orientation child [um $cx] [um $cy] parent [um $x] [um $y]
+}
+
+# Band of a leaf in a row of mirrored row pairs, in top coordinates
+proc row_band {leaf name row y0} {
+    lassign [fixed_size $leaf] width height
+    lassign [band $leaf $name] low high
+    set base [expr {$y0 + $row * $height}]
+    if {$row % 2} {
+        return [list [expr {$base + $height - $high}] [expr {$base + $height - $low}]]
+    }
+    return [list [expr {$base + $low}] [expr {$base + $high}]]
+}
+
+# Finger array
+# A row is blocks of at most per_block fingers with a tap column between
+# blocks, so no finger is further than LU.2 allows from a p+ tap. Returns the
+# x offsets of the finger and tap slots of a full row and the row's length.
+proc finger_slots {finger tap count per_block} {
+    set pitch [lindex [fixed_size $finger] 0]
+    set tap_width [lindex [fixed_size $tap] 0]
+    set blocks [expr {int(ceil(double($count) / $per_block))}]
+    set fingers {}
+    set taps {}
+    set x 0.0
+    for {set block 0} {$block < $blocks} {incr block} {
+        set size [expr {$count / $blocks + ($block < $count % $blocks)}]
+        for {set index 0} {$index < $size} {incr index} {
+            lappend fingers $x
+            set x [expr {$x + $pitch}]
+        }
+        if {$block < $blocks - 1} {
+            lappend taps $x
+            set x [expr {$x + $tap_width}]
+        }
+    }
+    return [list $fingers $taps [expr {$x + [band $finger overhang]}]]
+}
+
+# Rows come in pairs: the second row of a pair is mirrored about the shared
+# gate bus, the next pair meets it at the VSS bands. Returns the array box,
+# the row count, the y of every gate bus and the painted end of every row.
+proc finger_array {finger tap count rows per_block x0 y0} {
+    lassign [fixed_size $finger] pitch height
+    set per_row [expr {int(ceil(double($count) / $rows))}]
+    lassign [finger_slots $finger $tap $per_row $per_block] fingers taps length
+    set overhang [band $finger overhang]
+
+    set left $count
+    set gates {}
+    set ends {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$y0 + $row * $height}]
+        set orientation [expr {$row % 2 ? "v" : "0"}]
+        set here [expr {min($per_row, $left)}]
+        foreach x [lrange $fingers 0 $here-1] {
+            place $finger $orientation [expr {$x0 + $x}] $y
+        }
+        set last [lindex $fingers $here-1]
+        foreach x $taps {
+            if {$x < $last} {
+                place $tap $orientation [expr {$x0 + $x}] $y
+            }
+        }
+        incr left -$here
+        lappend ends [expr {$x0 + $last + $pitch + $overhang}]
+        if {$row % 2 == 0} {
+            lappend gates [expr {$y + $height}]
+        }
+    }
+    return [list $x0 $y0 [expr {$x0 + $length}] [expr {$y0 + $rows * $height}] $rows $gates $ends]
+}
+
+# Guard ring
+# Corners and straight pieces around an inner box whose sides are whole
+# pieces long. Returns the outer box.
+proc guard_ring {corner straight x0 y0 columns rows} {
+    set width [band $straight width]
+    set length [band $straight length]
+    set x1 [expr {$x0 + $width + $columns * $length}]
+    set y1 [expr {$y0 + $width + $rows * $length}]
+
+    foreach {x y} [list $x0 $y0 $x1 $y0 $x0 $y1 $x1 $y1] {
+        place $corner 0 $x $y
+    }
+    for {set index 0} {$index < $columns} {incr index} {
+        set x [expr {$x0 + $width + $index * $length}]
+        place $straight 0 $x $y0
+        place $straight 0 $x $y1
+    }
+    for {set index 0} {$index < $rows} {incr index} {
+        set y [expr {$y0 + $width + $index * $length}]
+        place $straight 90 $x0 $y
+        place $straight 90 $x1 $y
+    }
+    return [list $x0 $y0 [expr {$x1 + $width}] [expr {$y1 + $width}]]
+}
+
+# Turned frame
+# A row drawn in a frame turned a quarter left stands as a column: row x
+# runs up the column, and row y runs from the column's right side to its
+# left. The frame is the column's lower-left corner and the row height.
+set frame {0 0 0}
+
+proc frame_x {y} {
+    lassign $::frame left bottom height
+    return [expr {$left + $height - $y}]
+}
+
+proc frame_box {layers x0 y0 x1 y1} {
+    lassign $::frame left bottom height
+    paint_box $layers [frame_x $y0] [expr {$bottom + $x0}] [frame_x $y1] [expr {$bottom + $x1}]
+}
+
+proc frame_label {text layer x0 y0 x1 y1} {
+    lassign $::frame left bottom height
+    label_at $text $layer [frame_x $y1] [expr {$bottom + $x0}] [frame_x $y0] [expr {$bottom + $x1}]
+}
+
+proc frame_place {leaf x} {
+    lassign $::frame left bottom height
+    place $leaf 270 $left [expr {$bottom + $x}]
+}
+
+# Inverter row
+# Drawn in the frame with the VSS band on the column's right side. Stages
+# are placed from the top down, so the first stage with its restorers sits
+# at the top of the column and the last stage at the bottom. Returns the
+# row x spans of the first and last stage.
+proc inverter_row {units restorers gap} {
+    lassign [fixed_size inv_unit] unit_width row_height
+    set restorer_width [lindex [fixed_size restorer] 0]
+    lassign [band inverter out] out_low out_high
+    lassign [band inverter in] in_low in_high
+    lassign [band inverter vdd] vdd_low vdd_high
+    lassign [band inverter vss] vss_low vss_high
+
+    set x [inverter_row_width $units $restorers $gap]
+    set stage 0
+    foreach count $units {
+        incr stage
+        set stage_right $x
+        if {$stage == 1} {
+            for {set index 0} {$index < $restorers} {incr index} {
+                set x [expr {$x - $restorer_width}]
+                frame_place restorer $x
+            }
+        }
+        for {set index 0} {$index < $count} {incr index} {
+            set x [expr {$x - $unit_width}]
+            frame_place inv_unit $x
+        }
+        if {$stage == 1} {
+            set first [list $x $stage_right]
+        }
+        set last [list $x $stage_right]
+
+        # Output of this stage into the input of the next, across the gap
+        if {$stage < [llength $units]} {
+            set next [expr {$x - $gap}]
+            set jumper_left [expr {$x - 0.7}]
+            set jumper_right [expr {$x - 0.3}]
+            frame_box metal2 $jumper_left $out_low $x $out_high
+            frame_box metal2 $jumper_left $out_low $jumper_right $in_high
+            frame_box metal2 $next $in_low $jumper_right $in_high
+            frame_label stage$stage metal2 $jumper_left $out_high $jumper_right $in_low
+            lassign [band inverter nwell] well_low well_high
+            frame_box nwell $next $well_low $x $well_high
+            frame_box metal1 $next $vdd_low $x $vdd_high
+            frame_box metal1 $next $vss_low $x $vss_high
+            set x $next
+        }
+    }
+    return [list $first $last]
+}
+
+proc inverter_row_width {units restorers gap} {
+    set width [expr {$restorers * [lindex [fixed_size restorer] 0] + ([llength $units] - 1) * $gap}]
+    foreach count $units {
+        set width [expr {$width + $count * [lindex [fixed_size inv_unit] 0]}]
+    }
+    return $width
+}
+
+# Resistor chain
+# Segments in series, joined alternately at the bottom and the top.
+# Returns the start pad and the end pad as boxes.
+proc resistor_chain {count x0 y0} {
+    set pitch [lindex [fixed_size res_segment] 0]
+    lassign [band res_segment pad_x] pad_left pad_right
+    lassign [band res_segment bottom_pad] bottom_low bottom_high
+    lassign [band res_segment top_pad] top_low top_high
+    for {set index 0} {$index < $count} {incr index} {
+        place res_segment 0 [expr {$x0 + $index * $pitch}] $y0
+    }
+    for {set index 1} {$index < $count} {incr index} {
+        if {$index % 2} {
+            lassign [list $bottom_low $bottom_high] low high
+        } else {
+            lassign [list $top_low $top_high] low high
+        }
+        paint_box metal1 [expr {$x0 + ($index - 1) * $pitch + $pad_left}] [expr {$y0 + $low}] \
+            [expr {$x0 + $index * $pitch + $pad_right}] [expr {$y0 + $high}]
+    }
+    set start [list [expr {$x0 + $pad_left}] [expr {$y0 + $top_low}] \
+        [expr {$x0 + $pad_right}] [expr {$y0 + $top_high}]]
+    set last [expr {$x0 + ($count - 1) * $pitch}]
+    if {$count % 2} {
+        lassign [list $bottom_low $bottom_high] low high
+    } else {
+        lassign [list $top_low $top_high] low high
+    }
+    set end [list [expr {$last + $pad_left}] [expr {$y0 + $low}] [expr {$last + $pad_right}] [expr {$y0 + $high}]]
+    return [list $start $end]
+}
+
+# Capacitor array
+# Units in mirrored rows, each row filled from the right so that every timer
+# strap reaches a spine over the rightmost column. Returns the timer and VSS
+# strap ranges and the array's top.
+proc capacitor_array {count columns right y0} {
+    lassign [fixed_size cap_unit] width height
+    set rows [expr {int(ceil(double($count) / $columns))}]
+    set timers {}
+    set grounds {}
+    set left $count
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$y0 + $row * $height}]
+        set here [expr {min($columns, $left)}]
+        for {set index 1} {$index <= $here} {incr index} {
+            place cap_unit [expr {$row % 2 ? "v" : "0"}] [expr {$right - $index * $width}] $y
+        }
+        incr left -$here
+        foreach {name list} {timer timers vss grounds} {
+            lassign [band cap_unit $name] low high
+            if {$row % 2} {
+                lassign [list [expr {$height - $high}] [expr {$height - $low}]] low high
+            }
+            lappend $list [list $right [expr {$y + $low}] [expr {$y + $high}]]
+        }
+    }
+    return [list $timers $grounds [expr {$y0 + $rows * $height}]]
+}
+
+# Top cell
+proc open_cell {cell} {
+    addpath [file join $::root layout leaf]
+    load $cell -silent
+    snap internal
+}
+
+proc write_cell {cell out} {
+    box 0 0 0 0
+    file mkdir $out
+    save [file join $out $cell]
+    gds write [file join $out $cell.gds]
+}
+
+# The block's size under the engine's report, next to the area row
+proc report_area {report spec block width height rows} {
+    set limit [dict get [clampsize::read_spec $spec] area_max_um2]
+    set channel [open $report a]
+    puts $channel ""
+    puts $channel "## Layout"
+    puts $channel ""
+    puts $channel "Tiled by layout/floorplan/$block.tcl from these counts."
+    puts $channel ""
+    puts $channel "| figure | tiled | limit |"
+    puts $channel "|---|---|---|"
+    puts $channel [format "| cell area, %.2f um x %.2f um with %d clamp rows | %.0f um2 | at most %.0f um2 (area row) |" \
+        $width $height $rows [expr {$width * $height}] $limit]
+    close $channel
+}
+
+# A floorplan defines `floorplan {counts out}`, which draws the block and
+# returns its width, height and clamp rows, and ends with `tile BLOCK`.
+# TILE_COUNTS names the engine's counts and TILE_OUT the folder for
+# NAME.mag and NAME.gds.
+proc tile {block} {
+    global env
+    if {[catch {
+        set counts [clampsize::read_counts $env(TILE_COUNTS)]
+        if {[dict get $counts cell] ne $block} {
+            error "$env(TILE_COUNTS) holds the counts of [dict get $counts cell], not of $block"
+        }
+        lassign [floorplan $counts $env(TILE_OUT)] width height rows
+        puts [format "tile: %s is %.2f um by %.2f um, %.0f um2, with %d clamp rows" \
+            $block $width $height [expr {$width * $height}] $rows]
+        if {[info exists env(TILE_REPORT)]} {
+            report_area $env(TILE_REPORT) $env(TILE_SPEC) $block $width $height $rows
+        }
+    } message]} {
+        puts stderr "tile: $message"
+        exit 1
+    }
+    exit 0
+}

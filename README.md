@@ -67,7 +67,8 @@ signoff/stack_clamp_3v3.toml signs the stack off on its schematic, build/stack_c
 | spec/ | block specifications (Tcl dicts) |
 | sim/ | ngspice control scripts and make rules of the device tables, `make mc`, `make cross`, `make compare-va` and `make datasheet` (sim/datasheet.tcl, the datasheet's generator) |
 | layout/leaf/ | leaf cells drawn in Magic |
-| layout/tile.tcl | the tiler |
+| layout/draw.tcl | the tiler's drawing code that every block shares: boxes, via stacks, trunks, arrays of leaf cells, guard rings and labels |
+| layout/floorplan/ | the tiler's floorplan of each block, which reads the block's leaf counts and calls layout/draw.tcl; `make build` runs layout/floorplan/NAME.tcl |
 | layout/check_guard_ring.tcl | the guard ring check |
 | layout/lef.tcl | the LEF writer |
 | views/ | committed views: the LEF abstract |
