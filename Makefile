@@ -7,8 +7,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH := tclsh
 
 BLOCKS := clamp_1v2 stack_clamp_3v3
-# Blocks with a floorplan in layout/floorplan, which the tiler lays out and
-# the LEF writer abstracts
+# Blocks with a floorplan in layout/floorplan and a ring table in layout/rings,
+# which the tiler lays out and the LEF writer abstracts
 LAYOUT_BLOCKS := clamp_1v2
 
 include sim/tables.mk
@@ -45,7 +45,9 @@ build-%: osdi
 		$(MAGIC) layout/lef.tcl </dev/null)
 
 check-guard-ring:
-	$(MAGIC) layout/check_guard_ring.tcl build/layout/clamp_1v2.mag </dev/null
+	status=0; for block in $(LAYOUT_BLOCKS); do \
+		$(MAGIC) layout/check_guard_ring.tcl layout/rings/$$block.tcl build/layout/$$block.mag </dev/null || status=1; \
+	done; exit $$status
 
 signoff:
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done

@@ -1,10 +1,8 @@
-# Guard-ring check of a built layout, run under Magic
+# Guard-ring check of a built layout against its block's ring table, run under Magic
 
 namespace eval guard_ring {
-    variable required_width_um 1.0
-    variable finger_cell clamp_finger
-    variable tap_types {psubdiff psubdiffcont}
-    variable ground_label VSS
+    variable tap_layers {p+ {psubdiff psubdiffcont} n+ {nsubdiff nsubdiffcont}}
+    variable ring_keys {layer net surrounds width}
     variable work_folder ""
 }
 
@@ -26,10 +24,11 @@ proc guard_ring::finish {failures} {
     exit 1
 }
 
-# Layout argument
+# Arguments
 
-# Magic leaves its whole command line in argv; the layout is the word after this script.
-proc guard_ring::layout_argument {} {
+# Magic leaves its whole command line in argv; the table and the layout are the words
+# after this script.
+proc guard_ring::arguments {} {
     global argv
     set script [file tail [info script]]
     set position -1
@@ -42,10 +41,72 @@ proc guard_ring::layout_argument {} {
         error "cannot find [file tail [info script]] on the Magic command line"
     }
     set words [lrange $argv [expr {$position + 1}] end]
-    if {[llength $words] != 1} {
-        error "expected one layout file after the script, got [llength $words]: $words"
+    if {[llength $words] != 2} {
+        error "expected a ring table and a layout after the script, got [llength $words]: $words"
     }
-    return [lindex $words 0]
+    return $words
+}
+
+# Ring table
+
+# One entry a ring: its name, then the tap layer, the net that the ring is labelled with,
+# the cells whose every instance it must surround and its drawn width in um.
+proc guard_ring::read_table {path} {
+    variable tap_layers
+    variable ring_keys
+    if {![file exists $path]} {
+        error "$path: no such file"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path: not a readable file"
+    }
+    set channel [open $path r]
+    set body ""
+    foreach line [split [read $channel] "\n"] {
+        if {![string match #* [string trim $line]]} {
+            append body $line "\n"
+        }
+    }
+    close $channel
+    if {[catch {llength $body} count] || $count % 2} {
+        error "$path: not a table of rings"
+    }
+    if {$count == 0} {
+        error "$path: names no ring"
+    }
+    set rings [dict create {*}$body]
+    if {[dict size $rings] * 2 != $count} {
+        error "$path: names a ring twice"
+    }
+    dict for {name ring} $rings {
+        if {[catch {llength $ring} words] || $words % 2 || [dict size [dict create {*}$ring]] * 2 != $words} {
+            error "$path: ring $name is not a list of keys and values"
+        }
+        foreach key [dict keys $ring] {
+            if {$key ni $ring_keys} {
+                error "$path: ring $name has an unknown key $key"
+            }
+        }
+        foreach key $ring_keys {
+            if {![dict exists $ring $key]} {
+                error "$path: ring $name has no $key"
+            }
+        }
+        if {[dict get $ring layer] ni [dict keys $tap_layers]} {
+            error "$path: ring $name: layer [dict get $ring layer] is not one of [join [dict keys $tap_layers] {, }]"
+        }
+        if {[llength [dict get $ring net]] != 1} {
+            error "$path: ring $name: net must be one label, got \"[dict get $ring net]\""
+        }
+        if {[llength [dict get $ring surrounds]] == 0} {
+            error "$path: ring $name surrounds no cell"
+        }
+        set width [dict get $ring width]
+        if {![string is double -strict $width] || $width <= 0} {
+            error "$path: ring $name: width must be a positive number of um, got \"$width\""
+        }
+    }
+    return $rings
 }
 
 # Magic reads junk as an empty cell without an error, so the file is looked at first.
@@ -318,15 +379,14 @@ proc guard_ring::unreadable_cells {} {
 
 # An arrayed use is listed once per selection, so its elements are laid out from its
 # count and pitch.
-proc guard_ring::finger_boxes {top} {
-    variable finger_cell
+proc guard_ring::instance_boxes {top cell} {
     select clear
     select top cell
     select area subcell
     set uses {}
     foreach use [lindex [what -list] 2] {
-        lassign $use identifier cell
-        if {$cell ne $finger_cell} {
+        lassign $use identifier used
+        if {$used ne $cell} {
             continue
         }
         regsub {\[.*\]$} [string map {\\ {}} $identifier] {} base
@@ -339,8 +399,8 @@ proc guard_ring::finger_boxes {top} {
         select clear
         select cell $base
         set selected [lindex [what -list] 2]
-        if {[llength $selected] != 1 || [lindex $selected 0 1] ne $finger_cell} {
-            error "cannot select instance $base of $finger_cell in $top"
+        if {[llength $selected] != 1 || [lindex $selected 0 1] ne $cell} {
+            error "cannot select instance $base of $cell in $top"
         }
         lassign [select bbox] x1 y1 x2 y2
         lassign [array -list count] x_low x_high y_low y_high
@@ -368,11 +428,10 @@ proc guard_ring::finger_boxes {top} {
     return $boxes
 }
 
-proc guard_ring::labels_on_net {x y} {
-    variable tap_types
+proc guard_ring::labels_on_net {x y types} {
     select clear
     box values $x $y [expr {$x + 1}] [expr {$y + 1}]
-    select net [join $tap_types ,]
+    select net [join $types ,]
     set labels {}
     foreach label [lindex [what -list] 1] {
         lappend labels [lindex $label 0]
@@ -381,17 +440,148 @@ proc guard_ring::labels_on_net {x y} {
     return [lsort -unique $labels]
 }
 
+# Tap of one layer
+
+# Magic merges the tap as it paints it back, so contacts no longer cut it into thousands
+# of pieces.
+proc guard_ring::merged_tap {flat_path types name} {
+    variable work_folder
+    set tap [read_rectangles $flat_path $types]
+    if {[llength $tap] == 0} {
+        return {}
+    }
+    set merge_cell guard_ring_tap${name}_[pid]
+    set channel [open [file join $work_folder $merge_cell.mag] w]
+    puts $channel "magic\ntech [tech name]\nmagscale [join [tech lambda]]\ntimestamp [file mtime $flat_path]"
+    puts $channel "<< [lindex $types 0] >>"
+    foreach rectangle $tap {
+        puts $channel "rect [join $rectangle]"
+    }
+    puts $channel "<< end >>"
+    close $channel
+    load [file join $work_folder $merge_cell]
+    save [file join $work_folder ${merge_cell}_merged]
+    return [read_rectangles [file join $work_folder ${merge_cell}_merged.mag] [lindex $types 0]]
+}
+
+# One ring
+
+# Returns the ring's failures. The flat cell must be the loaded cell.
+proc guard_ring::check_ring {name ring top boxes tap micron_per_unit} {
+    variable tap_layers
+    set layer [dict get $ring layer]
+    set net [dict get $ring net]
+    set cells [dict get $ring surrounds]
+    set width_um [dict get $ring width]
+    set types [dict get $tap_layers $layer]
+    report "ring $name: $layer tap on $net around [join $cells {, }]"
+
+    # units
+    set required_units [expr {round($width_um / $micron_per_unit)}]
+    if {abs($required_units * $micron_per_unit - $width_um) > 1e-6} {
+        return [list [format "required width %s um is off the internal grid of %.4f um (ring %s)" \
+            $width_um $micron_per_unit $name]]
+    }
+    report [format "required ring width: %.3f um (%d internal units of %.4f um)" \
+        $width_um $required_units $micron_per_unit]
+
+    # instances
+    set failures {}
+    foreach cell $cells {
+        set count [expr {[llength [dict get $boxes $cell]] / 2}]
+        report "$cell instances in $top: $count"
+        if {$count == 0} {
+            lappend failures "no $cell instance in $top (ring $name)"
+        }
+    }
+    if {[llength $tap] == 0} {
+        lappend failures "no $layer tap ([join $types {, }]) in $top (ring $name)"
+    }
+    if {[llength $failures] > 0} {
+        return $failures
+    }
+    set instance_boxes {}
+    foreach cell $cells {
+        lappend instance_boxes {*}[dict get $boxes $cell]
+    }
+    set instance_count [expr {[llength $instance_boxes] / 2}]
+
+    # eroded tap
+    # In quarter units the erosion square is a hair (half a grid step) under the required width.
+    set tap_quarters {}
+    foreach rectangle $tap {
+        lappend tap_quarters [lmap value $rectangle {expr {4 * $value}}]
+    }
+    set instance_quarters {}
+    foreach {identifier bounds} $instance_boxes {
+        lappend instance_quarters [lmap value $bounds {expr {4 * $value}}]
+    }
+    set half [expr {2 * $required_units - 1}]
+    set eroded [erode $tap_quarters $half]
+
+    # enclosure per instance
+    set drawn [enclosure $tap_quarters $instance_quarters]
+    set wide [enclosure $eroded $instance_quarters]
+    set open_count 0
+    set narrow_count 0
+    set ring_points {}
+    foreach {identifier bounds} $instance_boxes drawn_ring $drawn wide_ring $wide {
+        set where [format "(%.3f %.3f) to (%.3f %.3f) um" \
+            {*}[lmap value $bounds {expr {$value * $micron_per_unit}}]]
+        if {$drawn_ring eq "open"} {
+            report "$identifier $where: not enclosed by a closed ring of $layer tap"
+            incr open_count
+            continue
+        }
+        if {$wide_ring eq "open"} {
+            report "$identifier $where: ring narrower than $width_um um"
+            incr narrow_count
+        } else {
+            report "$identifier $where: inside the ring"
+        }
+        if {$drawn_ring ni $ring_points} {
+            lappend ring_points $drawn_ring
+        }
+    }
+    if {$open_count > 0} {
+        lappend failures "$open_count of $instance_count instances not inside a closed $layer ring (ring $name)"
+    }
+    if {$narrow_count > 0} {
+        lappend failures "$narrow_count of $instance_count instances inside a ring narrower than $width_um um (ring $name)"
+    }
+
+    # tie to the net
+    set untied 0
+    foreach point $ring_points {
+        lassign [lmap value $point {expr {$value / 4}}] x y
+        set labels [labels_on_net $x $y $types]
+        set where [format "(%.3f %.3f) um" [expr {$x * $micron_per_unit}] [expr {$y * $micron_per_unit}]]
+        if {$net in $labels} {
+            report "ring at $where: on the net labelled $net"
+        } else {
+            set others [expr {[llength $labels] ? "labels on its net: [join $labels {, }]" : "no label on its net"}]
+            report "ring at $where: not on the net labelled $net ($others)"
+            incr untied
+        }
+    }
+    if {$untied > 0} {
+        lappend failures "$untied of [llength $ring_points] rings not tied to $net (ring $name)"
+    }
+    return $failures
+}
+
 # Check
 
 proc guard_ring::check {} {
-    variable required_width_um
-    variable tap_types
-    variable ground_label
-    variable finger_cell
+    variable tap_layers
     variable work_folder
 
-    set layout [layout_argument]
+    lassign [arguments] table layout
+    report "rings: $table"
     report "layout: $layout"
+    if {[catch {read_table $table} rings]} {
+        return [list $rings]
+    }
     if {[file extension $layout] ne ".mag"} {
         return [list "$layout: not a .mag file"]
     }
@@ -417,121 +607,45 @@ proc guard_ring::check {} {
     if {[cellname list self] ne $top} {
         return [list "Magic did not load $layout as cell $top"]
     }
-    # Expanded instances drop out of area selections, so the fingers are listed first.
-    set finger_boxes [finger_boxes $top]
+    # Expanded instances drop out of area selections, so the instances are listed first.
+    set boxes [dict create]
+    dict for {name ring} $rings {
+        foreach cell [dict get $ring surrounds] {
+            if {![dict exists $boxes $cell]} {
+                dict set boxes $cell [instance_boxes $top $cell]
+            }
+        }
+    }
     select top cell
     expand
     set problems [unreadable_cells]
     if {[llength $problems] > 0} {
         return $problems
     }
-
-    # units
     set micron_per_unit [cif scale out]
-    set required_units [expr {round($required_width_um / $micron_per_unit)}]
-    if {abs($required_units * $micron_per_unit - $required_width_um) > 1e-6} {
-        return [list "required width $required_width_um um is off the internal grid of $micron_per_unit um"]
-    }
-    report [format "required ring width: %.3f um (%d internal units of %.4f um)" \
-        $required_width_um $required_units $micron_per_unit]
 
-    # fingers
-    set finger_count [expr {[llength $finger_boxes] / 2}]
-    report "$finger_cell instances in $top: $finger_count"
-    if {$finger_count == 0} {
-        return [list "no $finger_cell instance in $top"]
-    }
-
-    # flat copy of the tap
+    # flat copy and merged tap of every layer named
     set flat_cell guard_ring_flat_[pid]
     flatten $flat_cell
     load $flat_cell
     save [file join $work_folder $flat_cell]
     set flat_path [file join $work_folder $flat_cell.mag]
-    set tap [read_rectangles $flat_path $tap_types]
-    if {[llength $tap] == 0} {
-        return [list "no p+ tap ([join $tap_types {, }]) in $top"]
+    set taps [dict create]
+    dict for {name ring} $rings {
+        set layer [dict get $ring layer]
+        if {![dict exists $taps $layer]} {
+            set tap [merged_tap $flat_path [dict get $tap_layers $layer] [dict size $taps]]
+            report "$layer tap rectangles after merging: [llength $tap]"
+            dict set taps $layer $tap
+        }
     }
-
-    # merged tap
-    # Magic merges the tap as it paints it back, so contacts no longer cut it into thousands
-    # of pieces.
-    set merge_cell guard_ring_tap_[pid]
-    set channel [open [file join $work_folder $merge_cell.mag] w]
-    puts $channel "magic\ntech [tech name]\nmagscale [join [tech lambda]]\ntimestamp [file mtime $flat_path]"
-    puts $channel "<< [lindex $tap_types 0] >>"
-    foreach rectangle $tap {
-        puts $channel "rect [join $rectangle]"
-    }
-    puts $channel "<< end >>"
-    close $channel
-    load [file join $work_folder $merge_cell]
-    save [file join $work_folder ${merge_cell}_merged]
-    set tap [read_rectangles [file join $work_folder ${merge_cell}_merged.mag] [lindex $tap_types 0]]
-    report "p+ tap rectangles after merging: [llength $tap]"
     load [file join $work_folder $flat_cell]
 
-    # eroded tap
-    # In quarter units the erosion square is a hair (half a grid step) under the required width.
-    set tap_quarters {}
-    foreach rectangle $tap {
-        lappend tap_quarters [lmap value $rectangle {expr {4 * $value}}]
-    }
-    set finger_quarters {}
-    foreach {identifier bounds} $finger_boxes {
-        lappend finger_quarters [lmap value $bounds {expr {4 * $value}}]
-    }
-    set half [expr {2 * $required_units - 1}]
-    set eroded [erode $tap_quarters $half]
-
-    # enclosure per finger
-    set drawn [enclosure $tap_quarters $finger_quarters]
-    set wide [enclosure $eroded $finger_quarters]
+    # every ring
     set failures {}
-    set open_count 0
-    set narrow_count 0
-    set ring_points {}
-    foreach {identifier bounds} $finger_boxes drawn_ring $drawn wide_ring $wide {
-        set where [format "(%.3f %.3f) to (%.3f %.3f) um" \
-            {*}[lmap value $bounds {expr {$value * $micron_per_unit}}]]
-        if {$drawn_ring eq "open"} {
-            report "$identifier $where: not enclosed by a closed ring of p+ tap"
-            incr open_count
-            continue
-        }
-        if {$wide_ring eq "open"} {
-            report "$identifier $where: ring narrower than $required_width_um um"
-            incr narrow_count
-        } else {
-            report "$identifier $where: inside the ring"
-        }
-        if {$drawn_ring ni $ring_points} {
-            lappend ring_points $drawn_ring
-        }
-    }
-    if {$open_count > 0} {
-        lappend failures "$open_count of $finger_count fingers not inside a closed p+ ring"
-    }
-    if {$narrow_count > 0} {
-        lappend failures "$narrow_count of $finger_count fingers inside a ring narrower than $required_width_um um"
-    }
-
-    # tie to ground
-    set untied 0
-    foreach point $ring_points {
-        lassign [lmap value $point {expr {$value / 4}}] x y
-        set labels [labels_on_net $x $y]
-        set where [format "(%.3f %.3f) um" [expr {$x * $micron_per_unit}] [expr {$y * $micron_per_unit}]]
-        if {$ground_label in $labels} {
-            report "ring at $where: on the net labelled $ground_label"
-        } else {
-            set others [expr {[llength $labels] ? "labels on its net: [join $labels {, }]" : "no label on its net"}]
-            report "ring at $where: not on the net labelled $ground_label ($others)"
-            incr untied
-        }
-    }
-    if {$untied > 0} {
-        lappend failures "$untied of [llength $ring_points] rings not tied to $ground_label"
+    dict for {name ring} $rings {
+        lappend failures {*}[check_ring $name $ring $top $boxes [dict get $taps [dict get $ring layer]] \
+            $micron_per_unit]
     }
     return $failures
 }

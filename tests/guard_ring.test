@@ -9,17 +9,17 @@ configure -tmpdir [file join $root build tests]
 
 # Magic run
 
-proc run_check {layout} {
+proc run_check {layout {table layout/rings/clamp_1v2.tcl}} {
     global env runs
-    if {[info exists runs($layout)]} {
-        return $runs($layout)
+    if {[info exists runs($table,$layout)]} {
+        return $runs($table,$layout)
     }
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
     set rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set status 0
-    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile layout/check_guard_ring.tcl $layout \
+    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile layout/check_guard_ring.tcl $table $layout \
             </dev/null 2>/dev/null} output options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
@@ -34,12 +34,12 @@ proc run_check {layout} {
             lappend lines $line
         }
     }
-    set runs($layout) [list $status [lindex $lines end] $output]
-    return $runs($layout)
+    set runs($table,$layout) [list $status [lindex $lines end] $output]
+    return $runs($table,$layout)
 }
 
-proc outcome {layout} {
-    lassign [run_check $layout] status last
+proc outcome {layout {table layout/rings/clamp_1v2.tcl}} {
+    lassign [run_check $layout $table] status last
     return [list $status $last]
 }
 
@@ -96,6 +96,10 @@ test guard_ring-3.2 {a side painted exactly the ring width passes} -body {
     outcome $cases/exact_side.mag
 } -result {0 {guard ring: PASS}}
 
+test guard_ring-3.3 {a table one grid step wider than the drawn ring fails} -body {
+    outcome $cases/good.mag $cases/rings_wider.tcl
+} -match glob -result {1 {guard ring: FAIL *narrower than 1.005 um*}}
+
 test guard_ring-4.1 {a ring without a VSS label fails} -body {
     outcome $cases/unlabelled.mag
 } -match glob -result {1 {guard ring: FAIL *not tied to VSS*}}
@@ -120,7 +124,7 @@ test guard_ring-5.4 {a layout cut off before its end fails} -body {
     outcome $cases/truncated.mag
 } -match glob -result {1 {guard ring: FAIL *truncated.mag: truncated or garbled*}}
 
-test guard_ring-6.1 {the required width is the tap width of ring_straight} -body {
+test guard_ring-6.1 {the width in the table of clamp_1v2 is the tap width of ring_straight} -body {
     lassign [run_check $cases/good.mag] status last output
     if {![regexp -line {^required ring width: ([0-9.]+) um} $output -> required]} {
         error "no required width in the check output"
@@ -146,5 +150,69 @@ test guard_ring-7.2 {the layout built from the 130-leaf sizing passes} -body {
         magic -dnull -noconsole -rcfile $rcfile layout/floorplan/clamp_1v2.tcl </dev/null >/dev/null 2>@1
     outcome [file join $out clamp_1v2.mag]
 } -result {0 {guard ring: PASS}}
+
+# Rings in the table that the layout does not draw
+test guard_ring-8.1 {a table naming an n+ ring that the layout does not draw fails} -body {
+    outcome $cases/good.mag $cases/rings_nwell.tcl
+} -match glob -result {1 {guard ring: FAIL no n+ tap (nsubdiff, nsubdiffcont) in good (ring well)}}
+
+test guard_ring-8.2 {the drawn ring still passes when the undrawn one fails} -body {
+    lassign [run_check $cases/good.mag $cases/rings_nwell.tcl] status last output
+    list [regexp -all -line {^clamp_finger_\d+ .*: inside the ring$} $output] \
+        [regexp -line {^ring at .*: on the net labelled VSS$} $output]
+} -result {3 1}
+
+test guard_ring-8.3 {a table naming a p+ ring on VDD around the fingers fails} -body {
+    outcome $cases/good.mag $cases/rings_vdd.tcl
+} -match glob -result {1 {guard ring: FAIL *rings not tied to VDD (ring supply)}}
+
+test guard_ring-8.4 {a table naming a ring around a cell that the layout lacks fails} -body {
+    outcome $cases/good.mag $cases/rings_restorer.tcl
+} -match glob -result {1 {guard ring: FAIL no restorer instance in good (ring inner)}}
+
+# Tables that cannot be read
+test guard_ring-9.1 {a missing table fails naming the file} -body {
+    outcome $cases/good.mag $cases/no_such_rings.tcl
+} -result "1 {guard ring: FAIL $cases/no_such_rings.tcl: no such file}"
+
+test guard_ring-9.2 {a table with unbalanced braces fails} -body {
+    outcome $cases/good.mag $cases/rings_garbled.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_garbled.tcl: not a table of rings}}
+
+test guard_ring-9.3 {a table of comments only fails} -body {
+    outcome $cases/good.mag $cases/rings_empty.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_empty.tcl: names no ring}}
+
+test guard_ring-9.4 {a table naming a ring twice fails} -body {
+    outcome $cases/good.mag $cases/rings_twice.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_twice.tcl: names a ring twice}}
+
+test guard_ring-9.5 {a ring without a net fails} -body {
+    outcome $cases/good.mag $cases/rings_no_net.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_no_net.tcl: ring guard has no net}}
+
+test guard_ring-9.6 {a ring with a key of its own fails} -body {
+    outcome $cases/good.mag $cases/rings_unknown_key.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_unknown_key.tcl: ring guard has an unknown key spacing}}
+
+test guard_ring-9.7 {a ring on a layer other than p+ or n+ tap fails} -body {
+    outcome $cases/good.mag $cases/rings_poly.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_poly.tcl: ring guard: layer poly is not one of p+, n+}}
+
+test guard_ring-9.8 {a ring of zero width fails} -body {
+    outcome $cases/good.mag $cases/rings_zero_width.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_zero_width.tcl: ring guard: width must be a positive number of um, got "0"}}
+
+test guard_ring-9.9 {a width half a grid step off the grid fails} -body {
+    outcome $cases/good.mag $cases/rings_off_grid.tcl
+} -match glob -result {1 {guard ring: FAIL required width 1.0025 um is off the internal grid of 0.0050 um (ring guard)}}
+
+test guard_ring-9.10 {a ring that surrounds no cell fails} -body {
+    outcome $cases/good.mag $cases/rings_no_cell.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_no_cell.tcl: ring guard surrounds no cell}}
+
+test guard_ring-9.11 {a ring with a key and no value fails} -body {
+    outcome $cases/good.mag $cases/rings_odd.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_odd.tcl: ring guard is not a list of keys and values}}
 
 tcltest::cleanupTests

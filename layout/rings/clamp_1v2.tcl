@@ -1,0 +1,8 @@
+# Rings of clamp_1v2 for layout/check_guard_ring.tcl
+# ring {layer p+ or n+ tap, net of its label, cells it surrounds, drawn width in um}
+guard {
+    layer p+
+    net VSS
+    surrounds clamp_finger
+    width 1.0
+}

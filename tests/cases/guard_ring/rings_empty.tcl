@@ -1,0 +1,2 @@
+# Rings of a block
+# with no ring named

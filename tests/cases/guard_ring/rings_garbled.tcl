@@ -1,0 +1,4 @@
+# Unbalanced braces
+guard {
+    layer p+
+    net VSS

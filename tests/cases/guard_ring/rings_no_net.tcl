@@ -1,0 +1,6 @@
+# A ring without a net
+guard {
+    layer p+
+    surrounds clamp_finger
+    width 1.0
+}

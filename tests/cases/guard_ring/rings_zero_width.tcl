@@ -1,0 +1,7 @@
+# A ring of zero width
+guard {
+    layer p+
+    net VSS
+    surrounds clamp_finger
+    width 0
+}
