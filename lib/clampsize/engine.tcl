@@ -372,11 +372,9 @@ namespace eval clampsize {
     # Figures the engine predicts for the sized block, for comparison with
     # the benches on the extracted layout. Peaks are each row's worst over
     # the edges, at ss_hot and at its worst closing corner.
-    proc predictions {spec counts closing} {
-        set pfet_length [dict get [leaf inv_unit pfet] l]
-        set typical [expr {[dict get $counts res_segment] * [segment_resistance_at nom 27]}]
-        set on_time [expr {[dict get $counts cap_unit] * [charge_time tt_27 $typical [dict get $spec vdd] \
-            [switching_threshold tt_27 $pfet_length]]}]
+    # Peak current of each HBM row and edge into a short, and the peaks of
+    # the last closing round: at ss_hot, and the worst with its place
+    proc predicted_peaks {spec closing} {
         set currents {}
         dict for {row edges} [hbm_currents $spec] {
             dict for {inductance peak} $edges {
@@ -390,9 +388,15 @@ namespace eval clampsize {
             dict set ss_hot $row [lindex [worst_of max $here] 0]
             dict set worst $row [list [dict get $result peak] [dict get $result where]]
         }
-        return [dict create \
-            hbm_current_a $currents \
-            peak_ss_hot_v $ss_hot peak_worst $worst \
+        return [dict create hbm_current_a $currents peak_ss_hot_v $ss_hot peak_worst $worst]
+    }
+
+    proc predictions {spec counts closing} {
+        set pfet_length [dict get [leaf inv_unit pfet] l]
+        set typical [expr {[dict get $counts res_segment] * [segment_resistance_at nom 27]}]
+        set on_time [expr {[dict get $counts cap_unit] * [charge_time tt_27 $typical [dict get $spec vdd] \
+            [switching_threshold tt_27 $pfet_length]]}]
+        return [dict create {*}[predicted_peaks $spec $closing] \
             on_time_tt_us [expr {$on_time * 1e6}] \
             standby_tt_ua [expr {[standby_current $counts tt_27] * 1e6}] \
             standby_ff_hot_ua [expr {[standby_current $counts ff_125] * 1e6}] \

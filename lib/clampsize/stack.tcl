@@ -524,22 +524,7 @@ namespace eval clampsize {
         set typical [expr {[dict get $counts res_segment] * [segment_resistance_at nom 27]}]
         set on_time [expr {[dict get $counts pcap_unit] * [pcap_charge_time tt_27 $typical $supply \
             [stage_threshold tt_27 upper_first $supply]]}]
-        set currents {}
-        dict for {row edges} [hbm_currents $spec] {
-            dict for {inductance peak} $edges {
-                dict set currents $row $inductance [lindex $peak 0]
-            }
-        }
-        set ss_hot {}
-        set worst {}
-        dict for {row result} [dict get $closing rows] {
-            set here [dict filter [dict get $closing peaks $row] key "ss_hot *"]
-            dict set ss_hot $row [lindex [worst_of max $here] 0]
-            dict set worst $row [list [dict get $result peak] [dict get $result where]]
-        }
-        return [dict create \
-            hbm_current_a $currents \
-            peak_ss_hot_v $ss_hot peak_worst $worst \
+        return [dict create {*}[predicted_peaks $spec $closing] \
             on_time_tt_us [expr {$on_time * 1e6}] nbias_lift_tt_v $rise \
             standby_tt_ua [expr {[stack_standby $spec $counts tt_27] * 1e6}] \
             standby_ff_hot_ua [expr {[stack_standby $spec $counts ff_125] * 1e6}] \
