@@ -109,6 +109,20 @@ namespace eval clampsize {
 
     # A bus resistance splits each rail into its port and the devices' side,
     # for the engine's own runs on the schematic; signed-off netlists have none.
+    # Device lines from FIRST on moved behind the bus resistors, onto
+    # vdd_devices and vss_devices
+    proc behind_bus {lines first} {
+        set devices {}
+        foreach line [lrange $lines $first end] {
+            if {[string match X* $line]} {
+                set line [regsub -all {\mVDD\M} $line vdd_devices]
+                set line [regsub -all {\mVSS\M} $line vss_devices]
+            }
+            lappend devices $line
+        }
+        return [concat [lrange $lines 0 $first-1] $devices]
+    }
+
     proc netlist {counts {source ""} {bus 0}} {
         if {[counts_topology $counts] eq "stack"} {
             return [stack_netlist $counts $source $bus]
@@ -167,15 +181,7 @@ namespace eval clampsize {
             [expr {[dict get $counts restorer] * [dict get $restorer fingers]}]]
 
         if {$bus > 0} {
-            set devices {}
-            foreach line [lrange $lines $first end] {
-                if {[string match X* $line]} {
-                    set line [regsub -all {\mVDD\M} $line vdd_devices]
-                    set line [regsub -all {\mVSS\M} $line vss_devices]
-                }
-                lappend devices $line
-            }
-            set lines [concat [lrange $lines 0 $first-1] $devices]
+            set lines [behind_bus $lines $first]
         }
         lappend lines ".ends $cell" ""
         return [join $lines \n]
@@ -252,15 +258,7 @@ namespace eval clampsize {
             [expr {[dict get $counts cap_unit] * [dict get $unit fingers]}]]
 
         if {$bus > 0} {
-            set devices {}
-            foreach line [lrange $lines $first end] {
-                if {[string match X* $line]} {
-                    set line [regsub -all {\mVDD\M} $line vdd_devices]
-                    set line [regsub -all {\mVSS\M} $line vss_devices]
-                }
-                lappend devices $line
-            }
-            set lines [concat [lrange $lines 0 $first-1] $devices]
+            set lines [behind_bus $lines $first]
         }
         lappend lines ".ends $cell" ""
         return [join $lines \n]

@@ -56,6 +56,22 @@ namespace eval clampsize {
         return "$corner, $edge uH"
     }
 
+    # Rows of the predicted figures: each HBM row's current into a short at
+    # each edge, and its peak VDD in the last closing round
+    proc hbm_rows_text {spec last} {
+        set lines {}
+        dict for {row currents} [hbm_currents $spec] {
+            dict for {inductance peak} $currents {
+                lassign $peak current time
+                lappend lines "| HBM peak current into a short, closed form | [format %.3f $current] A at [format %.1f [expr {$time * 1e9}]] ns | | $row, [dict get $spec hbm_rows $row level_kv] kV, $inductance uH |"
+            }
+        }
+        dict for {row judged} [dict get $last rows] {
+            lappend lines "| peak VDD, $row | [format %.3f [dict get $judged peak]] V | at most [dict get $spec hbm_rows $row peak_vdd_max] V, the engine's target [format %.3f [dict get $judged limit]] V | [closing_place [dict get $judged where]], closing run [dict get $last round] |"
+        }
+        return $lines
+    }
+
     proc report {spec result source} {
         variable closing_corners
         if {[dict get $spec topology] eq "stack"} {
@@ -84,15 +100,7 @@ namespace eval clampsize {
         lappend lines "| restorer | [format %.1f [dict get $sizes restorer_w]] um x [dict get [leaf restorer restorer] l] um | drive against the leak at [dict get $restorer corner] |"
 
         lappend lines "" "| figure | predicted | limit | where |" "|---|---|---|---|"
-        dict for {row currents} [hbm_currents $spec] {
-            dict for {inductance peak} $currents {
-                lassign $peak current time
-                lappend lines "| HBM peak current into a short, closed form | [format %.3f $current] A at [format %.1f [expr {$time * 1e9}]] ns | | $row, [dict get $spec hbm_rows $row level_kv] kV, $inductance uH |"
-            }
-        }
-        dict for {row judged} [dict get $last rows] {
-            lappend lines "| peak VDD, $row | [format %.3f [dict get $judged peak]] V | at most [dict get $spec hbm_rows $row peak_vdd_max] V, the engine's target [format %.3f [dict get $judged limit]] V | [closing_place [dict get $judged where]], closing run [dict get $last round] |"
-        }
+        lappend lines {*}[hbm_rows_text $spec $last]
         lappend lines "| on-time, model card R over temperature | [format %.3f [dict get $last on_time]] us | at least [dict get $spec on_time_min_us] us | [dict get $last on_corner], closing run [dict get $last round] |"
         lassign [dict get $result standby] standby standby_corner
         lappend lines "| standby current, worst of the tables' corners | [format %.3f [expr {$standby * 1e6}]] uA | at most [dict get $spec standby_max_ua] uA, the engine's target [format %.2f [expr {[dict get $spec standby_max_ua] * [dict get $spec margins standby]}]] uA | $standby_corner, tables |"
@@ -240,15 +248,7 @@ namespace eval clampsize {
         lappend lines "| nbias capacitor | [dict get $counts cap_unit] cap_unit ([format %.0f [unit_area cap_unit [dict get $counts cap_unit]]] um2) | first [dict get $nbias units] units: [format %.1f [expr {[dict get $nbias gate_charge] * 1e12}]] pC of top gate charge and [format %.1f [expr {[dict get $nbias feed_charge] * 1e12}]] pC fed over the on-time, within a rise of [format %.3f $rise] V ([dict get $spec margins nbias_rise] of the lower first stage's [format %.3f $rise_threshold] V threshold at $rise_corner), [format %.3f [expr {[dict get $nbias unit_charge] * 1e12}]] pC a unit at [dict get $nbias unit_corner]; grown with the clamp in the closing runs |"
 
         lappend lines "" "| figure | predicted | limit | where |" "|---|---|---|---|"
-        dict for {row currents} [hbm_currents $spec] {
-            dict for {inductance peak} $currents {
-                lassign $peak current time
-                lappend lines "| HBM peak current into a short, closed form | [format %.3f $current] A at [format %.1f [expr {$time * 1e9}]] ns | | $row, [dict get $spec hbm_rows $row level_kv] kV, $inductance uH |"
-            }
-        }
-        dict for {row judged} [dict get $last rows] {
-            lappend lines "| peak VDD, $row | [format %.3f [dict get $judged peak]] V | at most [dict get $spec hbm_rows $row peak_vdd_max] V, the engine's target [format %.3f [dict get $judged limit]] V | [closing_place [dict get $judged where]], closing run [dict get $last round] |"
-        }
+        lappend lines {*}[hbm_rows_text $spec $last]
         lappend lines "| on-time, model card R over temperature | [format %.3f [dict get $last on_time]] us | at least [dict get $spec on_time_min_us] us, the engine's target [format %.2f [on_time_target $spec]] us | [dict get $last on_corner], closing run [dict get $last round] |"
         lassign [worst_of min [dict get $last bottom_times]] bottom bottom_corner
         lappend lines "| bottom device on-time | [format %.3f $bottom] us | at least the on-time's target at each corner where it ends ahead of the top device | $bottom_corner, closing run [dict get $last round] |"
