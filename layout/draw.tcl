@@ -183,48 +183,64 @@ proc guard_ring {corner straight x0 y0 columns rows} {
     return [list $x0 $y0 [expr {$x1 + $width}] [expr {$y1 + $width}]]
 }
 
-# Turned frame
-# A row drawn in a frame turned a quarter left stands as a column: row x
-# runs up the column, and row y runs from the column's right side to its
-# left. The frame is the column's lower-left corner and the row height.
-set frame {0 0 0}
+# Frames
+# A row drawn in a turned frame (turned 1) is a column: the frame is turned
+# a quarter left, so row x runs up the column and row y from the column's
+# right side to its left. An unturned frame (turned 0) only moves the row.
+# The frame is the lower-left corner, the row height and the turn.
+set frame {0 0 0 1}
 
 proc frame_x {y} {
     lassign $::frame left bottom height
     return [expr {$left + $height - $y}]
 }
 
+proc frame_point {x y} {
+    lassign $::frame left bottom height turned
+    if {$turned} {
+        return [list [frame_x $y] [expr {$bottom + $x}]]
+    }
+    return [list [expr {$left + $x}] [expr {$bottom + $y}]]
+}
+
 proc frame_box {layers x0 y0 x1 y1} {
-    lassign $::frame left bottom height
-    paint_box $layers [frame_x $y0] [expr {$bottom + $x0}] [frame_x $y1] [expr {$bottom + $x1}]
+    paint_box $layers {*}[frame_point $x0 $y0] {*}[frame_point $x1 $y1]
 }
 
 proc frame_label {text layer x0 y0 x1 y1} {
-    lassign $::frame left bottom height
-    label_at $text $layer [frame_x $y1] [expr {$bottom + $x0}] [frame_x $y0] [expr {$bottom + $x1}]
+    lassign [frame_point $x0 $y0] ax ay
+    lassign [frame_point $x1 $y1] bx by
+    label_at $text $layer [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]
 }
 
 proc frame_place {leaf x} {
-    lassign $::frame left bottom height
-    place $leaf 270 $left [expr {$bottom + $x}]
+    lassign $::frame left bottom height turned
+    if {$turned} {
+        place $leaf 270 $left [expr {$bottom + $x}]
+    } else {
+        place $leaf 0 [expr {$left + $x}] $bottom
+    }
 }
 
 # Inverter row
-# Drawn in the frame with the VSS band on the column's right side. Stages
-# are placed from the top down, so the first stage with its restorers sits
-# at the top of the column and the last stage at the bottom. Returns the
-# row x spans of the first and last stage.
-proc inverter_row {units restorers gap} {
-    lassign [fixed_size inv_unit] unit_width row_height
+# Stages are {leaf count} pairs, all leaves of one band group. They are
+# placed from the row's far end back, so the first stage with its
+# restorers sits at the far end (the top of a turned column) and the last
+# at the start. Each stage's output joins the next stage's input across
+# the gap and is labelled with the stage's name. Returns the row x spans of
+# the first and last stage.
+proc inverter_row {stages restorers gap group names} {
+    set row_height [lindex [fixed_size [lindex $stages 0 0]] 1]
     set restorer_width [lindex [fixed_size restorer] 0]
-    lassign [band inverter out] out_low out_high
-    lassign [band inverter in] in_low in_high
-    lassign [band inverter vdd] vdd_low vdd_high
-    lassign [band inverter vss] vss_low vss_high
+    lassign [band $group out] out_low out_high
+    lassign [band $group in] in_low in_high
+    lassign [band $group vdd] vdd_low vdd_high
+    lassign [band $group vss] vss_low vss_high
 
-    set x [inverter_row_width $units $restorers $gap]
+    set x [inverter_row_width $stages $restorers $gap]
     set stage 0
-    foreach count $units {
+    foreach pair $stages {
+        lassign $pair leaf count
         incr stage
         set stage_right $x
         if {$stage == 1} {
@@ -233,9 +249,10 @@ proc inverter_row {units restorers gap} {
                 frame_place restorer $x
             }
         }
+        set unit_width [lindex [fixed_size $leaf] 0]
         for {set index 0} {$index < $count} {incr index} {
             set x [expr {$x - $unit_width}]
-            frame_place inv_unit $x
+            frame_place $leaf $x
         }
         if {$stage == 1} {
             set first [list $x $stage_right]
@@ -243,15 +260,15 @@ proc inverter_row {units restorers gap} {
         set last [list $x $stage_right]
 
         # Output of this stage into the input of the next, across the gap
-        if {$stage < [llength $units]} {
+        if {$stage < [llength $stages]} {
             set next [expr {$x - $gap}]
             set jumper_left [expr {$x - 0.7}]
             set jumper_right [expr {$x - 0.3}]
             frame_box metal2 $jumper_left $out_low $x $out_high
             frame_box metal2 $jumper_left $out_low $jumper_right $in_high
             frame_box metal2 $next $in_low $jumper_right $in_high
-            frame_label stage$stage metal2 $jumper_left $out_high $jumper_right $in_low
-            lassign [band inverter nwell] well_low well_high
+            frame_label [lindex $names $stage-1] metal2 $jumper_left $out_high $jumper_right $in_low
+            lassign [band $group nwell] well_low well_high
             frame_box nwell $next $well_low $x $well_high
             frame_box metal1 $next $vdd_low $x $vdd_high
             frame_box metal1 $next $vss_low $x $vss_high
@@ -261,10 +278,11 @@ proc inverter_row {units restorers gap} {
     return [list $first $last]
 }
 
-proc inverter_row_width {units restorers gap} {
-    set width [expr {$restorers * [lindex [fixed_size restorer] 0] + ([llength $units] - 1) * $gap}]
-    foreach count $units {
-        set width [expr {$width + $count * [lindex [fixed_size inv_unit] 0]}]
+proc inverter_row_width {stages restorers gap} {
+    set width [expr {$restorers * [lindex [fixed_size restorer] 0] + ([llength $stages] - 1) * $gap}]
+    foreach pair $stages {
+        lassign $pair leaf count
+        set width [expr {$width + $count * [lindex [fixed_size $leaf] 0]}]
     }
     return $width
 }
@@ -302,31 +320,30 @@ proc resistor_chain {count x0 y0} {
 }
 
 # Capacitor array
-# Units in mirrored rows, each row filled from the right so that every timer
-# strap reaches a spine over the rightmost column. Returns the timer and VSS
-# strap ranges and the array's top.
-proc capacitor_array {count columns right y0} {
-    lassign [fixed_size cap_unit] width height
+# Units in mirrored rows, each row filled from the right so that every gate
+# strap reaches a spine over the rightmost column. Returns the ranges of
+# the two named straps of every row and the array's top.
+proc capacitor_array {count columns right y0 {leaf cap_unit} {straps {timer vss}}} {
+    lassign [fixed_size $leaf] width height
     set rows [expr {int(ceil(double($count) / $columns))}]
-    set timers {}
-    set grounds {}
+    set ranges {{} {}}
     set left $count
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$y0 + $row * $height}]
         set here [expr {min($columns, $left)}]
         for {set index 1} {$index <= $here} {incr index} {
-            place cap_unit [expr {$row % 2 ? "v" : "0"}] [expr {$right - $index * $width}] $y
+            place $leaf [expr {$row % 2 ? "v" : "0"}] [expr {$right - $index * $width}] $y
         }
         incr left -$here
-        foreach {name list} {timer timers vss grounds} {
-            lassign [band cap_unit $name] low high
+        foreach name $straps slot {0 1} {
+            lassign [band $leaf $name] low high
             if {$row % 2} {
                 lassign [list [expr {$height - $high}] [expr {$height - $low}]] low high
             }
-            lappend $list [list $right [expr {$y + $low}] [expr {$y + $high}]]
+            lset ranges $slot [concat [lindex $ranges $slot] [list [list $right [expr {$y + $low}] [expr {$y + $high}]]]]
         }
     }
-    return [list $timers $grounds [expr {$y0 + $rows * $height}]]
+    return [list {*}$ranges [expr {$y0 + $rows * $height}]]
 }
 
 # Top cell

@@ -43,7 +43,7 @@ proc plan {counts pairs} {
     set chain_x 1.5
     set chain_width [expr {[dict get $counts res_segment] * $segment_width}]
     set column_x [expr {max(0.5, $chain_x + $chain_width + 0.5 - ($row_height - $in_high))}]
-    set column_length [inverter_row_width [dict get $counts inv_unit] $restorers $::stage_gap]
+    set column_length [inverter_row_width [stages $counts] $restorers $::stage_gap]
     set chain_y [expr {$base + $column_length + $::section_gap}]
     set chain_top [expr {$chain_y + $segment_height}]
 
@@ -80,6 +80,11 @@ proc plan {counts pairs} {
         width $right_edge height $top area [expr {$right_edge * $top}]]
 }
 
+# Inverter stages, all of inv_unit
+proc stages {counts} {
+    return [lmap count [dict get $counts inv_unit] {list inv_unit $count}]
+}
+
 # The fewest row pairs that keep every row within row_fingers, because a
 # row's stripes carry its current to the trunks lengthwise
 proc row_pairs {clamp} {
@@ -107,8 +112,13 @@ proc floorplan {counts out} {
     guard_ring ring_corner ring_straight $ring_x0 $base $ring_columns $ring_rows
 
     # Inverter column, its VSS band on the right
-    set ::frame [list $column_x $base $row_height]
-    lassign [inverter_row [dict get $counts inv_unit] $restorers $::stage_gap] first last
+    set ::frame [list $column_x $base $row_height 1]
+    set stages [stages $counts]
+    set names {}
+    for {set stage 1} {$stage < [llength $stages]} {incr stage} {
+        lappend names stage$stage
+    }
+    lassign [inverter_row $stages $restorers $::stage_gap inverter $names] first last
     lassign [band inverter vdd] vdd_low vdd_high
     lassign [band inverter vss] vss_low vss_high
     lassign [band inverter in] in_low in_high
