@@ -45,14 +45,36 @@ namespace eval sweep {
             vdd_v [dict get $predicted sweep_vdd_v]]
     }
 
-    # The clamp pfets of the netlist under test: the top one from VDD to
-    # mid, the bottom one from mid to VSS, each with its body on its source.
-    # Their widths add up over every device on those nets.
+    # Magic's resistance extraction splits a labelled net into pieces named
+    # NET__labelKxtN or NET__labelKxnN, so a piece is taken as its net
+    proc net_name {node} {
+        regsub {__label[0-9]+x[a-z][0-9]+$} $node {} net
+        return $net
+    }
+
+    # SPICE lines with their continuations joined
+    proc joined_lines {text} {
+        set lines {}
+        foreach line [split $text \n] {
+            if {[string match +* $line] && [llength $lines]} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            } else {
+                lappend lines $line
+            }
+        }
+        return $lines
+    }
+
+    # The clamp pfets of the netlist under test: the top one between VDD
+    # and mid with its body on VDD, the bottom one between mid and VSS with
+    # its body on mid. An extraction may name drain and source either way.
+    # Their widths add up over every MOS device on those nets.
     proc netlist_stack {path} {
         variable cell
+        set sides {mid.VDD {top VDD} VDD.mid {top VDD} VSS.mid {bottom mid} mid.VSS {bottom mid}}
         set inside 0
         set found {}
-        foreach line [split [read_text $path] \n] {
+        foreach line [joined_lines [read_text $path]] {
             set words [regexp -all -inline {\S+} $line]
             if {[string equal -nocase [lindex $words 0] .subckt]} {
                 set inside [expr {[lindex $words 1] eq $cell}]
@@ -64,13 +86,16 @@ namespace eval sweep {
             }
             if {!$inside || ![string match -nocase x* [lindex $words 0]] || [llength $words] < 6} continue
             lassign $words name drain gate source body model
-            if {[dict exists {mid.VDD top VSS.mid bottom} $drain.$source]} {
-                set side [dict get {mid.VDD top VSS.mid bottom} $drain.$source]
-            } else {
+            if {![string match -nocase *fet* $model]} {
                 continue
             }
-            if {$body ne $source} {
-                fail "$path: $name has its body on $body, not on its source $source"
+            lassign [lmap node [list $drain $source $body] {net_name $node}] drain source body
+            if {![dict exists $sides $drain.$source]} {
+                continue
+            }
+            lassign [dict get $sides $drain.$source] side well
+            if {$body ne $well} {
+                fail "$path: $name has its body on $body, not on $well"
             }
             set values {m 1}
             foreach word [lrange $words 6 end] {

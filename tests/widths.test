@@ -249,6 +249,15 @@ test sweep-netlist-prototype {the hand-written prototype's clamp is read} -body 
     list [dict get $stack top] [dict get $stack bottom]
 } -result {3200.0 3200.0}
 
+test sweep-netlist-extracted {an extracted netlist with split nets, swapped ends and continuation lines is read} -body {
+    set stack [sweep::netlist_stack [file join $cases clamp_extracted.spice]]
+    list [dict get $stack top] [dict get $stack bottom] [sweep::check_stack $engine $stack extracted]
+} -result {3200.0 3200.0 {}}
+
+test sweep-netlist-extracted-body {an extracted top clamp pfet with its body on mid is refused} -body {
+    string map [list $cases CASES] [failure {sweep::netlist_stack [file join $cases clamp_extracted_body.spice]}]
+} -result {sweep: CASES/clamp_extracted_body.spice: X1 has its body on mid, not on VDD}
+
 test sweep-netlist-wider {a top device wider than the engine's is refused} -body {
     failure {sweep::check_stack [dict replace $engine each_um 3180.0] \
         [sweep::netlist_stack [file join $cases clamp_split.spice]] split}
@@ -266,7 +275,7 @@ test sweep-netlist-length {a clamp of another length is refused} -body {
 
 test sweep-netlist-body {a clamp pfet with its body off its source is refused} -body {
     string map [list $cases CASES] [failure {sweep::netlist_stack [file join $cases clamp_body_vss.spice]}]
-} -result {sweep: CASES/clamp_body_vss.spice: XMbottom has its body on VSS, not on its source mid}
+} -result {sweep: CASES/clamp_body_vss.spice: XMbottom has its body on VSS, not on mid}
 
 test sweep-netlist-no-bottom {a netlist without the bottom clamp pfet is refused} -body {
     string map [list $cases CASES] [failure {sweep::netlist_stack [file join $cases clamp_no_bottom.spice]}]
