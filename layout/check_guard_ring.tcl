@@ -50,7 +50,8 @@ proc guard_ring::arguments {} {
 # Ring table
 
 # One entry a ring: its name, then the tap layer, the net that the ring is labelled with,
-# the cells whose every instance it must surround and its drawn width in um.
+# the cells whose every instance it must surround and its drawn width in um. An entry
+# may name several nets, for rings of one layer on different nets around the same cells.
 proc guard_ring::read_table {path} {
     variable tap_layers
     variable ring_keys
@@ -95,8 +96,22 @@ proc guard_ring::read_table {path} {
         if {[dict get $ring layer] ni [dict keys $tap_layers]} {
             error "$path: ring $name: layer [dict get $ring layer] is not one of [join [dict keys $tap_layers] {, }]"
         }
-        if {[llength [dict get $ring net]] != 1} {
-            error "$path: ring $name: net must be one label, got \"[dict get $ring net]\""
+        set nets [dict get $ring net]
+        if {[catch {llength $nets} count]} {
+            error "$path: ring $name: net is not a list of labels"
+        }
+        if {$count == 0} {
+            error "$path: ring $name names no net"
+        }
+        foreach net $nets {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_.!<>\[\]/-]*$} $net]} {
+                error "$path: ring $name: net \"$net\" is not a label"
+            }
+        }
+        foreach net [lsort -unique $nets] {
+            if {[llength [lsearch -all -exact $nets $net]] > 1} {
+                error "$path: ring $name names net $net twice"
+            }
         }
         if {[llength [dict get $ring surrounds]] == 0} {
             error "$path: ring $name surrounds no cell"
@@ -470,11 +485,11 @@ proc guard_ring::merged_tap {flat_path types name} {
 proc guard_ring::check_ring {name ring top boxes tap micron_per_unit} {
     variable tap_layers
     set layer [dict get $ring layer]
-    set net [dict get $ring net]
+    set nets [dict get $ring net]
     set cells [dict get $ring surrounds]
     set width_um [dict get $ring width]
     set types [dict get $tap_layers $layer]
-    report "ring $name: $layer tap on $net around [join $cells {, }]"
+    report "ring $name: $layer tap on [join $nets {, }] around [join $cells {, }]"
 
     # units
     set required_units [expr {round($width_um / $micron_per_unit)}]
@@ -550,22 +565,50 @@ proc guard_ring::check_ring {name ring top boxes tap micron_per_unit} {
         lappend failures "$narrow_count of $instance_count instances inside a ring narrower than $width_um um (ring $name)"
     }
 
-    # tie to the net
+    # tie to the nets
+    # A ring on more than one of the nets shorts them, so it counts for none.
     set untied 0
+    set shorted 0
+    set tied {}
     foreach point $ring_points {
         lassign [lmap value $point {expr {$value / 4}}] x y
         set labels [labels_on_net $x $y $types]
         set where [format "(%.3f %.3f) um" [expr {$x * $micron_per_unit}] [expr {$y * $micron_per_unit}]]
-        if {$net in $labels} {
-            report "ring at $where: on the net labelled $net"
-        } else {
+        set matched {}
+        foreach net $nets {
+            if {$net in $labels} {
+                lappend matched $net
+            }
+        }
+        if {[llength $matched] == 1} {
+            report "ring at $where: on the net labelled [lindex $matched 0]"
+            lappend tied [lindex $matched 0]
+        } elseif {[llength $matched] == 0} {
             set others [expr {[llength $labels] ? "labels on its net: [join $labels {, }]" : "no label on its net"}]
-            report "ring at $where: not on the net labelled $net ($others)"
+            report "ring at $where: not on the net labelled [join $nets { or }] ($others)"
             incr untied
+        } else {
+            report "ring at $where: on one net labelled [join $matched { and }]"
+            incr shorted
         }
     }
+    if {[llength $nets] == 1} {
+        set wanted [lindex $nets 0]
+    } else {
+        set wanted "any of [join $nets {, }]"
+    }
     if {$untied > 0} {
-        lappend failures "$untied of [llength $ring_points] rings not tied to $net (ring $name)"
+        lappend failures "$untied of [llength $ring_points] rings not tied to $wanted (ring $name)"
+    }
+    if {$shorted > 0} {
+        lappend failures "$shorted of [llength $ring_points] rings tied to more than one of [join $nets {, }] (ring $name)"
+    }
+    if {[llength $nets] > 1} {
+        foreach net $nets {
+            if {$net ni $tied} {
+                lappend failures "no $layer ring around [join $cells {, }] tied to $net (ring $name)"
+            }
+        }
     }
     return $failures
 }

@@ -215,4 +215,153 @@ test guard_ring-9.11 {a ring with a key and no value fails} -body {
     outcome $cases/good.mag $cases/rings_odd.tcl
 } -match glob -result {1 {guard ring: FAIL *rings_odd.tcl: ring guard is not a list of keys and values}}
 
+# Rings of stack_clamp_3v3
+
+# The stack's table with clamp_finger standing in for stack_finger, whose leaf is
+# drawn elsewhere
+proc stack_rings {} {
+    set channel [open layout/rings/stack_clamp_3v3.tcl r]
+    set text [read $channel]
+    close $channel
+    if {![regsub -all {\mstack_finger\M} $text clamp_finger text]} {
+        error "the table of stack_clamp_3v3 names no stack_finger"
+    }
+    return [makeFile $text rings_stack.tcl]
+}
+set stack_rings [stack_rings]
+
+proc table_rings {path} {
+    set channel [open $path r]
+    set body ""
+    foreach line [split [read $channel] "\n"] {
+        if {![string match #* [string trim $line]]} {
+            append body $line "\n"
+        }
+    }
+    close $channel
+    return $body
+}
+
+test guard_ring-10.1 {two arrays in n+ rings on VDD and mid inside a p+ ring on VSS pass} -body {
+    outcome $cases/stack_good.mag $stack_rings
+} -result {0 {guard ring: PASS}}
+
+test guard_ring-10.2 {every finger is inside both rings and each n+ ring is on its own net} -body {
+    lassign [run_check $cases/stack_good.mag $stack_rings] status last output
+    list [regexp -all -line {^clamp_finger_\S+ .*: inside the ring$} $output] \
+        [regexp -all -inline -line {^ring at .*: on the net labelled .*$} $output]
+} -result {12 {{ring at (0.000 1.000) um: on the net labelled VSS} {ring at (3.000 4.000) um: on the net labelled VDD} {ring at (20.000 4.000) um: on the net labelled mid}}}
+
+test guard_ring-10.3 {the rings on VDD and mid swapped pass} -body {
+    outcome $cases/stack_swapped.mag $stack_rings
+} -result {0 {guard ring: PASS}}
+
+test guard_ring-10.4 {the nets listed the other way round pass} -body {
+    outcome $cases/stack_good.mag $cases/rings_nets_reversed.tcl
+} -result {0 {guard ring: PASS}}
+
+test guard_ring-10.5 {the rings swapped and the nets listed the other way round pass} -body {
+    outcome $cases/stack_swapped.mag $cases/rings_nets_reversed.tcl
+} -result {0 {guard ring: PASS}}
+
+test guard_ring-11.1 {a gap in the n+ ring on VDD fails} -body {
+    outcome $cases/stack_gap_vdd.mag $stack_rings
+} -result {1 {guard ring: FAIL 3 of 6 instances not inside a closed n+ ring (ring wells); no n+ ring around clamp_finger tied to VDD (ring wells)}}
+
+test guard_ring-11.2 {a gap in the n+ ring on mid fails} -body {
+    outcome $cases/stack_gap_mid.mag $stack_rings
+} -result {1 {guard ring: FAIL 3 of 6 instances not inside a closed n+ ring (ring wells); no n+ ring around clamp_finger tied to mid (ring wells)}}
+
+test guard_ring-11.3 {a side of the n+ ring on VDD one grid step narrower than the table fails} -body {
+    outcome $cases/stack_narrow_vdd.mag $stack_rings
+} -result {1 {guard ring: FAIL 3 of 6 instances inside a ring narrower than 1.0 um (ring wells)}}
+
+test guard_ring-11.4 {a side of the n+ ring on mid one grid step narrower than the table fails} -body {
+    outcome $cases/stack_narrow_mid.mag $stack_rings
+} -result {1 {guard ring: FAIL 3 of 6 instances inside a ring narrower than 1.0 um (ring wells)}}
+
+test guard_ring-11.5 {the narrow side is found in the ring on VDD and not in the one on mid} -body {
+    lassign [run_check $cases/stack_narrow_vdd.mag $stack_rings] status last output
+    regexp -all -inline -line {^clamp_finger_\S+} [join [regexp -all -inline -line {^.*: ring narrower than .*$} $output] \n]
+} -result {clamp_finger_0 clamp_finger_1 clamp_finger_2}
+
+test guard_ring-12.1 {both n+ rings on VDD fail for want of a ring on mid} -body {
+    outcome $cases/stack_both_vdd.mag $stack_rings
+} -result {1 {guard ring: FAIL no n+ ring around clamp_finger tied to mid (ring wells)}}
+
+test guard_ring-12.2 {both n+ rings on mid fail for want of a ring on VDD} -body {
+    outcome $cases/stack_both_mid.mag $stack_rings
+} -result {1 {guard ring: FAIL no n+ ring around clamp_finger tied to VDD (ring wells)}}
+
+test guard_ring-12.3 {an n+ ring on VSS in place of the one on VDD fails} -body {
+    outcome $cases/stack_vss_not_vdd.mag $stack_rings
+} -result {1 {guard ring: FAIL 1 of 2 rings not tied to any of VDD, mid (ring wells); no n+ ring around clamp_finger tied to VDD (ring wells)}}
+
+test guard_ring-12.4 {an n+ ring on VSS in place of the one on mid fails} -body {
+    outcome $cases/stack_vss_not_mid.mag $stack_rings
+} -result {1 {guard ring: FAIL 1 of 2 rings not tied to any of VDD, mid (ring wells); no n+ ring around clamp_finger tied to mid (ring wells)}}
+
+test guard_ring-12.5 {an n+ ring labelled both VDD and mid fails} -body {
+    outcome $cases/stack_shorted.mag $stack_rings
+} -result {1 {guard ring: FAIL 1 of 2 rings tied to more than one of VDD, mid (ring wells); no n+ ring around clamp_finger tied to VDD (ring wells)}}
+
+test guard_ring-12.6 {an entry of one net still wants every ring on that net} -body {
+    outcome $cases/stack_good.mag $cases/rings_nets_one.tcl
+} -result {1 {guard ring: FAIL 1 of 2 rings not tied to VDD (ring wells)}}
+
+test guard_ring-13.1 {a finger outside every n+ ring fails} -body {
+    outcome $cases/stack_outside.mag $stack_rings
+} -result {1 {guard ring: FAIL 1 of 7 instances not inside a closed n+ ring (ring wells)}}
+
+test guard_ring-13.2 {the finger outside the n+ rings is the stray one} -body {
+    lassign [run_check $cases/stack_outside.mag $stack_rings] status last output
+    regexp -all -inline -line {^clamp_finger_\S+(?= .*: not enclosed)} $output
+} -result clamp_finger_4
+
+test guard_ring-14.1 {a missing layout fails against the stack's table} -body {
+    outcome $cases/does_not_exist.mag $stack_rings
+} -result "1 {guard ring: FAIL $cases/does_not_exist.mag: no such file}"
+
+test guard_ring-14.2 {a layout of junk text fails against the stack's table} -body {
+    outcome $cases/garbled.mag $stack_rings
+} -match glob -result {1 {guard ring: FAIL *garbled.mag: not a Magic layout*}}
+
+test guard_ring-14.3 {a layout cut off before its end fails against the stack's table} -body {
+    outcome $cases/truncated.mag $stack_rings
+} -match glob -result {1 {guard ring: FAIL *truncated.mag: truncated or garbled*}}
+
+test guard_ring-15.1 {an empty net list fails} -body {
+    outcome $cases/stack_good.mag $cases/rings_nets_empty.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_nets_empty.tcl: ring wells names no net}}
+
+test guard_ring-15.2 {a net list holding a word with a space fails} -body {
+    outcome $cases/stack_good.mag $cases/rings_nets_spaced.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_nets_spaced.tcl: ring wells: net "m id" is not a label}}
+
+test guard_ring-15.3 {a net list holding a number fails} -body {
+    outcome $cases/stack_good.mag $cases/rings_nets_number.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_nets_number.tcl: ring wells: net "1.0" is not a label}}
+
+test guard_ring-15.4 {a net named twice fails} -body {
+    outcome $cases/stack_good.mag $cases/rings_nets_twice.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_nets_twice.tcl: ring wells names net VDD twice}}
+
+test guard_ring-15.5 {a net list with an unbalanced brace fails} -body {
+    outcome $cases/stack_good.mag $cases/rings_nets_unbalanced.tcl
+} -match glob -result {1 {guard ring: FAIL *rings_nets_unbalanced.tcl: ring wells: net is not a list of labels}}
+
+test guard_ring-16.1 {the stack's table asks for a p+ ring on VSS and n+ rings on VDD and mid around stack_finger} -body {
+    set rings [table_rings layout/rings/stack_clamp_3v3.tcl]
+    lmap name [lsort [dict keys $rings]] {
+        set ring [dict get $rings $name]
+        list $name [dict get $ring layer] [dict get $ring net] [dict get $ring surrounds] [dict get $ring width]
+    }
+} -result {{guard p+ VSS stack_finger 1.0} {wells n+ {VDD mid} stack_finger 1.0}}
+
+test guard_ring-16.2 {the p+ width in the stack's table is the tap width of ring_straight} -body {
+    set width [dict get [table_rings layout/rings/stack_clamp_3v3.tcl] guard width]
+    set drawn [leaf_tap_width_um layout/leaf/ring_straight.mag]
+    expr {abs($width - $drawn) < 1e-6 ? "equal" : "table $width um, drawn $drawn um"}
+} -result equal
+
 tcltest::cleanupTests

@@ -1,5 +1,5 @@
 # Rings of clamp_1v2 for layout/check_guard_ring.tcl
-# ring {layer p+ or n+ tap, net of its label, cells it surrounds, drawn width in um}
+# ring {layer p+ or n+ tap, net of its label or a list of nets (each ring on one, every one with a ring), cells it surrounds, drawn width in um}
 guard {
     layer p+
     net VSS

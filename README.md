@@ -26,7 +26,7 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 | `make datasheet` | writes doc/clamp_1v2.md and its plots in doc/clamp_1v2/ from the sign-off run that `make test` left, the engine's sizing and Verilog-A view, `make compare-va`, `make cross` and `make mc`, after runs of its own in build/datasheet: waveform runs on the extracted block, then one timed hbm run at 4 kV and tt on each of the Verilog-A view, the schematic and the extracted block, one at a time. Fails naming any input that is missing, garbled, or older than the layout or schematic it was made from (outside CI) |
 | `make stack-doc` | writes doc/stack_clamp_3v3.md and its plot doc/stack_clamp_3v3/sweep.png from the engine's build of stack_clamp_3v3 and its last `signoff run`: the width study on the tables against the sweep bench's figures at each corner, and the sweep rows and their fault. Fails naming any input that is missing or garbled, a schematic changed since the sign-off run, or a sweep whose printed figures its own sweep file does not give (outside CI) |
 | `bin/clampsize spec/clamp_1v2.tcl` | sizes the block: build/clamp_1v2/sizing.tcl, counts.tcl, clamp_1v2.spice and report.md; its closing runs use as many cores as `nproc` gives, or CLAMPSIZE_JOBS. For spec/clamp_1v2.tcl it then fits the Verilog-A view's parameters to the tt tables and to trip and AC runs of the schematic and writes build/clamp_1v2/clamp_1v2_va.spice (a subcircuit clamp_1v2 with the same ports and internal node names, so every bench runs on it), the fits' residuals in model_fits.tcl (a fit past its bound is printed and makes `make compare-va` refuse the view, while the build goes on so that a fault's sign-off still runs) and their section of report.md. For spec/stack_clamp_3v3.tcl it writes the same files and no Verilog-A view, and `--sizing` reads block 1's sizing files only |
-| `make check-guard-ring` | checks build/layout/NAME.mag of every block in LAYOUT_BLOCKS against layout/rings/NAME.tcl: every cell that a ring of the table surrounds must lie inside a closed ring of its tap layer, at least as wide as drawn and on its net. For clamp_1v2 that is a p+ ring on VSS, 1 um wide, around every clamp finger |
+| `make check-guard-ring` | checks build/layout/NAME.mag of every block in LAYOUT_BLOCKS against layout/rings/NAME.tcl: every cell that a ring of the table surrounds must lie inside a closed ring of its tap layer, at least as wide as drawn and on its net. An entry may list several nets, and then each ring must be on exactly one of them and every net listed must have a ring. For clamp_1v2 that is a p+ ring on VSS, 1 um wide, around every clamp finger. The table of stack_clamp_3v3 asks for a p+ ring on VSS and n+ rings on VDD and mid around the stack fingers, and the block is not in LAYOUT_BLOCKS while its layout is not built |
 
 `make test` is what CI runs through .ci/run.
 
@@ -71,7 +71,7 @@ signoff/stack_clamp_3v3.toml signs the stack off on its schematic, build/stack_c
 | layout/leaf/ | leaf cells drawn in Magic |
 | layout/draw.tcl | the tiler's drawing code that every block shares: boxes, via stacks, trunks, arrays of leaf cells, guard rings and labels |
 | layout/floorplan/ | the tiler's floorplan of each block, which reads the block's leaf counts and calls layout/draw.tcl; `make build` runs layout/floorplan/NAME.tcl |
-| layout/rings/ | the rings that each block must have, one table a block: tap layer, net, the cells each ring surrounds and its drawn width |
+| layout/rings/ | the rings that each block must have, one table a block: tap layer, net or list of nets, the cells each ring surrounds and its drawn width |
 | layout/check_guard_ring.tcl | the guard ring check, which holds a layout to its block's ring table |
 | layout/lef.tcl | the LEF writer |
 | views/ | committed views: the LEF abstract |
