@@ -43,10 +43,10 @@ proc outcome {layout {table layout/rings/clamp_1v2.tcl}} {
     return [list $status $last]
 }
 
-# Tap width of the ring leaf
+# Tap width of a ring leaf
 
 # Lambda of sky130A is 10 nm; a magscale line puts the file on a finer grid.
-proc leaf_tap_width_um {path} {
+proc leaf_tap_width_um {path {types {psubdiff psubdiffcont}}} {
     set lambda_um 0.01
     set numerator 1
     set denominator 1
@@ -57,7 +57,7 @@ proc leaf_tap_width_um {path} {
     while {[gets $channel line] >= 0} {
         regexp {^magscale\s+(\d+)\s+(\d+)} $line -> numerator denominator
         regexp {^<<\s*(\S+)\s*>>} $line -> section
-        if {$section in {psubdiff psubdiffcont}
+        if {$section in $types
                 && [regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line -> x1 y1 x2 y2]} {
             lappend xs $x1 $x2
             lappend ys $y1 $y2
@@ -65,7 +65,7 @@ proc leaf_tap_width_um {path} {
     }
     close $channel
     if {[llength $xs] == 0} {
-        error "$path: no p+ tap drawn"
+        error "$path: no [join $types {, }] drawn"
     }
     set unit_um [expr {$lambda_um * $numerator / $denominator}]
     set width [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
