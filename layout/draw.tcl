@@ -15,6 +15,12 @@ set bands {
     res_segment {pad_x {0.38 0.89} bottom_pad {0.33 2.43} top_pad {8.83 10.93}}
     cap_unit {timer {11.00 11.60} vss {0.0 0.60}}
     inverter {vss {0.0 0.60} out {2.80 3.28} in {5.96 6.44} vdd {11.92 12.52} nwell {6.20 12.52}}
+    stack_finger {
+        source {0.0 10.04} drain {10.44 20.24} gate {20.47 20.84} overhang 0.635
+    }
+    stack_tap {source {0.0 10.04} drain {10.44 20.24} gate {20.47 20.84} tap_x {0.905 1.23}}
+    nring_straight {width 1.0 length 2.0 nwell {-0.18 1.18}}
+    nring_corner {width 1.0 nwell {-0.18 1.18}}
 }
 
 proc band {leaf name} {

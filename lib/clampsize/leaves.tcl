@@ -23,17 +23,19 @@ namespace eval clampsize {
         }
     }
 
-    # Leaves of stack_clamp_3v3, which has no layout yet. The clamp finger
-    # leaves its length to the engine, which picks one of these from the
-    # off current. Upper inverters sit in the VDD well with their nfets'
-    # sources on nbias, lower ones in a well on mid. The first upper stage
-    # is weak, because its shoot-through goes into nbias; the lower first
-    # stage has the stronger pfet, so that nbias may rise further before
-    # it switches. The timer resistor, the divider and the tie are
-    # block 1's res_segment leaves and the nbias capacitor its cap_unit.
+    # Leaves of stack_clamp_3v3. The engine picks the clamp finger's length
+    # from lengths by the off current, but the stack_finger cell draws
+    # drawn_l only, so its layout holds for that length alone. The tap
+    # column and the n+ ring pieces of the clamp wells draw no device.
+    # Upper inverters sit in the VDD well with their nfets' sources on
+    # nbias, lower ones in a well on mid. The first upper stage is weak,
+    # because its shoot-through goes into nbias; the lower first stage has
+    # the stronger pfet, so that nbias may rise further before it switches.
+    # The timer resistor, the divider and the tie are block 1's res_segment
+    # leaves and the nbias capacitor its cap_unit.
     variable stack_leaves {
         stack_finger {
-            clamp {model sky130_fd_pr__pfet_01v8 w 20.0 lengths {0.15 0.18 0.25 0.5} fingers 2}
+            clamp {model sky130_fd_pr__pfet_01v8 w 20.0 lengths {0.15 0.18 0.25 0.5} drawn_l 0.25 fingers 2}
         }
         upper_first {
             pfet {model sky130_fd_pr__pfet_01v8 w 1.0 l 1.0 fingers 1}
