@@ -15,6 +15,11 @@ set bands {
     res_segment {pad_x {0.38 0.89} bottom_pad {0.33 2.43} top_pad {8.83 10.93}}
     cap_unit {timer {11.00 11.60} vss {0.0 0.60}}
     inverter {vss {0.0 0.60} out {2.80 3.28} in {5.96 6.44} vdd {11.92 12.52} nwell {6.20 12.52}}
+    upper_first {nsrc {0.0 0.60} out {2.80 3.28} in {5.90 6.38} psrc {12.70 13.30} nwell {6.20 13.30}}
+    upper_inv {nsrc {0.0 0.60} out {2.80 3.28} in {5.90 6.38} psrc {12.70 13.30} nwell {6.20 13.30}}
+    lower_first {nsrc {0.0 0.60} out {2.80 3.28} in {5.90 6.38} psrc {12.70 13.30} nwell {6.20 13.30}}
+    lower_inv {nsrc {0.0 0.60} out {2.80 3.28} in {5.90 6.38} psrc {12.70 13.30} nwell {6.20 13.30}}
+    pcap_unit {body {0.0 0.60} gate {10.95 11.45}}
 }
 
 proc band {leaf name} {
@@ -59,6 +64,32 @@ proc trunk {x0 y0 x1 y1} {
 proc label_at {text layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $text c $layer
+}
+
+# Deep n-well
+# A dnwell under a p-well box, with the n-well ring that the kit asks for
+# around it: the ring covers the dnwell edge from 1.03 um inside to 0.4 um
+# outside (nwell.6, nwell.5), so its inner edge is the box. Returns the
+# ring's outer box. No p+ implant may cross the dnwell edge (dnwell.5), so
+# the pfets of the stack's inverter units start 1.25 um above their n-well
+# band's lower edge, past a box that ends there.
+proc deep_well {x0 y0 x1 y1} {
+    set inside 1.03
+    set outside 0.4
+    set ring [expr {$inside + $outside}]
+    if {min($x1 - $x0, $y1 - $y0) + 2 * $inside < 3.0 - 1e-9} {
+        error "a p-well box of [expr {$x1 - $x0}] um by [expr {$y1 - $y0}] um gives a dnwell under 3 um wide (dnwell.2)"
+    }
+    paint_box dnwell [expr {$x0 - $inside}] [expr {$y0 - $inside}] [expr {$x1 + $inside}] [expr {$y1 + $inside}]
+    set outer [lmap value [list [expr {$x0 - $ring}] [expr {$y0 - $ring}] [expr {$x1 + $ring}] [expr {$y1 + $ring}]] {
+        grid $value
+    }]
+    lassign $outer left bottom right top
+    paint_box nwell $left $bottom $right $y0
+    paint_box nwell $left $y1 $right $top
+    paint_box nwell $left $y0 $x0 $y1
+    paint_box nwell $x1 $y0 $right $y1
+    return $outer
 }
 
 # Leaves

@@ -25,12 +25,15 @@ namespace eval clampsize {
 
     # Leaves of stack_clamp_3v3, which has no layout yet. The clamp finger
     # leaves its length to the engine, which picks one of these from the
-    # off current. Upper inverters sit in the VDD well with their nfets'
-    # sources on nbias, lower ones in a well on mid. The first upper stage
+    # off current. Upper inverters have their pfets in the VDD well and
+    # their nfets in a p-well on nbias over a deep n-well, lower ones their
+    # pfets in a well on mid and their nfets on VSS. The first upper stage
     # is weak, because its shoot-through goes into nbias; the lower first
     # stage has the stronger pfet, so that nbias may rise further before
-    # it switches. The timer resistor, the divider and the tie are
-    # block 1's res_segment leaves and the nbias capacitor its cap_unit.
+    # it switches. The timer capacitor is pcap_unit, a pfet in its own well
+    # on timer with its gate on nbias. The timer resistor, the divider and
+    # the tie are block 1's res_segment leaves and the nbias capacitor its
+    # cap_unit.
     variable stack_leaves {
         stack_finger {
             clamp {model sky130_fd_pr__pfet_01v8 w 20.0 lengths {0.15 0.18 0.25 0.5} fingers 2}
