@@ -9,7 +9,7 @@ TCLSH := tclsh
 BLOCKS := clamp_1v2 stack_clamp_3v3
 # Blocks with a floorplan in layout/floorplan and a ring table in layout/rings,
 # which the tiler lays out and the LEF writer abstracts
-LAYOUT_BLOCKS := clamp_1v2
+LAYOUT_BLOCKS := clamp_1v2 stack_clamp_3v3
 
 include sim/tables.mk
 include sim/mc.mk

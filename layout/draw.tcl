@@ -7,6 +7,8 @@ package require clampsize
 # Leaf bands
 # Band edges of the leaves, from the leaf cells in layout/leaf. A band runs
 # the full width of its leaf; x ranges are given only for strips and pads.
+# stack_inverter gives the four stack inverter units' bands by the names
+# that inverter_row reads: vss is their nsrc and vdd their psrc.
 set bands {
     clamp_finger {
         vss {0.0 10.04} vdd {10.44 20.24} gate {20.47 20.84} overhang 0.635
@@ -21,6 +23,12 @@ set bands {
     stack_tap {source {0.0 10.04} drain {10.44 20.24} gate {20.47 20.84} tap_x {0.905 1.23}}
     nring_straight {width 1.0 length 2.0 nwell {-0.18 1.18}}
     nring_corner {width 1.0 nwell {-0.18 1.18}}
+    upper_first {nsrc {0.0 0.60} out {2.80 3.28} in {5.90 6.38} psrc {12.70 13.30} nwell {6.20 13.30}}
+    upper_inv {nsrc {0.0 0.60} out {2.80 3.28} in {5.90 6.38} psrc {12.70 13.30} nwell {6.20 13.30}}
+    lower_first {nsrc {0.0 0.60} out {2.80 3.28} in {5.90 6.38} psrc {12.70 13.30} nwell {6.20 13.30}}
+    lower_inv {nsrc {0.0 0.60} out {2.80 3.28} in {5.90 6.38} psrc {12.70 13.30} nwell {6.20 13.30}}
+    pcap_unit {body {0.0 0.60} gate {10.95 11.45}}
+    stack_inverter {vss {0.0 0.60} out {2.80 3.28} in {5.90 6.38} vdd {12.70 13.30} nwell {6.20 13.30}}
 }
 
 proc band {leaf name} {
@@ -65,6 +73,39 @@ proc trunk {x0 y0 x1 y1} {
 proc label_at {text layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     label $text c $layer
+}
+
+# Deep n-well
+# A dnwell under a p-well box, with the n-well ring that the kit asks for
+# around it: the ring covers the dnwell edge from 1.03 um inside to 0.4 um
+# outside (nwell.6, nwell.5), so its inner edge is the box. Returns the
+# ring's outer box. No p+ implant may cross the dnwell edge (dnwell.5), so
+# the pfets of the stack's inverter units start 1.25 um above their n-well
+# band's lower edge, past a box that ends there.
+set deep_inside 1.03
+set deep_outside 0.4
+
+proc deep_well {x0 y0 x1 y1} {
+    set inside $::deep_inside
+    set ring [deep_well_margin]
+    if {min($x1 - $x0, $y1 - $y0) + 2 * $inside < 3.0 - 1e-9} {
+        error "a p-well box of [expr {$x1 - $x0}] um by [expr {$y1 - $y0}] um gives a dnwell under 3 um wide (dnwell.2)"
+    }
+    paint_box dnwell [expr {$x0 - $inside}] [expr {$y0 - $inside}] [expr {$x1 + $inside}] [expr {$y1 + $inside}]
+    set outer [lmap value [list [expr {$x0 - $ring}] [expr {$y0 - $ring}] [expr {$x1 + $ring}] [expr {$y1 + $ring}]] {
+        grid $value
+    }]
+    lassign $outer left bottom right top
+    paint_box nwell $left $bottom $right $y0
+    paint_box nwell $left $y1 $right $top
+    paint_box nwell $left $y0 $x0 $y1
+    paint_box nwell $x1 $y0 $right $y1
+    return $outer
+}
+
+# Width of the ring that deep_well draws round its p-well box
+proc deep_well_margin {} {
+    return [expr {$::deep_inside + $::deep_outside}]
 }
 
 # Leaves
@@ -368,7 +409,11 @@ proc write_cell {cell out} {
 
 # The block's size under the engine's report, next to the area row
 proc report_area {report spec block width height rows} {
-    set limit [dict get [clampsize::read_spec $spec] area_max_um2]
+    set spec [clampsize::read_spec $spec]
+    set limit "no area row"
+    if {[dict exists $spec area_max_um2]} {
+        set limit [format "at most %.0f um2 (area row)" [dict get $spec area_max_um2]]
+    }
     set channel [open $report a]
     puts $channel ""
     puts $channel "## Layout"
@@ -377,7 +422,7 @@ proc report_area {report spec block width height rows} {
     puts $channel ""
     puts $channel "| figure | tiled | limit |"
     puts $channel "|---|---|---|"
-    puts $channel [format "| cell area, %.2f um x %.2f um with %d clamp rows | %.0f um2 | at most %.0f um2 (area row) |" \
+    puts $channel [format "| cell area, %.2f um x %.2f um with %d clamp rows | %.0f um2 | %s |" \
         $width $height $rows [expr {$width * $height}] $limit]
     close $channel
 }
