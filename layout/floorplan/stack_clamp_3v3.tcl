@@ -7,6 +7,7 @@ set edge 0.3
 set trunk_width 6.0
 set spine_width 0.5
 set gate_width 3.0
+set nbias_width 3.0
 set well_clearance 0.5
 set well_enclosure 0.3
 set well_gap 4.5
@@ -169,27 +170,30 @@ proc floorplan {counts out} {
     set mid_left [expr {[tcl::mathfunc::max {*}$top_ends] + 0.4}]
     set bottom_array_x0 [expr {$bottom_x + [dict get $device array_x0]}]
     set mid_right [expr {$bottom_array_x0 - 0.4}]
-    set vss_left [expr {[tcl::mathfunc::max {*}$bottom_ends] + 0.4}]
+    set bottom_spine [expr {$bottom_x + [dict get $device ring_x0] - 0.3 - $::gate_width}]
+
+    # Lower row above the pair: its last stage at the left next to the
+    # gate_bottom spine, its first stage under the nbias spine, which stays
+    # clear of the VSS trunk
+    set lower [lower_stages $counts]
+    set lower_y [expr {$ring_y1 + $::section_gap}]
+    set lower_x [expr {$bottom_spine + $::gate_width + 0.8}]
+    set lower_length [inverter_row_width $lower 0 $::stage_gap]
+    set nbias_x [expr {$lower_x + $lower_length - [first_width $lower] / 2.0 - $::nbias_width / 2.0}]
+    set vss_left [expr {max([tcl::mathfunc::max {*}$bottom_ends] + 0.4, $nbias_x + $::nbias_width + 0.5)}]
     device_stripes $device $top_x $well_y $top_gates $top_ends $trunk $mid_left
     device_stripes $device $bottom_x $well_y $bottom_gates $bottom_ends $mid_left $vss_left
-    set bottom_spine [expr {$bottom_x + [dict get $device ring_x0] - 0.3 - $::gate_width}]
     gate_stubs $device $top_x $top_gates $top_spine
     gate_stubs $device $bottom_x $bottom_gates $bottom_spine
 
     # p+ ring tied to VSS along its right side
     via_stack [expr {$ring_x1 - $p_width}] [expr {$base + $p_width}] $ring_x1 [expr {$ring_y1 - $p_width}] 1 3
 
-    # Lower row above the pair: its last stage at the left next to the
-    # gate_bottom spine, its first stage under the nbias spine
-    set lower [lower_stages $counts]
-    set lower_y [expr {$ring_y1 + $::section_gap}]
-    set lower_x [expr {$bottom_spine + $::gate_width + 0.8}]
-    set lower_length [inverter_row_width $lower 0 $::stage_gap]
-    set nbias_x [expr {$lower_x + $lower_length - [first_width $lower] / 2.0 - $::spine_width / 2.0}]
+    # Lower row
     set ::frame [list $lower_x $lower_y $row_height 0]
-    inverter_row $lower 0 $::stage_gap stack_inverter [row_names lower $lower]
+    lassign [inverter_row $lower 0 $::stage_gap stack_inverter [row_names lower $lower]] - lower_last
     set lower_end [expr {$lower_x + $lower_length}]
-    set vss_via [expr {max($vss_left + 0.3, $lower_end + 0.5, $nbias_x + $::spine_width + 0.5)}]
+    set vss_via [expr {max($vss_left + 0.3, $lower_end + 0.5, $nbias_x + $::nbias_width + 0.5)}]
     set lower_top [expr {$lower_y + max($row_height, [lindex [fixed_size res_segment] 1])}]
 
     # Tie of mid to nbias left of the lower row, its mid end under the bus
@@ -211,7 +215,7 @@ proc floorplan {counts out} {
         [expr {$upper_x + $upper_length + $::pwell_margin}] [expr {$upper_y + $well_low}]] \
         deep_x0 deep_y0 deep_x1 deep_y1
     set ::frame [list $upper_x $upper_y $row_height 0]
-    inverter_row $upper 0 $::stage_gap stack_inverter [row_names upper $upper]
+    lassign [inverter_row $upper 0 $::stage_gap stack_inverter [row_names upper $upper]] - upper_last
     set upper_end [expr {$upper_x + $upper_length}]
     set timer_x [expr {$nbias_x - 0.9}]
     if {$upper_end + 1.0 > $timer_x} {
@@ -219,8 +223,17 @@ proc floorplan {counts out} {
     }
     set top [expr {max($deep_y1, $upper_y + $row_height)}]
 
+    # nbias capacitor right above the upper row, whose nfets' charge it takes
+    # up at the start of a discharge; its gate spine over the right column
+    # on the nbias spine
+    set cap_right [expr {$nbias_x - 1.0 + $cap_width}]
+    set cap_columns [expr {int(floor(($cap_right - $::edge) / $cap_width))}]
+    set cap_y [expr {$top + $::section_gap}]
+    lassign [capacitor_array [dict get $counts cap_unit] $cap_columns $cap_right $cap_y] cap_gates cap_grounds cap_top
+
+
     # Levels above: the timer chain with the timer capacitor, then the divider
-    set chain_y [expr {$top + $::deep_gap}]
+    set chain_y [expr {$cap_top + $::section_gap}]
     set chain_x 1.5
     lassign [resistor_chain [dict get $counts res_segment] $chain_x $chain_y] timer_start timer_end
     set pcap_right [expr {$nbias_x - 1.0 + $pcap_width}]
@@ -239,14 +252,8 @@ proc floorplan {counts out} {
     lassign [resistor_chain $divider_count $divider_x $divider_y] divider_start divider_end
     set divider_top [expr {$divider_y + $segment_height}]
 
-    # nbias capacitor, its gate spine over the right column on the nbias spine
-    set cap_right [expr {$nbias_x - 1.0 + $cap_width}]
-    set cap_columns [expr {int(floor(($cap_right - $::edge) / $cap_width))}]
-    set cap_y [expr {$divider_top + $::section_gap}]
-    lassign [capacitor_array [dict get $counts cap_unit] $cap_columns $cap_right $cap_y] cap_gates cap_grounds cap_top
-
     set width [expr {max($ring_x1, $vss_left + $trunk, $cap_right, $pcap_right, $vss_via + 1.4) + $::edge}]
-    set height [expr {$cap_top + $::edge}]
+    set height [expr {$divider_top + $::edge}]
 
     # Trunks over the whole height
     trunk 0 0 $trunk $divider_top
@@ -288,21 +295,42 @@ proc floorplan {counts out} {
     paint_box metal2 $bottom_spine $gate_low [expr {$bottom_spine + $::gate_width}] [expr {$bottom_stub + 0.25}]
     paint_box metal2 $bottom_spine [expr {$bottom_stub - 0.25}] [expr {$lower_x + 0.5}] [expr {$bottom_stub + 0.25}]
 
+    # Metal 3 over the rows, so that the last stages reach the clamp gates
+    # and the upper row's nfets reach the nbias capacitor through little
+    # resistance: over each last stage's output, under the upper row's
+    # nbias rail, and under the lower row's VSS rail into the VSS trunk.
+    # The lower row's start lies under the mid bus, which its straps keep
+    # clear of.
+    set clear [expr {$mid_right + 0.4}]
+    lassign $upper_last x0 x1
+    paint_box metal3 $top_spine [expr {$upper_y + $out_low - 0.6}] [expr {$upper_x + $x1}] [expr {$upper_y + $out_high + 0.6}]
+    via_stack [expr {$upper_x + $x0}] [expr {$upper_y + $out_low}] [expr {$upper_x + $x1}] [expr {$upper_y + $out_high}] 2 3
+    via_stack $top_spine [expr {$upper_y + $out_low}] [expr {$top_spine + $::gate_width}] [expr {$upper_y + $out_high}] 2 3
+    lassign $lower_last x0 x1
+    paint_box metal3 $clear [expr {$lower_y + $out_low - 0.6}] [expr {$lower_x + $x1}] [expr {$lower_y + $out_high + 0.6}]
+    via_stack $clear [expr {$lower_y + $out_low}] [expr {$lower_x + $x1}] [expr {$lower_y + $out_high}] 2 3
+    paint_box metal3 $upper_x [expr {$upper_y - 2.5}] [expr {$nbias_x + $::nbias_width}] [expr {$upper_y + $vss_high}]
+    via_stack $upper_x [expr {$upper_y + $vss_low}] $upper_end [expr {$upper_y + $vss_high}] 1 3
+    via_stack $nbias_x [expr {$upper_y - 2.5}] [expr {$nbias_x + $::nbias_width}] [expr {$upper_y + $vss_high}] 2 3
+    paint_box metal3 $clear [expr {$lower_y - 0.5}] $vss_left [expr {$lower_y + $vss_high}]
+    via_stack $clear [expr {$lower_y + $vss_low}] $lower_end [expr {$lower_y + $vss_high}] 1 3
+
+    lassign [band res_segment top_pad] pad_low pad_high
+    set nbias_top [expr {$divider_y + $pad_high}]
+
     # nbias: spine from the lower row's first stage up over the right
     # columns of both capacitors, into the upper row's rail, the divider's
     # middle joint and the tie's end
-    set nbias_top [lindex [lindex $cap_gates end] 2]
-    paint_box metal2 $nbias_x [expr {$lower_y + $in_low}] [expr {$nbias_x + $::spine_width}] $nbias_top
+    paint_box metal2 $nbias_x [expr {$lower_y + $in_low}] [expr {$nbias_x + $::nbias_width}] $nbias_top
     foreach range [concat $cap_gates $pcap_gates] {
         lassign $range right low high
-        via_stack $nbias_x $low [expr {$nbias_x + $::spine_width}] $high 1 2
+        via_stack $nbias_x $low [expr {$nbias_x + $::nbias_width}] $high 1 2
     }
-    paint_box metal1 $upper_end [expr {$upper_y + $vss_low}] [expr {$nbias_x + $::spine_width}] [expr {$upper_y + $vss_high}]
-    via_stack $nbias_x [expr {$upper_y + $vss_low}] [expr {$nbias_x + $::spine_width}] [expr {$upper_y + $vss_high}] 1 2
-    lassign [band res_segment top_pad] pad_low pad_high
+    paint_box metal1 $upper_end [expr {$upper_y + $vss_low}] [expr {$nbias_x + $::nbias_width}] [expr {$upper_y + $vss_high}]
+    via_stack $nbias_x [expr {$upper_y + $vss_low}] [expr {$nbias_x + $::nbias_width}] [expr {$upper_y + $vss_high}] 1 2
     set joint_x [expr {$divider_x + ($upper_count - 1) * $segment_width + $pad_left}]
     via_stack $joint_x [expr {$divider_y + $pad_low}] [expr {$joint_x + 0.5}] [expr {$divider_y + $pad_high}] 1 2
-    paint_box metal2 $joint_x [expr {$divider_y + $pad_low}] [expr {$nbias_x + $::spine_width}] [expr {$divider_y + $pad_high}]
+    paint_box metal2 $joint_x [expr {$divider_y + $pad_low}] [expr {$nbias_x + $::nbias_width}] [expr {$divider_y + $pad_high}]
     lassign $tie_nbias x0 y0 x1 y1
     if {$x0 < $upper_x + 0.5 || $x1 > $upper_end - 0.5} {
         error "the tie's nbias end is not under the upper row's rail"
@@ -334,7 +362,7 @@ proc floorplan {counts out} {
     label_at mid metal4 $mid_left [expr {$middle - 1.0}] $mid_right [expr {$middle + 1.0}]
     label_at gate_top metal2 $top_spine $middle [expr {$top_spine + $::gate_width}] [expr {$middle + 0.5}]
     label_at gate_bottom metal2 $bottom_spine $middle [expr {$bottom_spine + $::gate_width}] [expr {$middle + 0.5}]
-    label_at nbias metal2 $nbias_x [expr {$timer_stub + 1.0}] [expr {$nbias_x + $::spine_width}] [expr {$timer_stub + 1.5}]
+    label_at nbias metal2 $nbias_x [expr {$timer_stub + 1.0}] [expr {$nbias_x + $::nbias_width}] [expr {$timer_stub + 1.5}]
     label_at timer metal2 $timer_x [expr {$timer_stub + 1.0}] [expr {$timer_x + $::spine_width}] [expr {$timer_stub + 1.5}]
 
     write_cell $cell $out
