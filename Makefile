@@ -16,7 +16,6 @@ include sim/mc.mk
 include sim/cross.mk
 include sim/compare_va.mk
 include sim/datasheet.mk
-include sim/stack_doc.mk
 
 .PHONY: all build osdi check-guard-ring signoff unit compare test pending clean
 

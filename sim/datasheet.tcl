@@ -1,10 +1,12 @@
-# Datasheet of clamp_1v2 from its sign-off, sizing, make cross, make mc and make compare-va: tclsh sim/datasheet.tcl check | run RUN | write
+# Datasheet of a block from its sign-off, its sizing and the runs around it:
+# tclsh sim/datasheet.tcl ?-block NAME? check | run RUN | write
 
 set datasheet_root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $datasheet_root lib]
 package require clampsize
 package require csv
 package require json
+package require sha1
 package require sha256
 source [file join $datasheet_root sim mc.tcl]
 source [file join $datasheet_root sim compare_va.tcl]
@@ -12,38 +14,118 @@ source [file join $datasheet_root sim compare_va.tcl]
 namespace eval datasheet {
     variable root $::datasheet_root
     variable base $::datasheet_root
-
-    # Inputs, relative to the project's root, and the target that makes each
-    variable inputs {
-        values build/signoff/clamp_1v2/spec/values.csv
-        table build/signoff/clamp_1v2/spec/table.md
-        signoff build/signoff/clamp_1v2/report.json
-        extracted build/signoff/clamp_1v2/netlists/clamp_1v2.spice
-        report build/clamp_1v2/report.md
-        sizing build/clamp_1v2/sizing.tcl
-        counts build/clamp_1v2/counts.tcl
-        predicted build/clamp_1v2/predicted.tcl
-        schematic build/clamp_1v2/clamp_1v2.spice
-        layout build/layout/clamp_1v2.mag
-        cross build/cross/results.tsv
-        mc build/mc/summary.md
-        mc_on_time build/mc/on_time.tsv
-        mc_threshold build/mc/threshold.tsv
-        model build/clamp_1v2/clamp_1v2_va.spice
-        compare build/compare_va/compare.md
-    }
-    variable makers {
-        values {make test} table {make test} signoff {make test} extracted {make test}
-        report {make test} sizing {make test} counts {make test} predicted {make test}
-        schematic {make test} layout {make test}
-        cross {make cross} mc {make mc RUNS=N} mc_on_time {make mc RUNS=N} mc_threshold {make mc RUNS=N}
-        model {make test} compare {make compare-va}
-    }
-    variable limits signoff/clamp_1v2.limits.toml
-    variable folder build/datasheet
-    variable output doc/clamp_1v2.md
-    variable plots doc/clamp_1v2
     variable generator sim/datasheet.tcl
+
+    # Settings of each block; use_block sets the variables of the same
+    # names. inputs are relative to the project's root, with the target
+    # that makes each in makers. The document is its sections in order,
+    # each written by section_NAME, and load reads every input of the block.
+    variable blocks {
+        clamp_1v2 {
+            inputs {
+                values build/signoff/clamp_1v2/spec/values.csv
+                table build/signoff/clamp_1v2/spec/table.md
+                signoff build/signoff/clamp_1v2/report.json
+                extracted build/signoff/clamp_1v2/netlists/clamp_1v2.spice
+                report build/clamp_1v2/report.md
+                sizing build/clamp_1v2/sizing.tcl
+                counts build/clamp_1v2/counts.tcl
+                predicted build/clamp_1v2/predicted.tcl
+                schematic build/clamp_1v2/clamp_1v2.spice
+                layout build/layout/clamp_1v2.mag
+                cross build/cross/results.tsv
+                mc build/mc/summary.md
+                mc_on_time build/mc/on_time.tsv
+                mc_threshold build/mc/threshold.tsv
+                model build/clamp_1v2/clamp_1v2_va.spice
+                compare build/compare_va/compare.md
+            }
+            makers {
+                values {make test} table {make test} signoff {make test} extracted {make test}
+                report {make test} sizing {make test} counts {make test} predicted {make test}
+                schematic {make test} layout {make test}
+                cross {make cross} mc {make mc RUNS=N} mc_on_time {make mc RUNS=N} mc_threshold {make mc RUNS=N}
+                model {make test} compare {make compare-va}
+            }
+            limits signoff/clamp_1v2.limits.toml
+            config signoff/clamp_1v2.toml
+            folder build/datasheet
+            output doc/clamp_1v2.md
+            plots doc/clamp_1v2
+            pictures {hbm.png step.png ramp.png standby.png on_time_mismatch.png trip_mismatch.png}
+            nets {
+                VDD {port "supply; clamp drain, resistor, inverter and restorer sources"}
+                VSS {port "ground; clamp source, capacitor, inverter nfet source, resistor and nfet bodies"}
+                timer {inner "RC timer node: resistor from VDD, capacitor to VSS, inverter input, restorer drain"}
+                gate {inner "clamp gate: output of the last inverter stage, restorer gate"}
+            }
+            kept layout
+            topology clamp
+            sections {opening devices nets signoff specification standby on_time hbm step_ramp mismatch cross area view not_run}
+        }
+        stack_clamp_3v3 {
+            inputs {
+                values build/signoff/stack_clamp_3v3/spec/values.csv
+                table build/signoff/stack_clamp_3v3/spec/table.md
+                signoff build/signoff/stack_clamp_3v3/report.json
+                sweeps build/signoff/stack_clamp_3v3/spec/sweep
+                extracted build/signoff/stack_clamp_3v3/netlists/stack_clamp_3v3.spice
+                report build/stack_clamp_3v3/report.md
+                sizing build/stack_clamp_3v3/sizing.tcl
+                counts build/stack_clamp_3v3/counts.tcl
+                predicted build/stack_clamp_3v3/predicted.tcl
+                schematic build/stack_clamp_3v3/stack_clamp_3v3.spice
+                layout build/layout/stack_clamp_3v3.mag
+                cross build/cross_stack_clamp_3v3/results.tsv
+                cross_netlist build/cross_stack_clamp_3v3/netlist.tsv
+            }
+            makers {
+                values {signoff run signoff/stack_clamp_3v3.toml} table {signoff run signoff/stack_clamp_3v3.toml}
+                signoff {signoff run signoff/stack_clamp_3v3.toml} sweeps {signoff run signoff/stack_clamp_3v3.toml}
+                extracted {signoff run signoff/stack_clamp_3v3.toml}
+                report {make build BLOCKS=stack_clamp_3v3} sizing {make build BLOCKS=stack_clamp_3v3}
+                counts {make build BLOCKS=stack_clamp_3v3} predicted {make build BLOCKS=stack_clamp_3v3}
+                schematic {make build BLOCKS=stack_clamp_3v3} layout {make build BLOCKS=stack_clamp_3v3}
+                cross {make cross BLOCK=stack_clamp_3v3} cross_netlist {make cross BLOCK=stack_clamp_3v3}
+            }
+            limits signoff/stack_clamp_3v3.limits.toml
+            config signoff/stack_clamp_3v3.toml
+            folder build/datasheet_stack_clamp_3v3
+            output doc/stack_clamp_3v3.md
+            plots doc/stack_clamp_3v3
+            pictures {sweep.png}
+            nets {
+                VDD {port "supply; top clamp source and body, timer resistor, upper chain pfets, bias divider"}
+                VSS {port "ground; bottom clamp drain, lower predriver nfets, bias divider, Nbias capacitor, resistor bodies"}
+                mid {inner "between the clamp devices: top drain, bottom source and body, lower predriver pfet sources, tie to Nbias"}
+                timer {inner "RC timer node: timer resistor from VDD, timer capacitor to Nbias, input of the upper chain"}
+                nbias {inner "half the rail from the divider: timer capacitor, upper chain nfet sources, lower predriver input, tie from mid, Nbias capacitor"}
+                gate_top {inner "top clamp gate, output of the upper chain"}
+                gate_bottom {inner "bottom clamp gate, output of the lower predriver"}
+                upper1 {inner "output of the first stage of the upper chain"}
+                upper2 {inner "output of the second stage of the upper chain"}
+                upper3 {inner "output of the third stage of the upper chain"}
+                lower1 {inner "output of the first stage of the lower predriver"}
+            }
+            kept {}
+            topology stack
+            sections {stack_opening stack_devices stack_nets stack_signoff stack_specification stack_bias stack_sweep stack_cross stack_area stack_not_run stack_runs}
+        }
+    }
+    variable block ""
+
+    proc use_block {name} {
+        variable blocks
+        variable block
+        if {![dict exists $blocks $name]} {
+            error "unknown block '$name', expected one of [join [dict keys $blocks] {, }]"
+        }
+        dict for {key value} [dict get $blocks $name] {
+            variable $key
+            set $key $value
+        }
+        set block $name
+    }
 
     # Mismatch samples of make mc and the rows that judge them
     variable mc_figures {
@@ -57,13 +139,6 @@ namespace eval datasheet {
         leak {row timer_with_leak words "timer node with the specification's leak"}
         leak_twice {row timer_with_leak words "timer node with twice the specification's leak"}
         step {row on_time words "on-time after a supply step"}
-    }
-
-    variable nets {
-        VDD {port "supply; clamp drain, resistor, inverter and restorer sources"}
-        VSS {port "ground; clamp source, capacitor, inverter nfet source, resistor and nfet bodies"}
-        timer {inner "RC timer node: resistor from VDD, capacitor to VSS, inverter input, restorer drain"}
-        gate {inner "clamp gate: output of the last inverter stage, restorer gate"}
     }
 
     # Waveform runs of the plots. Each deck line named in edits must be
@@ -101,7 +176,6 @@ namespace eval datasheet {
             }
         }
     }
-    variable pictures {hbm.png step.png ramp.png standby.png on_time_mismatch.png trip_mismatch.png}
 
     # Verilog-A view: its source, and what each of its parameters is
     variable source models/rc_clamp.va
@@ -261,11 +335,22 @@ namespace eval datasheet {
                     lappend senses $sense
                 }
             }
-            if {[llength $senses] != 1} {
+            if {[llength $senses] == 2} {
+                if {[dict get $row min] > [dict get $row max]} {
+                    error "$path, row $name: min [dict get $row min] is above max [dict get $row max]"
+                }
+                dict set row sense range
+                dict set row limit [list [dict get $row min] [dict get $row max]]
+            } elseif {[llength $senses] == 1} {
+                dict set row sense [lindex $senses 0]
+                dict set row limit [dict get $row [lindex $senses 0]]
+            } elseif {[dict get $row stretch] eq "true" && ![dict exists $row max] && ![dict exists $row min]} {
+                # A stretch row of our own may only measure
+                dict set row sense none
+                dict set row limit ""
+            } else {
                 error "$path, row $name: expected a number in one of max and min"
             }
-            dict set row sense [lindex $senses 0]
-            dict set row limit [dict get $row [lindex $senses 0]]
             lappend rows $row
         }
         return $rows
@@ -288,8 +373,10 @@ namespace eval datasheet {
 
     # Sign-off values
 
-    # Records {row where value unit} of the extracted netlist, in file order
+    # Records {row where value unit netlist} in file order. A block that
+    # keeps some netlists drops the records of every other.
     proc read_values {} {
+        variable kept
         set shown [shown values]
         set lines [split [read_text [need values]] \n]
         if {[lindex $lines end] eq ""} {
@@ -310,12 +397,15 @@ namespace eval datasheet {
             if {![clampsize::plain_number $value]} {
                 error "$shown line $number: $row at '$where' is '$value', not a number"
             }
-            if {$netlist eq "layout"} {
-                lappend records [dict create row $row where $where value $value unit $unit]
+            if {![llength $kept] && $netlist eq ""} {
+                error "$shown line $number: $row at '$where' names no netlist"
+            }
+            if {![llength $kept] || $netlist in $kept} {
+                lappend records [dict create row $row where $where value $value unit $unit netlist $netlist]
             }
         }
         if {![llength $records]} {
-            error "$shown holds no value of the extracted netlist"
+            error "$shown holds no value[expr {[llength $kept] ? " of the extracted netlist" : ""}]"
         }
         return $records
     }
@@ -358,6 +448,35 @@ namespace eval datasheet {
         return $best
     }
 
+    # The worst of a row's {place value} pairs as {value place}. Within a
+    # range that is the value nearest either end, and a row without a limit
+    # gives its greatest; the first wins a tie.
+    proc pick {row pairs} {
+        switch [dict get $row sense] {
+            max - min {
+                return [worst [dict get $row sense] $pairs]
+            }
+            none {
+                return [worst max $pairs]
+            }
+            range {
+                if {![llength $pairs]} {
+                    error "pick: no values"
+                }
+                set best {}
+                foreach pair $pairs {
+                    lassign $pair place value
+                    set distance [lindex [margin $row $value] 0]
+                    if {![llength $best] || $distance < [lindex $best 2]} {
+                        set best [list $value $place $distance]
+                    }
+                }
+                return [lrange $best 0 1]
+            }
+        }
+        error "pick: unknown sense '[dict get $row sense]'"
+    }
+
     # Worst of a row at each of its corners: corner -> {value where}
     proc corner_worsts {values row corners} {
         set name [dict get $row name]
@@ -379,7 +498,7 @@ namespace eval datasheet {
             if {![dict exists $grouped $corner]} {
                 error "[shown values] has no value of $name at $corner"
             }
-            dict set worsts $corner [worst [dict get $row sense] [dict get $grouped $corner]]
+            dict set worsts $corner [pick $row [dict get $grouped $corner]]
         }
         return $worsts
     }
@@ -387,18 +506,43 @@ namespace eval datasheet {
     # A value on the limit meets it
     proc verdict {row value} {
         set limit [dict get $row limit]
-        if {[dict get $row sense] eq "max"} {
-            set met [expr {$value <= $limit}]
-        } else {
-            set met [expr {$value >= $limit}]
+        switch [dict get $row sense] {
+            max {
+                set met [expr {$value <= $limit}]
+            }
+            min {
+                set met [expr {$value >= $limit}]
+            }
+            range {
+                set met [expr {$value >= [lindex $limit 0] && $value <= [lindex $limit 1]}]
+            }
+            none {
+                return measured
+            }
         }
         return [expr {$met ? "met" : "miss"}]
     }
 
-    # Distance to the limit, negative past it, and its share of the limit in percent
+    # Distance to the limit, negative past it, and its share of the limit in
+    # percent. Within a range the distance is to the nearer end.
     proc margin {row value} {
         set limit [dict get $row limit]
-        set margin [expr {[dict get $row sense] eq "max" ? $limit - $value : $value - $limit}]
+        switch [dict get $row sense] {
+            max {
+                set margin [expr {$limit - $value}]
+            }
+            min {
+                set margin [expr {$value - $limit}]
+            }
+            range {
+                lassign $limit low high
+                set margin [expr {min($value - $low, $high - $value)}]
+                set limit [expr {$value - $low <= $high - $value ? $low : $high}]
+            }
+            none {
+                return {{} {}}
+            }
+        }
         set share [expr {$limit == 0 ? "" : 100.0 * $margin / abs($limit)}]
         return [list $margin $share]
     }
@@ -437,6 +581,12 @@ namespace eval datasheet {
 
     # The worst of values.csv must be the one the sign-off printed
     proc check_worst {row pairs table} {
+        return [check_worsts $row [list $pairs] $table]
+    }
+
+    # With the values of several netlists, the printed worst must be that of
+    # one of them. A row without a limit has no worst to hold it to.
+    proc check_worsts {row groups table} {
         set name [dict get $row name]
         set about [dict get $row about]
         if {![dict exists $table $about]} {
@@ -446,11 +596,16 @@ namespace eval datasheet {
         if {![clampsize::plain_number $printed]} {
             error "[shown table]: the worst of $name is '$printed', not a number"
         }
-        set value [lindex [worst [dict get $row sense] $pairs] 0]
-        if {abs($value - $printed) > 1e-4 * max(abs($value), abs($printed))} {
-            error "[shown values] gives $value as the worst of $name, [shown table] $printed"
+        if {[dict get $row sense] eq "none"} {
+            return [dict get $table $about Status]
         }
-        return [dict get $table $about Status]
+        set values [lmap pairs $groups {lindex [pick $row $pairs] 0}]
+        foreach value $values {
+            if {abs($value - $printed) <= 1e-4 * max(abs($value), abs($printed))} {
+                return [dict get $table $about Status]
+            }
+        }
+        error "[shown values] gives [join $values { or }] as the worst of $name, [shown table] $printed"
     }
 
     # The sign-off's report, which must have judged the layout and
@@ -1117,9 +1272,9 @@ namespace eval datasheet {
         error "the limits have no row $name"
     }
 
-    # All inputs
+    # All inputs of clamp_1v2
 
-    proc load {} {
+    proc clamp_load {} {
         variable root
         variable limits
         variable mc_figures
@@ -1270,6 +1425,7 @@ namespace eval datasheet {
 
     proc run_wave {wave} {
         variable root
+        variable block
         variable waves
         variable folder
         variable wr_setup
@@ -1277,7 +1433,7 @@ namespace eval datasheet {
             error "unknown waveform run '$wave', expected one of [dict keys $waves]"
         }
         set setup [dict get $waves $wave]
-        set data [load]
+        set data [clamp_load]
         set name [dict get $setup row]
         set row [dict get [judged_row $data $name] row]
         set corner [worst_corner $data $name]
@@ -1294,7 +1450,7 @@ namespace eval datasheet {
         file delete -force $run
         file mkdir $run
         set edits [dict merge [list {set num_threads=1} $wr_setup] [dict get $setup edits]]
-        set deck [derive_deck [file join $root benches clamp_1v2 [dict get $setup bench].spice] \
+        set deck [derive_deck [file join $root benches $block [dict get $setup bench].spice] \
             [file join $run deck.spice] $edits]
         set ::env(OMP_NUM_THREADS) 1
         clampsize::run_bench $deck [dict filter $conditions key process res cap temp] $parameters \
@@ -1332,6 +1488,7 @@ namespace eval datasheet {
     # prints no peaks fails all the same.
     proc run_speed {name} {
         variable root
+        variable block
         variable speeds
         variable speed_bench
         variable folder
@@ -1340,7 +1497,7 @@ namespace eval datasheet {
             error "unknown timed run '$name', expected one of [dict keys $speeds]"
         }
         set netlist [dict get $speeds $name netlist]
-        set data [load]
+        set data [clamp_load]
         set corner [dict get $speed_bench corner]
         if {![dict exists $data corners $corner]} {
             error "the limits have no corner $corner for the timed runs"
@@ -1357,7 +1514,7 @@ namespace eval datasheet {
         set parameters [dict create vdd [dict get $conditions vdd] hbm_kv [dict get $speed_bench hbm_kv]]
         set ::env(OMP_NUM_THREADS) 1
         clampsize::run_benches [list [dict create \
-            bench [file join $root benches clamp_1v2 [dict get $speed_bench bench].spice] \
+            bench [file join $root benches $block [dict get $speed_bench bench].spice] \
             corner [dict filter $conditions key process res cap temp] parameters $parameters \
             netlist [need $netlist] folder $run seconds $seconds]]
         set series [clampsize::bench_series $run {edge_uh vdd_peak_v ipeak_a}]
@@ -1433,12 +1590,25 @@ namespace eval datasheet {
     }
 
     proc limit_words {row} {
-        set words [dict get {max "at most" min "at least"} [dict get $row sense]]
-        return [string trim "$words [dict get $row limit] [dict get $row unit]"]
+        switch [dict get $row sense] {
+            none {
+                return "no limit"
+            }
+            range {
+                set words "at least [lindex [dict get $row limit] 0] and at most [lindex [dict get $row limit] 1]"
+            }
+            default {
+                set words "[dict get {max "at most" min "at least"} [dict get $row sense]] [dict get $row limit]"
+            }
+        }
+        return [string trim "$words [dict get $row unit]"]
     }
 
     proc margin_words {entry} {
         lassign [dict get $entry margin] margin share
+        if {$margin eq ""} {
+            return -
+        }
         set text [with_unit $margin [dict get $entry row unit]]
         if {$share ne ""} {
             append text " ([format [expr {abs($share) >= 1 ? "%.0f" : "%.2g"}] $share]%)"
@@ -1637,37 +1807,64 @@ namespace eval datasheet {
         return $words
     }
 
-    proc render {data commit waves} {
-        variable generator
-        variable cross_benches
+    # Values that several sections of clamp_1v2 use
+    proc clamp_common {data} {
         set dates [dict get $data dates]
-        set signoff [dict get $data signoff]
-        set corners [dict get $data corners]
         set engine [dict get $data engine]
-        set counts [dict get $engine counts]
-        set cell [dict get $counts cell]
-        set signed "`signoff run`, [dict get $dates signoff]"
+        return [dict create dates $dates signoff [dict get $data signoff] corners [dict get $data corners] \
+            engine $engine counts [dict get $engine counts] cell [dict get $engine counts cell] \
+            signed "`signoff run`, [dict get $dates signoff]"]
+    }
+
+    # The document: the block's sections in order, each a list of lines
+    proc render {data commit waves} {
+        variable sections
+        variable topology
+        set context [dict merge [${topology}_common $data] [dict create commit $commit waves $waves]]
+        set lines {}
+        foreach section $sections {
+            lappend lines {*}[section_$section $data $context]
+        }
+        return [join $lines \n]\n
+    }
+
+    proc section_opening {data context} {
+        variable generator
+        dict with context {}
         set vdds [lsort -unique [lmap {name corner} $corners {dict get $corner vdd}]]
         set stages [llength [dict get $counts inv_unit]]
         set lines {}
-
         lappend lines "Generated by `make datasheet` with $generator from commit $commit, from the `signoff run` of [dict get $dates signoff], the `make cross` run of [dict get $dates cross], the `make mc` run of [dict get $dates mc] and the `make compare-va` run of [dict get $data compare date]. Edit the generator, not this file." ""
         lappend lines "# $cell datasheet" ""
         lappend lines "$cell is an RC-triggered ESD supply clamp with a level restorer, placed between VDD and VSS of a [join $vdds { or }] V supply on SKY130A. It is made of the kit's own devices and needs no bias or enable." ""
         set chain [expr {$stages == 1 ? "The inverter" : "The chain of $stages inverters"}]
         lappend lines "A fast edge on VDD, such as an HBM discharge into the unpowered chip, finds the timer node low, because the timer capacitor holds it at VSS. $chain then drives the clamp gate high, and the wide nfet clamp carries the discharge from VDD to VSS. The timer node charges through the timer resistor, and once it passes the inverter's switching threshold the clamp turns off again. A power-up ramp is slow enough for the timer node to follow VDD, so the clamp stays off. In normal operation the clamp gate is low, and the restorer, a small pfet from VDD to the timer node gated by the clamp gate, holds the timer node at VDD against leakage across the capacitor." ""
         lappend lines "Besides its schematic and layout, the block has a Verilog-A view for faster runs at the typical corner, which the section Verilog-A view describes." ""
+        return $lines
+    }
 
+    proc section_devices {data context} {
+        dict with context {}
+        set lines {}
         lappend lines "## Devices" ""
         lappend lines "The sizes below are the engine's sizing (bin/clampsize), in whole leaf cells of layout/leaf, and the layout arrays the same leaves. LVS of the sign-off: [check_text $signoff lvs]. Nets are given as drain, gate, source and body, and the last column gives what set each size, as the engine's report states it." ""
         lappend lines {*}[table {part device nets size "leaf cells" "set by"} [dict get $data devices]] ""
+        return $lines
+    }
 
+    proc section_nets {data context} {
+        dict with context {}
+        set lines {}
         set inner [lmap row [dict get $data nets] {expr {[lindex $row 1] eq "port" ? [continue] : "v(xdut.[lindex $row 0])"}}]
         lappend lines "## Ports and nets" ""
         lappend lines "The inner nets are labelled in the layout, so a bench can probe them on the extracted netlist as [series $inner]." ""
         lappend lines {*}[table {net kind connects} [dict get $data nets]] ""
+        return $lines
+    }
 
-        # Sign-off
+    proc section_signoff {data context} {
+        dict with context {}
+        set lines {}
         lappend lines "## Sign-off" ""
         lappend lines "The figures of this section and the next come from the $signed, which judged the extracted layout and ended in SIGNOFF [dict get $signoff verdict]." ""
         set faults [dict get $signoff checks faults items]
@@ -1680,16 +1877,13 @@ namespace eval datasheet {
                 [fault_words $faults]]]
         lappend lines {*}[table {check status result} $checks] ""
         lappend lines "Every row is judged at the corners of the specification:" ""
-        set rows {}
-        dict for {name corner} $corners {
-            dict with corner {
-                set rescap [expr {$res eq $cap ? $res : "res $res, cap $cap"}]
-                lappend rows [list $name $process [string map {nom nominal} $rescap] "$temp C" "$vdd V"]
-            }
-        }
-        lappend lines {*}[table {corner process "res and cap" temperature VDD} $rows] ""
+        lappend lines {*}[table {corner process "res and cap" temperature VDD} [corner_rows $corners]] ""
+        return $lines
+    }
 
-        # Specification
+    proc section_specification {data context} {
+        dict with context {}
+        set lines {}
         lappend lines "## Specification" ""
         lappend lines "Every row must hold at every corner after extraction, and stretch rows gate nothing. The worst figure is the one furthest toward the limit over the row's corners, temperatures, HBM edges or samples, and the margin is its distance from the limit, with its share of the limit." ""
         set rows {}
@@ -1743,7 +1937,12 @@ namespace eval datasheet {
         }
         lappend lines {*}[table [concat row limit [dict keys $corners]] $rows] ""
         lappend lines "[join $notes { }] A dash marks a corner that the row leaves out." ""
+        return $lines
+    }
 
+    proc section_standby {data context} {
+        dict with context {}
+        set lines {}
         lappend lines "### Standby current over temperature" ""
         set standby [standby_rows $data]
         set temps {}
@@ -1767,9 +1966,13 @@ namespace eval datasheet {
         }
         lappend lines "The supply current of the latched block in uA, the worst over the corners of each process ($signed):" ""
         lappend lines {*}[table [concat process [lmap temp $temps {string cat $temp " C"}]] $rows] ""
-        lappend lines "!\[Standby current over temperature at each process corner\](clamp_1v2/standby.png)" ""
+        lappend lines "!\[Standby current over temperature at each process corner\]($cell/standby.png)" ""
+        return $lines
+    }
 
-        # On-time
+    proc section_on_time {data context} {
+        dict with context {}
+        set lines {}
         set plan [dict get $engine on_time]
         set on_entry [judged_row $data on_time]
         set plan_corner [dict get $plan corner]
@@ -1788,8 +1991,12 @@ namespace eval datasheet {
         set compare [dict get $data compare]
         set view_on_time [dict get $compare records step.on_time_us]
         lappend lines "The timer R of the Verilog-A view carries the model card's temperature coefficient (tc1 of [number [dict get $model tc1]] /C and tc2 of [number [dict get $model tc2]] /C2 from [number [dict get $model tnom]] C), so the view's on-time falls with temperature as the model card's R does. Every other part of the view is fitted at [lindex [split $clampsize::model_corner _] 0] and [lindex [split $clampsize::model_corner _] 1] C, so the view is still a typical corner. [expr {[clampsize::plain_number [dict get $view_on_time model]] ? "Its on-time of [dict get $view_on_time model] us at [dict get $compare_va::corner process] against the schematic's [dict get $view_on_time schematic] us (`make compare-va`, [dict get $compare date]) is no figure to plan with, and the" : "The"}] figure to plan with stays the engine's at $plan_corner (DR17 of the design review)." ""
+        return $lines
+    }
 
-        # HBM
+    proc section_hbm {data context} {
+        dict with context {}
+        set lines {}
         lappend lines "## HBM discharge" ""
         lappend lines "The hbm bench discharges the specification's HBM network into VDD of the unpowered block, with VSS grounded, once with each series inductance, which gives the slow and the fast edge of the standard's window. For the plot below, `make datasheet` ran it again at the corner of each row's highest sign-off peak, on the signed-off extracted netlist with the same models, one single-threaded ngspice run for each level." ""
         set predicted [dict get $engine predicted]
@@ -1815,23 +2022,31 @@ namespace eval datasheet {
         }
         lappend lines {*}[table {row level corner edge "peak VDD" "peak current" "closed form, into a short"} $rows] ""
         lappend lines "The closed-form current is the engine's, for the network discharged into a short. [join $remarks { }]" ""
-        lappend lines "!\[HBM discharge at the worst corner: VDD and current, both levels and both edges\](clamp_1v2/hbm.png)" ""
+        lappend lines "!\[HBM discharge at the worst corner: VDD and current, both levels and both edges\]($cell/hbm.png)" ""
+        return $lines
+    }
 
-        # Step and ramp
+    proc section_step_ramp {data context} {
+        dict with context {}
+        set lines {}
         set step_entry [judged_row $data on_time]
         set step_corner [wave_figure $waves step corner]
         set ramp_entry [judged_row $data ramp_clamp_current]
         set ramp_corner [wave_figure $waves ramp corner]
         lappend lines "## Supply step and power-up ramp" ""
         lappend lines "The step bench raises VDD with a fast edge from a stiff source, and the on-time is the time the clamp gate spends above half the supply. `make datasheet` ran it at $step_corner, the corner of the shortest on-time in the sign-off, and measured [with_unit [wave_figure $waves step on_time_us] us] (sign-off: [with_unit [lindex [dict get $step_entry corners $step_corner] 0] [dict get $step_entry row unit]])." ""
-        lappend lines "!\[Supply step at $step_corner with the on-time marked\](clamp_1v2/step.png)" ""
+        lappend lines "!\[Supply step at $step_corner with the on-time marked\]($cell/step.png)" ""
         lappend lines "The ramp bench raises VDD as slowly as a power-up and takes the whole supply current, which bounds the clamp current from above. At $ramp_corner, the corner of the highest peak in the sign-off, the run of `make datasheet` peaked at [with_unit [wave_figure $waves ramp clamp_peak_ma] mA] (sign-off: [with_unit [lindex [dict get $ramp_entry corners $ramp_corner] 0] [dict get $ramp_entry row unit]], [limit_words [dict get $ramp_entry row]])." ""
-        lappend lines "!\[Power-up ramp at $ramp_corner: supply current\](clamp_1v2/ramp.png)" ""
+        lappend lines "!\[Power-up ramp at $ramp_corner: supply current\]($cell/ramp.png)" ""
+        return $lines
+    }
 
-        # Mismatch
+    proc section_mismatch {data context} {
+        dict with context {}
+        set lines {}
         variable mc_figures
         set rows {}
-        set places {}
+        set places [mismatch_places $data]
         foreach entry [dict get $data judged] {
             if {[dict get $entry kind] ne "mismatch"} continue
             set row [dict get $entry row]
@@ -1841,9 +2056,6 @@ namespace eval datasheet {
                 set stats [dict create [dict get $row statistic] [dict get $entry value]]
             }
             lappend rows [mismatch_line [dict get $row figure] $signed $row $stats]
-            foreach corner [toml_words [dict get $row corners]] {
-                lappend places "$corner ([dict get $corners $corner temp] C)"
-            }
         }
         dict for {name setup} $mc_figures {
             set row [dict get [judged_row $data [dict get $setup row]] row]
@@ -1853,12 +2065,45 @@ namespace eval datasheet {
         lappend lines "## Mismatch" ""
         lappend lines "Device mismatch runs at [series [lsort -unique $places]] only, on the extracted block. The sign-off draws its own samples, and `make mc` draws its samples with fixed seeds on its own extraction of the layout." ""
         lappend lines {*}[table {figure run samples mean sigma "least (sample)" "greatest (sample)" "row" met} $rows] ""
-        lappend lines "!\[On-time over the mismatch samples of make mc\](clamp_1v2/on_time_mismatch.png)" ""
-        lappend lines "!\[Switching threshold over the mismatch samples of make mc\](clamp_1v2/trip_mismatch.png)" ""
+        lappend lines "!\[On-time over the mismatch samples of make mc\]($cell/on_time_mismatch.png)" ""
+        lappend lines "!\[Switching threshold over the mismatch samples of make mc\]($cell/trip_mismatch.png)" ""
+        return $lines
+    }
 
-        # make cross
+    # Corners of the mismatch rows, with their temperatures
+    proc mismatch_places {data} {
+        set places {}
+        foreach entry [dict get $data judged] {
+            if {[dict get $entry kind] ne "mismatch"} continue
+            foreach corner [toml_words [dict get $entry row corners]] {
+                lappend places "$corner ([dict get $data corners $corner temp] C)"
+            }
+        }
+        return $places
+    }
+
+    # Processes, res and temperatures of the make cross runs, in the order first met
+    proc cross_axes {cross} {
+        set processes {}
+        set resistances {}
+        set temps {}
+        dict for {bench summary} $cross {
+            foreach name [dict get $summary corners] {
+                lassign [split $name _] process res temp
+                foreach {list value} [list processes $process resistances $res temps [string map {m -} $temp]] {
+                    if {$value ni [set $list]} {
+                        lappend $list $value
+                    }
+                }
+            }
+        }
+        return [list $processes $resistances $temps]
+    }
+
+    proc section_cross {data context} {
+        dict with context {}
+        set lines {}
         set cross [dict get $data cross]
-        set cross_corners {}
         set rows {}
         set total 0
         set bad 0
@@ -1885,33 +2130,38 @@ namespace eval datasheet {
                 lappend signed_processes [dict get $corner process]
             }
         }
-        set cross_processes {}
-        set cross_res {}
-        set cross_temps {}
-        dict for {bench summary} $cross {
-            foreach name [dict get $summary corners] {
-                lassign [split $name _] process res temp
-                foreach {list value} [list cross_processes $process cross_res $res cross_temps [string map {m -} $temp]] {
-                    if {$value ni [set $list]} {
-                        lappend $list $value
-                    }
-                }
-            }
-        }
+        lassign [cross_axes $cross] cross_processes cross_res cross_temps
         lappend lines "## Other corners" ""
         lappend lines "The sign-off runs [series $signed_processes]. `make cross` ([dict get $dates cross]) ran the [series [lsort -unique [lmap bench [dict keys $cross] {lindex [split $bench _] 0}]]] benches on the extracted block at [series $cross_processes] with res and cap both [join $cross_res { or }], at [series $cross_temps] C, where the first inverter's threshold is highest and the restorer is hardest to engage. A cross corner is named process_res_temperature, so fs_high_m40 is fs with res and cap high at -40 C. The leak bench ran once more with twice the specification's leak, and is judged against the same row." ""
         lappend lines {*}[table {bench figure row limit runs worst corner verdict} $rows] ""
         lappend lines "[expr {$bad ? "$bad of $total runs missed or failed." : "Every one of the $total runs meets its row."}] The figures of every run are in the document \"$cell at sf and fs\"." ""
+        return $lines
+    }
 
-        # Area
+    proc section_area {data context} {
+        dict with context {}
+        set lines {}
         set area [judged_row $data area]
         set layout [dict get $engine layout]
         lappend lines "## Area" ""
         lappend lines "The tiled block measures [dict get $layout box] (the engine's report, section Layout), and the sign-off takes [with_unit [dict get $area value] [dict get $area row unit]] from its bounding box, [limit_words [dict get $area row]] ($signed). The leaf cells alone take [with_unit [dict get $engine leaf_area] um2], and the rest holds the wiring, the trunks and the guard ring." ""
+        return $lines
+    }
 
+    proc section_view {data context} {
+        dict with context {}
+        set lines {}
         lappend lines {*}[view_lines $data $waves]
+        return $lines
+    }
 
-        # Not run
+    proc section_not_run {data context} {
+        dict with context {}
+        set cross [dict get $data cross]
+        set plan_corner [dict get $engine on_time corner]
+        set cross_processes [lindex [cross_axes $cross] 0]
+        set places [mismatch_places $data]
+        set lines {}
         set signed_benches [lsort -unique [lmap row [dict get $data rows] {lindex [split [dict get $row figure] .] 0}]]
         set crossed [lsort -unique [lmap bench [dict keys $cross] {lindex [split $bench _] 0}]]
         set uncrossed [lmap bench $signed_benches {expr {$bench in $crossed || $bench eq $cell ? [continue] : $bench}}]
@@ -1938,7 +2188,7 @@ namespace eval datasheet {
         lappend lines "- The engine's figures (its on-time, predicted peaks and currents) come from its own runs on the schematic with its bus model, not from the extracted block."
         lappend lines "- Each waveform plot shows one corner."
         lappend lines "- Nothing here was measured on silicon."
-        return [join $lines \n]\n
+        return $lines
     }
 
     # Commit of the tree, with +changes when anything but the datasheet differs from it
@@ -1955,18 +2205,1150 @@ namespace eval datasheet {
         return [expr {$changes eq "" ? $commit : "$commit+changes"}]
     }
 
-    # Commands
+    # stack_clamp_3v3
 
-    proc command_check {} {
+    # The layout that the sign-off configuration names, "" for none
+    proc config_layout {} {
+        variable root
+        variable config
+        variable block
+        set path [file join $root $config]
+        if {![file readable $path]} {
+            error "$config: cannot read the sign-off configuration"
+        }
+        set inside 0
+        set found {}
+        foreach line [split [read_text $path] \n] {
+            set line [string trim $line]
+            if {[regexp {^\[+([^\]]+)\]+$} $line -> name]} {
+                set inside [expr {$name eq "library"}]
+                continue
+            }
+            if {$inside && [regexp {^layout\s*=\s*(.*?)\s*(#.*)?$} $line -> value]} {
+                if {![regexp {^"([^"]*)"$} $value -> value]} {
+                    error "$config: cannot read the layout '$value'"
+                }
+                lappend found $value
+            }
+        }
+        if {[llength $found] != 1} {
+            error "$config: expected one layout in \[library\], found [llength $found]"
+        }
+        return [string map [list "{cell}" $block] [lindex $found 0]]
+    }
+
+    # The netlist that the sign-off simulated: the extracted one once a
+    # layout is named, the engine's schematic before
+    proc signed_netlist {layout} {
+        return [expr {$layout eq "" ? "schematic" : "extracted"}]
+    }
+
+    # The sign-off's report. Every file it records must be unchanged, and it
+    # must record the schematic, and the layout once one is named.
+    proc read_stack_signoff {layout} {
+        variable root
+        variable base
+        variable makers
+        set shown [shown signoff]
+        set text [read_text [need signoff]]
+        if {[catch {json::json2dict $text} report]} {
+            error "$shown: not JSON ($report)"
+        }
+        foreach key {verdict checks inputs} {
+            if {[catch {dict exists $report $key} found] || !$found} {
+                error "$shown: no $key"
+            }
+        }
+        foreach check {drc lvs pex spec faults} {
+            if {![dict exists $report checks $check status]} {
+                error "$shown: no $check check with its status"
+            }
+        }
+        foreach check {spec faults} {
+            if {![dict exists $report checks $check items]} {
+                error "$shown: no $check check with its items"
+            }
+        }
+        set needed [list [shown schematic]]
+        if {$layout ne ""} {
+            lappend needed [shown layout]
+        }
+        foreach key $needed {
+            if {![dict exists $report inputs $key]} {
+                error "$shown does not record $key among its inputs"
+            }
+        }
+        set date [run_date signoff]
+        dict for {key sha} [dict get $report inputs] {
+            set path [file join [expr {[string match build/* $key] ? $base : $root}] $key]
+            if {![file isfile $path]} {
+                error "$key, which the sign-off run of $date read, is missing"
+            }
+            if {[sha2::sha256 -hex -file $path] ne $sha} {
+                error "$key has changed since the sign-off run of $date; run [dict get $makers signoff] again"
+            }
+        }
+        return $report
+    }
+
+    # Words of a check: its items, or its notes when it has none
+    proc check_words {report check} {
+        set items [dict get $report checks $check items]
+        if {[llength $items]} {
+            return [join [lmap item $items {dict get $item text}] "; "]
+        }
+        if {[dict exists $report checks $check notes]} {
+            return [join [dict get $report checks $check notes] "; "]
+        }
+        return ""
+    }
+
+    # Values of a row by netlist: netlist -> {where value} pairs, in file order
+    proc row_groups {values row} {
+        set name [dict get $row name]
+        set groups {}
+        foreach record $values {
+            if {[dict get $record row] ne $name} continue
+            if {[dict get $record unit] ne [dict get $row unit]} {
+                error "[shown values]: $name is in '[dict get $record unit]', its row in '[dict get $row unit]'"
+            }
+            dict lappend groups [dict get $record netlist] [list [dict get $record where] [dict get $record value]]
+        }
+        if {![dict size $groups]} {
+            error "[shown values] has no value of $name"
+        }
+        return $groups
+    }
+
+    # Engine of the stack
+
+    # The width study of the engine's build: its clamping drop, total width
+    # and leaves, and the stack current at each share and corner
+    proc read_width_study {predicted counts} {
+        foreach key {sweep_vdd_v sweep_shares width_optimum width_optimum_rail} {
+            if {![dict exists $predicted $key]} {
+                error "[shown predicted] has no $key"
+            }
+        }
+        if {[dict get $predicted sweep_shares] ne [clampsize::width_shares]} {
+            error "[shown predicted] has the shares [dict get $predicted sweep_shares], not [clampsize::width_shares]"
+        }
+        set each [expr {[dict get $counts stack_finger] * [clampsize::leaf_width stack_finger clamp]}]
+        return [dict create vdd_v [dict get $predicted sweep_vdd_v] each_um $each total_um [expr {2.0 * $each}] \
+            leaves [dict get $counts stack_finger] l [dict get $counts stack_l] \
+            clamping [dict get $predicted width_optimum] rail [dict get $predicted width_optimum_rail]]
+    }
+
+    proc read_stack_engine {corners} {
+        set sections [markdown_tables [read_text [need report]]]
+        set counts [dict_input counts clampsize::read_counts]
+        set predicted [dict_input predicted clampsize::read_dict_file]
+        foreach key {nbias_ratio peak_worst} {
+            if {![dict exists $predicted $key]} {
+                error "[shown predicted] has no $key"
+            }
+        }
+        set engine [dict create sizing [dict_input sizing clampsize::read_dict_file] counts $counts \
+            predicted $predicted width [read_width_study $predicted $counts]]
+        foreach part {{clamp length} {clamp, each of the two devices} {timer resistor} {timer capacitor}
+                {upper chain, VDD to nbias} {lower predriver, mid to VSS} {bias divider} {tie, mid to nbias}
+                {nbias capacitor}} {
+            dict set engine set_by $part [cell [report_row $sections "" $part] 2 "set by"]
+        }
+        set row [report_row $sections "" "Nbias over VDD, the divider's ratio of segments"]
+        dict set engine divider_words [cell $row 3 place]
+        foreach corner [dict keys $corners] {
+            if {![dict exists $engine width clamping $corner]} {
+                error "[shown predicted] has no width study at $corner"
+            }
+        }
+        return $engine
+    }
+
+    # Devices of the stack
+
+    # A string of resistor segments PREFIX1 to PREFIXcount, each the next's
+    # first net: {model from to body length segment}
+    proc resistor_string {devices prefix count} {
+        set length 0.0
+        for {set index 1} {$index <= $count} {incr index} {
+            set device [instance $devices $prefix$index {l}]
+            if {$index > 1 && [lindex [dict get $device nets] 0] ne $previous} {
+                error "[shown schematic]: $prefix$index does not continue the string from $previous"
+            }
+            set previous [lindex [dict get $device nets] 1]
+            set length [expr {$length + [dict get $device l]}]
+            if {$index == 1} {
+                set from [lindex [dict get $device nets] 0]
+                set segment [dict get $device l]
+            }
+        }
+        if {[dict exists $devices $prefix[expr {$count + 1}]]} {
+            error "[shown schematic] has more than $count segments $prefix"
+        }
+        return [list [dict get $device model] $from $previous [lindex [dict get $device nets] 2] $length $segment]
+    }
+
+    # "175 um x 0.25 um (35 x 5.0 um)" of a MOS device, and its total width
+    proc mos_size {device} {
+        dict with device {
+            if {[dict exists $device m]} {
+                set total [expr {$w * $m}]
+                return [list "[number $total] um x $l um ($m x $w um)" $total]
+            }
+            return [list "$w um x $l um" $w]
+        }
+    }
+
+    # Rows {part model nets size leaves set_by} of every device of the
+    # schematic, and the part of each MOS device: {rows parts}
+    proc stack_device_rows {engine devices} {
+        set sizing [dict get $engine sizing]
+        set counts [dict get $engine counts]
+        set set_by [dict get $engine set_by]
+        set groups {}
+        set parts {}
+        set used {}
+
+        foreach name {XMtop XMbottom} part {{clamp, top} {clamp, bottom}} {
+            set device [instance $devices $name {w l m}]
+            lassign [mos_size $device] size total
+            same $total [dict get $sizing clamp w] "the width of the $part device"
+            dict lappend groups clamp [list $part [dict get $device model] [join [dict get $device nets] ", "] $size \
+                "[dict get $counts stack_finger] stack_finger" \
+                [expr {$name eq "XMtop" ? [dict get $set_by {clamp, each of the two devices}] : "as above"}]]
+            dict set parts $name $part
+            lappend used $name
+        }
+
+        foreach {group part prefix key sizing_key words} {
+            timer {timer resistor} XR res_segment resistor {timer resistor}
+            bias {bias divider, upper half} XRbu divider_upper {divider upper} {bias divider}
+            bias {bias divider, lower half} XRbl divider_lower {divider lower} {}
+            bias {tie, mid to Nbias} XRtie tie_segment tie {tie, mid to nbias}
+        } {
+            set count [dict get $counts $key]
+            lassign [resistor_string $devices $prefix $count] model from to body length segment
+            same $length [dict get $sizing {*}$sizing_key l] "the length of the $part"
+            dict lappend groups $group [list $part $model "$from to $to, body $body" \
+                "[number $length] um x [dict get $sizing {*}$sizing_key w] um ($count x $segment um)" \
+                "$count res_segment" [expr {$words eq "" ? "as above" : [dict get $set_by $words]}]]
+            for {set index 1} {$index <= $count} {incr index} {
+                lappend used $prefix$index
+            }
+        }
+
+        foreach {group name part key sizing_key leaf words} {
+            timer XMcap {timer capacitor} pcap_unit capacitor pcap_unit {timer capacitor}
+            bias XMnbias {Nbias capacitor} cap_unit nbias_capacitor cap_unit {nbias capacitor}
+        } {
+            set device [instance $devices $name {w l m}]
+            dict with device {
+                set area [expr {$w * $l * $m}]
+            }
+            same $area [dict get $sizing $sizing_key area] "the area of the $part"
+            dict lappend groups $group [list $part [dict get $device model] [join [dict get $device nets] ", "] \
+                "[number $area] um2 ($m x $w um x $l um)" "[dict get $counts $key] $leaf" [dict get $set_by $words]]
+            dict set parts $name $part
+            lappend used $name
+        }
+
+        foreach {chain prefix first_leaf first_key leaf key words} {
+            upper u upper_first upper_first upper_inv upper_inv {upper chain, VDD to nbias}
+            lower l lower_first lower_first lower_inv lower_inv {lower predriver, mid to VSS}
+        } {
+            set stages [dict get $sizing $chain]
+            set units [concat [list [dict get $counts $first_key]] [dict get $counts $key]]
+            if {[llength $units] != [llength $stages]} {
+                error "[shown counts] gives [llength $units] stages of the $chain chain, [shown sizing] [llength $stages]"
+            }
+            set index 0
+            foreach stage $stages unit $units {
+                incr index
+                foreach type {pfet nfet} letter {p n} {
+                    set name XM$letter$prefix$index
+                    set device [instance $devices $name {w l}]
+                    lassign [mos_size $device] size total
+                    set part "[expr {$chain eq "upper" ? "upper chain" : "lower predriver"}], stage $index, $type"
+                    same $total [dict get $stage $type w] "the width of the $part"
+                    set leaves [expr {$type eq "nfet" ? "the same units" : "$unit [expr {$index == 1 ? $first_leaf : $leaf}]"}]
+                    dict lappend groups chains [list $part [dict get $device model] [join [dict get $device nets] ", "] $size $leaves \
+                        [expr {$index == 1 && $type eq "pfet" ? [dict get $set_by $words] : "as above"}]]
+                    dict set parts $name $part
+                    lappend used $name
+                }
+            }
+            if {[dict exists $devices XMp$prefix[expr {$index + 1}]] || [dict exists $devices XMn$prefix[expr {$index + 1}]]} {
+                error "[shown schematic] has more stages of the $chain chain than [shown sizing]"
+            }
+        }
+
+        foreach name [dict keys $devices] {
+            if {$name ni $used} {
+                error "[shown schematic]: $name belongs to no part of the datasheet's device table"
+            }
+        }
+        set rows {}
+        foreach group {clamp timer chains bias} {
+            lappend rows {*}[dict get $groups $group]
+        }
+        return [list $rows $parts]
+    }
+
+    # MOS devices of the schematic in file order: {instance nets written}
+    # with the ports renamed vdd and vss and every net in lower case, and
+    # the nets as the schematic writes them
+    proc mos_devices {devices} {
+        set text [read_text [need schematic]]
+        if {![regexp -line {^\.subckt\s+\S+\s+(\S+)\s+(\S+)\s*$} $text -> supply ground]} {
+            error "[shown schematic]: no .subckt line with two ports"
+        }
+        set rename [dict create [string tolower $supply] vdd [string tolower $ground] vss]
+        set found {}
+        dict for {name device} $devices {
+            if {![regexp {^sky130_fd_pr__[np]fet_} [dict get $device model]]} continue
+            if {[llength [dict get $device nets]] != 4} {
+                error "[shown schematic]: $name has [llength [dict get $device nets]] nets, a MOS device has 4"
+            }
+            set nets [lmap net [dict get $device nets] {
+                set net [string tolower $net]
+                expr {[dict exists $rename $net] ? [dict get $rename $net] : $net}
+            }]
+            lappend found [list $name $nets [dict get $device nets]]
+        }
+        return $found
+    }
+
+    # Ports and inner nets of the schematic, or of the extracted netlist once
+    # there is a layout, where every inner net must be labelled
+    proc stack_net_rows {layout devices} {
+        variable nets
+        variable generator
+        if {$layout ne ""} {
+            set rows [net_rows]
+            dict for {net description} $nets {
+                if {[lsearch -exact -index 0 $rows $net] < 0} {
+                    error "[shown extracted] has no [expr {[lindex $description 0] eq "port" ? "port" : "label of the net"}] $net"
+                }
+            }
+            return $rows
+        }
+        set text [read_text [need schematic]]
+        if {![regexp -line {^\.subckt\s+\S+\s+(.*?)\s*$} $text -> ports]} {
+            error "[shown schematic]: no .subckt line"
+        }
+        set used {}
+        dict for {name device} $devices {
+            lappend used {*}[dict get $device nets]
+        }
+        foreach port $ports {
+            if {![dict exists $nets $port] || [lindex [dict get $nets $port] 0] ne "port"} {
+                error "[shown schematic]: port $port has no description as a port in $generator"
+            }
+        }
+        set rows {}
+        dict for {net description} $nets {
+            lassign $description kind words
+            if {$net in $ports} {
+                lappend rows [list $net port $words]
+            } elseif {$kind eq "port"} {
+                error "[shown schematic]: $net is no port"
+            } elseif {$net ni $used} {
+                error "[shown schematic] has no net $net"
+            } else {
+                lappend rows [list $net "inner net" $words]
+            }
+        }
+        return $rows
+    }
+
+    # Nets whose voltage the bias bench reads, in its order: the ports as
+    # vdd and vss, the others from the block's nets of the same name
+    proc bench_nets {bench} {
+        if {![file readable $bench]} {
+            error "cannot read $bench"
+        }
+        set found {}
+        foreach line [split [read_text $bench] \n] {
+            set line [string trim $line]
+            if {$line eq {let v_vdd = v(vdd)}} {
+                lappend found vdd
+            } elseif {$line eq {let v_vss = 0}} {
+                lappend found vss
+            } elseif {[regexp {^let v_(\w+) = v\(xdut\.(\w+)\)$} $line -> name net]} {
+                if {$name ne $net} {
+                    error "$bench: v_$name is read from $net"
+                }
+                lappend found $net
+            }
+        }
+        if {"vdd" ni $found || "vss" ni $found} {
+            error "$bench reads no voltage of vdd and vss"
+        }
+        return $found
+    }
+
+    # The sweep file of each corner of the sign-off run, analysed again, and
+    # the figures that the bench printed from it, which must agree
+    proc read_sweeps {corners} {
+        variable makers
+        set found {}
+        foreach corner $corners {
+            set here [file join [shown sweeps] $corner]
+            foreach file {sweep.tsv command.log} {
+                if {![file isfile [file join [path sweeps] $corner $file]]} {
+                    error "no [file join $here $file]; run [dict get $makers sweeps] first"
+                }
+            }
+            set points [clampsize::read_sweep [file join [path sweeps] $corner sweep.tsv]]
+            set peak [clampsize::sweep_peak $points]
+            set printed [clampsize::printed_figures [read_text [file join [path sweeps] $corner command.log]]]
+            foreach {name value} [list peak_ratio [dict get $peak share] \
+                    drop_low_pct [format %.3f [dict get $peak drop_low_pct]] \
+                    drop_high_pct [format %.3f [dict get $peak drop_high_pct]]] {
+                if {![dict exists $printed $name] || [dict get $printed $name] ne $value} {
+                    error "[file join $here command.log]: $name does not agree with the sweep file beside it ($value)"
+                }
+            }
+            foreach name {sweep_vdd_v total_um} {
+                if {![dict exists $printed $name] || ![clampsize::plain_number [dict get $printed $name]]} {
+                    error "[file join $here command.log]: no $name"
+                }
+            }
+            dict set found $corner [dict merge $peak [dict create points $points \
+                vdd_v [dict get $printed sweep_vdd_v] total_um [dict get $printed total_um]]]
+        }
+        return $found
+    }
+
+    # make cross of the stack: its records, and the netlist it ran on, which
+    # must be the one the sign-off simulated
+    proc read_stack_cross {rows netlist} {
+        variable makers
+        set shown [shown cross]
+        set lines [split [string trim [read_text [need cross]]] \n]
+        set header [join {bench corner figure value limit verdict} \t]
+        if {[lindex $lines 0] ne $header} {
+            error "$shown: expected the header '[string map {\t " "} $header]', found '[string range [lindex $lines 0] 0 80]'"
+        }
+        set records {}
+        set number 1
+        foreach line [lrange $lines 1 end] {
+            incr number
+            set fields [split $line \t]
+            lassign $fields check corner figure value limit verdict
+            if {[llength $fields] != 6 || $verdict ni {pass miss failed} || [llength [split $corner _]] != 4
+                    || ($verdict ne "failed" && ![clampsize::plain_number $value])} {
+                error "$shown line $number: garbled line '[string range $line 0 80]'"
+            }
+            set row [row_named $rows $check]
+            if {$limit ne [limit_words $row]} {
+                error "$shown: $check at $corner is judged '$limit', the row $check says '[limit_words $row]'"
+            }
+            lappend records [dict create check $check corner $corner figure $figure value $value limit $limit verdict $verdict]
+        }
+        if {![llength $records]} {
+            error "$shown holds no run"
+        }
+
+        set record {}
+        foreach line [split [string trim [read_text [need cross_netlist]]] \n] {
+            set fields [split $line \t]
+            if {[llength $fields] != 2} {
+                error "[shown cross_netlist]: garbled line '$line'"
+            }
+            dict set record {*}$fields
+        }
+        foreach key {source sha1} {
+            if {![dict exists $record $key]} {
+                error "[shown cross_netlist]: no $key"
+            }
+        }
+        set sha [sha1::sha1 -hex -file $netlist]
+        if {[dict get $record sha1] ne $sha} {
+            error "[shown cross] ran on [dict get $record source] (sha1 [dict get $record sha1]), not on the netlist of the sign-off (sha1 $sha); run [dict get $makers cross] again"
+        }
+        return [dict create records $records source [dict get $record source] sha1 $sha date [run_date cross]]
+    }
+
+    # Per check of make cross: row, runs, verdicts, worst and the corners' parts
+    proc stack_cross_summary {cross rows} {
+        set summary {}
+        foreach record [dict get $cross records] {
+            set check [dict get $record check]
+            if {![dict exists $summary $check]} {
+                dict set summary $check [dict create row [row_named $rows $check] figure [dict get $record figure] \
+                    verdicts {pass 0 miss 0 failed 0} pairs {}]
+            }
+            dict with summary $check {
+                dict incr verdicts [dict get $record verdict]
+                if {[dict get $record verdict] ne "failed"} {
+                    lappend pairs [list [dict get $record corner] [dict get $record value]]
+                }
+            }
+        }
+        dict for {check entry} $summary {
+            set pick {}
+            if {[llength [dict get $entry pairs]]} {
+                set pick [pick [dict get $entry row] [dict get $entry pairs]]
+            }
+            dict set summary $check worst $pick
+        }
+        return $summary
+    }
+
+    # Judged entries of the stack, one a row and netlist
+    proc judge_rows {rows values table corners} {
+        set judged {}
+        foreach row $rows {
+            set groups [row_groups $values $row]
+            set status [check_worsts $row [dict values $groups] $table]
+            dict for {netlist pairs} $groups {
+                lassign [pick $row $pairs] value where
+                set kept [lmap record $values {
+                    expr {[dict get $record netlist] eq $netlist ? $record : [continue]}
+                }]
+                lappend judged [dict create row $row netlist $netlist pairs $pairs value $value where $where \
+                    status $status verdict [verdict $row $value] margin [margin $row $value] \
+                    corners [corner_worsts $kept $row $corners]]
+            }
+        }
+        return $judged
+    }
+
+    # All inputs of stack_clamp_3v3
+    proc stack_load {} {
+        variable root
+        variable generator
+        variable limits
+        variable config
+        variable block
+        set layout [config_layout]
+        if {$layout ne ""} {
+            if {$layout ne [shown layout]} {
+                error "$config names the layout $layout, the datasheet reads [shown layout]"
+            }
+            need layout
+            need extracted
+        }
+        set limits_path [file join $root $limits]
+        set corners [read_corners $limits_path]
+        set rows [concat [read_rows $limits_path] [read_rows [file join $root $config]]]
+        set signoff [read_stack_signoff $layout]
+        set values [read_values]
+        set table [read_signoff_table]
+        set judged [judge_rows $rows $values $table $corners]
+
+        set netlist_name [signed_netlist $layout]
+        set netlist [need $netlist_name]
+        set engine [read_stack_engine $corners]
+        set schematic [read_schematic]
+        lassign [stack_device_rows $engine $schematic] devices parts
+        set mos [mos_devices $schematic]
+        set nets [stack_net_rows $layout $schematic]
+        set bench [file join $root benches $block bias.spice]
+        set read [bench_nets $bench]
+        foreach net $read {
+            if {$net ni {vdd vss} && [lsearch -exact -index 0 $nets $net] < 0} {
+                error "the bias bench reads $net, which has no description in $generator"
+            }
+        }
+        foreach device $mos {
+            foreach net [lindex $device 1] {
+                if {$net ni $read} {
+                    error "[lindex $device 0] of [shown schematic] is on $net, whose voltage the bias bench does not read"
+                }
+            }
+        }
+
+        set sweeps [read_sweeps [dict keys $corners]]
+        set width [dict get $engine width]
+        dict for {corner sweep} $sweeps {
+            foreach name {vdd_v total_um} {
+                if {abs([dict get $sweep $name] - [dict get $width $name]) > 1e-6 * [dict get $width $name]} {
+                    error "the sweep at $corner ran at $name [dict get $sweep $name], the engine's is [dict get $width $name]"
+                }
+            }
+        }
+
+        set cross [read_stack_cross $rows $netlist]
+        set area {}
+        if {$layout ne ""} {
+            set row [report_row [markdown_tables [read_text [need report]]] Layout "cell area,*"]
+            set area [dict create box [string range [lindex $row 0] [string length "cell area, "] end] \
+                area [quantity [cell $row 1 "tiled area"] um2 "the tiled cell area"]]
+        }
+        return [dict create corners $corners rows $rows judged $judged signoff $signoff layout $layout \
+            netlist_name $netlist_name netlist $netlist engine $engine devices $devices parts $parts mos $mos \
+            nets $nets bench_nets $read sweeps $sweeps cross $cross \
+            cross_summary [stack_cross_summary $cross $rows] area $area \
+            dates [dict create signoff [run_date signoff] engine [run_date report] cross [dict get $cross date]]]
+    }
+
+    # Bias runs
+
+    proc bias_corner {name corners} {
+        if {![regexp {^bias_(.+)$} $name -> corner] || ![dict exists $corners $corner]} {
+            error "unknown run '$name', expected one of [join [lmap corner [dict keys $corners] {string cat bias_ $corner}] {, }]"
+        }
+        return $corner
+    }
+
+    # Edits of the bias bench that print the voltage of each net it reads
+    # before its control block ends, and keep it single-threaded
+    proc bias_edits {nets} {
+        set echoes [lmap net $nets {format {echo "v_%s = $&v_%s"} $net $net}]
+        return [list {set num_threads=1} {{set num_threads=1}} .endc [concat $echoes .endc]]
+    }
+
+    # The bias bench at one corner of the sign-off, on its netlist, with the
+    # voltage of every net it reads printed besides its own figures
+    proc run_bias {name} {
+        variable root
+        variable block
         variable folder
-        set data [load]
+        set data [stack_load]
+        set corner [bias_corner $name [dict get $data corners]]
+        set conditions [dict get $data corners $corner]
+        set bench [file join $root benches $block bias.spice]
+
+        set run [file join $folder run $name]
+        file delete -force $run
+        file mkdir $run
+        set deck [derive_deck $bench [file join $run deck.spice] [bias_edits [dict get $data bench_nets]]]
+        # The sign-off's runs start ngspice with the kit's initialization, which
+        # selects the hsa compatibility mode; without it the op at 125 C moves
+        # by about a millivolt, so the runs here take it as well.
+        set spinit [file join [clampsize::pdk_root] sky130A libs.tech ngspice spinit]
+        if {![file readable $spinit]} {
+            error "cannot read the kit's ngspice initialization $spinit"
+        }
+        file copy $spinit [file join $run .spiceinit]
+        set ::env(OMP_NUM_THREADS) 1
+        clampsize::run_bench $deck [dict filter $conditions key process res cap temp] \
+            [dict create vdd [dict get $conditions vdd]] [dict get $data netlist] $run {}
+        if {![regexp -line {^Note: Compatibility modes selected: hs a} [read_text [file join $run run.log]]]} {
+            error "$run: ngspice did not take the kit's compatibility mode hsa"
+        }
+        set figures [concat {nbias_ratio mid_ratio oxide_max_v vds_max_v body_max_v} \
+            [lmap net [dict get $data bench_nets] {string cat v_ $net}]]
+        set printed [clampsize::bench_series $run $figures]
+
+        set lines [list "run\t$name" "corner\t$corner" "netlist\t[shown [dict get $data netlist_name]]" \
+            "sha1\t[sha1::sha1 -hex -file [dict get $data netlist]]" "commit\t[source_state]" \
+            "date\t[clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]" "vdd\t[dict get $conditions vdd]"]
+        dict for {key values} $printed {
+            if {[llength $values] != 1} {
+                error "$run: ngspice printed [llength $values] values of $key, expected 1"
+            }
+            lappend lines "$key\t$values"
+        }
+        write_text [file join $run figures.tsv] [join $lines \n]\n
+        return "$name: nbias_ratio = [dict get $printed nbias_ratio], oxide_max_v = [dict get $printed oxide_max_v]"
+    }
+
+    # Gate oxide and drain-source voltage of each MOS device from the node
+    # voltages: {instance oxide vds}
+    proc device_bias {mos voltages} {
+        set found {}
+        foreach device $mos {
+            lassign $device name nets
+            set volts {}
+            foreach net $nets {
+                if {![dict exists $voltages $net]} {
+                    error "no voltage of $net, a net of $name"
+                }
+                lappend volts [dict get $voltages $net]
+            }
+            lassign $volts drain gate source body
+            lappend found [list $name [expr {max(abs($gate - $drain), abs($gate - $source))}] [expr {abs($drain - $source)}]]
+        }
+        return $found
+    }
+
+    # Greatest of the second and third items of each {instance oxide vds}
+    proc largest_bias {biases} {
+        set oxide 0.0
+        set across 0.0
+        foreach bias $biases {
+            set oxide [expr {max($oxide, [lindex $bias 1])}]
+            set across [expr {max($across, [lindex $bias 2])}]
+        }
+        return [list $oxide $across]
+    }
+
+    # The bias runs of every corner, each made on the netlist of the
+    # sign-off. The largest voltages over the schematic's devices must be
+    # the bench's own, within what its printed digits allow, or the
+    # bench's device lines and the schematic differ.
+    proc stack_figures {data} {
+        variable folder
+        set sha [sha1::sha1 -hex -file [dict get $data netlist]]
+        set figures {}
+        foreach corner [dict keys [dict get $data corners]] {
+            set name bias_$corner
+            set run [read_wave $name]
+            foreach key [concat {corner sha1 commit date vdd nbias_ratio mid_ratio oxide_max_v vds_max_v} \
+                    [lmap net [dict get $data bench_nets] {string cat v_ $net}]] {
+                if {![dict exists $run $key]} {
+                    error "[file join $folder run $name figures.tsv]: no $key"
+                }
+            }
+            foreach key [concat {vdd nbias_ratio mid_ratio oxide_max_v vds_max_v} \
+                    [lmap net [dict get $data bench_nets] {string cat v_ $net}]] {
+                if {![clampsize::plain_number [dict get $run $key]]} {
+                    error "[file join $folder run $name figures.tsv]: $key is '[dict get $run $key]', not a number"
+                }
+            }
+            if {[dict get $run corner] ne $corner} {
+                error "[file join $folder run $name figures.tsv]: a run at [dict get $run corner], not at $corner"
+            }
+            if {[dict get $run sha1] ne $sha} {
+                error "the run $name was made on another netlist (sha1 [dict get $run sha1]) than the sign-off's (sha1 $sha); run make datasheet again"
+            }
+            set voltages {}
+            foreach net [dict get $data bench_nets] {
+                dict set voltages $net [dict get $run v_$net]
+            }
+            set biases [device_bias [dict get $data mos] $voltages]
+            lassign [largest_bias $biases] oxide across
+            foreach {mine figure} [list $oxide oxide_max_v $across vds_max_v] {
+                if {abs($mine - [dict get $run $figure]) > 1e-4} {
+                    error "at $corner the devices of [shown schematic] give [format %.5f $mine] V, the bias bench's $figure [dict get $run $figure] V; its device lines and the schematic differ"
+                }
+            }
+            foreach {row figure} {nbias_ratio nbias_ratio oxide_stress oxide_max_v} {
+                set signed [signed_value $data $row $corner]
+                if {abs($signed - [dict get $run $figure]) > 1e-5 * abs($signed) + 1e-9} {
+                    error "at $corner the run $name gives $figure [dict get $run $figure], the sign-off [format %g $signed] on the same netlist"
+                }
+            }
+            dict set figures $corner [dict merge $run [dict create voltages $voltages biases $biases]]
+        }
+        return $figures
+    }
+
+    # The sign-off's worst of ROW at CORNER on the netlist that the bias runs
+    # use, which the sign-off's values call schematic or layout
+    proc signed_value {data row corner} {
+        set netlist [dict get {schematic schematic extracted layout} [dict get $data netlist_name]]
+        foreach entry [dict get $data judged] {
+            if {[dict get $entry row name] eq $row && [dict get $entry netlist] eq $netlist} {
+                if {![dict exists $entry corners $corner]} {
+                    error "[shown values] has no value of $row at $corner on the $netlist netlist"
+                }
+                return [lindex [dict get $entry corners $corner] 0]
+            }
+        }
+        error "[shown values] has no value of $row on the $netlist netlist"
+    }
+
+    proc stack_check {} {
+        variable folder
+        set data [stack_load]
+        file mkdir $folder
+        write_sweep_data $data
+        set dates [dict get $data dates]
+        puts "datasheet: inputs read, from the engine's build of [dict get $dates engine], the sign-off run of [dict get $dates signoff] on the [dict get $data netlist_name] and make cross of [dict get $dates cross]"
+    }
+
+    proc stack_run {name} {
+        puts "datasheet: [run_bias $name]"
+    }
+
+    # Plot data: the sweep's and the tables' current at every share
+    proc write_sweep_data {data} {
+        variable folder
+        variable block
+        set width [dict get $data engine width]
+        set lines [list [join {source corner share current_a} \t] \
+            "# $block, [format %.0f [dict get $width total_um]] um in total at [format %.3f [dict get $width vdd_v]] V, gates on VSS"]
+        foreach corner [dict keys [dict get $data corners]] {
+            foreach point [dict get $data sweeps $corner points] {
+                lappend lines [join [list sweep $corner [lindex $point 0] [lindex $point 1]] \t]
+            }
+            foreach share [clampsize::width_shares] current [dict get $width clamping $corner current_a_per_um] {
+                lappend lines [join [list engine $corner $share [expr {$current * [dict get $width total_um]}]] \t]
+            }
+        }
+        write_text [file join $folder plot.tsv] [join $lines \n]\n
+    }
+
+    # Sections of stack_clamp_3v3
+
+    proc stack_common {data} {
+        variable block
+        set dates [dict get $data dates]
+        set layout [dict get $data layout]
+        return [dict create cell $block dates $dates corners [dict get $data corners] \
+            signoff [dict get $data signoff] engine [dict get $data engine] layout $layout \
+            signed "`signoff run signoff/$block.toml` of [dict get $dates signoff]" \
+            simulated [expr {$layout eq "" ? "the engine's schematic ([shown schematic])" : "the extracted layout ([shown extracted])"}]]
+    }
+
+    proc section_stack_opening {data context} {
+        variable generator
+        dict with context {}
+        set counts [dict get $engine counts]
+        set stages [expr {1 + [llength [dict get $counts upper_inv]]}]
+        set vdds [lsort -unique [lmap {name corner} $corners {dict get $corner vdd}]]
+        set dated [lsort -unique [lmap {corner run} $waves {dict get $run date}]]
+        set lines {}
+        lappend lines "Generated by `make datasheet BLOCK=$cell` with $generator from commit $commit, from the engine's build of [dict get $dates engine], the `signoff run` of [dict get $dates signoff], the `make cross BLOCK=$cell` run of [dict get $dates cross] and the bias runs of `make datasheet BLOCK=$cell` of [join $dated { and }]. Edit the generator, not this file." ""
+        lappend lines "# $cell datasheet" ""
+        lappend lines "$cell is a two-stack single-RC ESD supply clamp for a [join $vdds { or }] V rail on SKY130A, made of the kit's 1.8 V devices. It is placed between VDD and VSS and needs no bias or enable." ""
+        lappend lines "Two sky130_fd_pr__pfet_01v8 clamp devices are stacked between VDD and VSS, with the node mid between them, and each sits in its own n-well tied to its own source, so neither sees the body effect. A divider of two equal res_xhigh_po halves holds Nbias at half the rail, and a tie of the same resistor holds mid at Nbias, so in steady state every device sees about half the rail. One RC timer sits in the upper half of the rail: its resistor runs from VDD to the timer node and its pfet capacitor from the timer node to Nbias. The upper chain of $stages inverters, between VDD and Nbias, drives the top gate from the timer node, and the lower predriver, between mid and VSS, drives the bottom gate from Nbias." ""
+        lappend lines "A fast edge on VDD, such as an HBM discharge into the unpowered chip, finds the timer node near Nbias, and the capacitor from Nbias to VSS holds Nbias low at the start of the event. The upper chain then pulls the top gate down toward Nbias and the lower predriver pulls the bottom gate to VSS, so both devices turn on and carry the discharge. Once the timer node charges toward VDD the top gate rises and the stack turns off. A power-up ramp is slow enough for the timer node and Nbias to follow, so the stack stays off." ""
+        if {$layout eq ""} {
+            lappend lines "The sign-off configuration names no layout yet, so the sign-off and every run below simulate $simulated." ""
+        } else {
+            lappend lines "The sign-off configuration names the layout [shown layout], and the sign-off and every run below simulate $simulated." ""
+        }
+        return $lines
+    }
+
+    proc section_stack_devices {data context} {
+        dict with context {}
+        set lines {}
+        lappend lines "## Devices" ""
+        lappend lines "The sizes below are the engine's sizing (bin/clampsize, `make build BLOCKS=$cell` of [dict get $dates engine]) in whole leaf cells of layout/leaf, read from [shown schematic] and held to [shown sizing] and [shown counts]. Nets are given as drain, gate, source and body, and the last column gives what set each size, as the engine's report states it." ""
+        lappend lines {*}[table {part device nets size "leaf cells" "set by"} [dict get $data devices]] ""
+        lappend lines "The clamp length of [dict get $engine counts stack_l] um was chosen as [dict get $engine set_by {clamp length}]." ""
+        return $lines
+    }
+
+    proc section_stack_nets {data context} {
+        dict with context {}
+        set lines {}
+        set read [lmap net [dict get $data bench_nets] {expr {$net in {vdd vss} ? [continue] : $net}}]
+        lappend lines "## Ports and nets" ""
+        if {$layout eq ""} {
+            lappend lines "The nets below are those of the schematic. The bias bench reads the voltages of [series $read] to find the voltage across each device, so the layout must label all of these in its top cell, the outputs of the inner stages as well, or the bias bench cannot run on the extracted netlist." ""
+        } else {
+            lappend lines "The inner nets are labelled in the layout, so the benches probe them on the extracted netlist as v(xdut.NAME). The bias bench reads the voltages of [series $read]." ""
+        }
+        lappend lines {*}[table {net kind connects} [dict get $data nets]] ""
+        return $lines
+    }
+
+    # Corners of the limits as table rows
+    proc corner_rows {corners} {
+        set rows {}
+        dict for {name corner} $corners {
+            dict with corner {
+                set rescap [expr {$res eq $cap ? $res : "res $res, cap $cap"}]
+                lappend rows [list $name $process [string map {nom nominal} $rescap] "$temp C" "$vdd V"]
+            }
+        }
+        return $rows
+    }
+
+    proc section_stack_signoff {data context} {
+        dict with context {}
+        set lines {}
+        lappend lines "## Sign-off" ""
+        lappend lines "The figures of this section and the next come from the $signed, which simulated $simulated and ended in SIGNOFF [dict get $signoff verdict]. Its report records the SHA-256 of every file it read, and each equals the file of this build." ""
+        set checks [list \
+            [list DRC [dict get $signoff checks drc status] [check_words $signoff drc]] \
+            [list LVS [dict get $signoff checks lvs status] [check_words $signoff lvs]] \
+            [list extraction [dict get $signoff checks pex status] [check_words $signoff pex]] \
+            [list faults [dict get $signoff checks faults status] [fault_words [dict get $signoff checks faults items]]]]
+        lappend lines {*}[table {check status result} $checks] ""
+        lappend lines "The items of its spec check:" ""
+        lappend lines {*}[table {item status result} [lmap item [dict get $signoff checks spec items] {
+            list [dict get $item name] [dict get $item status] [dict get $item text]
+        }]] ""
+        lappend lines "Every row is judged at the corners of the specification:" ""
+        lappend lines {*}[table {corner process "res and cap" temperature VDD} [corner_rows $corners]] ""
+        return $lines
+    }
+
+    proc section_stack_specification {data context} {
+        dict with context {}
+        set lines {}
+        lappend lines "## Specification" ""
+        lappend lines "Stretch rows gate nothing. The worst figure is the one furthest toward the limit over the row's corners and HBM edges, within a range the one nearest either end, and for a row without a limit the greatest. The margin is its distance from the limit, with its share of the limit. The netlist column is the sign-off's own record of the netlist each figure was simulated on, and the last column is the sign-off's status of the row." ""
+        set rows {}
+        foreach stretch {false true} {
+            foreach entry [dict get $data judged] {
+                set row [dict get $entry row]
+                if {[dict get $row stretch] ne $stretch} continue
+                lappend rows [list [dict get $row name] [dict get $row about] [limit_words $row] \
+                    [with_unit [dict get $entry value] [dict get $row unit]] [dict get $entry where] \
+                    [dict get $entry netlist] [margin_words $entry] [verdict_words $entry] [dict get $entry status]]
+            }
+        }
+        lappend lines {*}[table {row about limit worst where netlist margin verdict sign-off} $rows] ""
+
+        lappend lines "### Worst figure at each corner" ""
+        set rows {}
+        set hbm_rows {}
+        foreach entry [dict get $data judged] {
+            set row [dict get $entry row]
+            set name [dict get $row name]
+            if {[dict get $row stretch] eq "true"} {
+                append name " (stretch)"
+            }
+            set cells [list $name [limit_words $row] [dict get $entry netlist]]
+            dict for {corner -} $corners {
+                if {![dict exists $entry corners $corner]} {
+                    lappend cells -
+                    continue
+                }
+                set value [lindex [dict get $entry corners $corner] 0]
+                set text [number $value]
+                if {[verdict $row $value] eq "miss"} {
+                    append text " miss"
+                }
+                lappend cells $text
+            }
+            lappend rows $cells
+            if {[string match hbm.* [dict get $row figure]]} {
+                lappend hbm_rows [dict get $row name]
+            }
+        }
+        lappend lines {*}[table [concat row limit netlist [dict keys $corners]] $rows] ""
+        if {[llength $hbm_rows]} {
+            lappend lines "The hbm bench prints its peak once for each HBM edge, so each cell of [series $hbm_rows] gives the higher of the two." ""
+        }
+        return $lines
+    }
+
+    proc section_stack_bias {data context} {
+        dict with context {}
+        set lines {}
+        set counts [dict get $engine counts]
+        set upper [dict get $counts divider_upper]
+        set lower [dict get $counts divider_lower]
+        set nbias_row [row_named [dict get $data rows] nbias_ratio]
+        set oxide_row [row_named [dict get $data rows] oxide_stress]
+        set first [dict get $waves [lindex [dict keys $corners] 0]]
+        lappend lines "## Steady-state bias" ""
+        lappend lines "The divider has $upper res_segment from VDD to Nbias and $lower from Nbias to VSS, all of one size, so it alone puts Nbias at $lower / [expr {$upper + $lower}] = [format %.4f [expr {double($lower) / ($upper + $lower)}]] of VDD (the engine's report gives [format %.4f [dict get $engine predicted nbias_ratio]] from [dict get $engine divider_words]). The devices' leakage pulls Nbias and mid a little off that. The row nbias_ratio requires [limit_words $nbias_row]." ""
+        lappend lines "For the figures below, `make datasheet BLOCK=$cell` ran the op of the bias bench once more at each corner of the sign-off, on [dict get $first netlist] (sha1 [dict get $first sha1]), one single-threaded ngspice each, and printed the voltage of every net the bench reads. Each run starts ngspice with the kit's initialization file, which selects the hsa compatibility mode, as the sign-off's runs do. The sign-off's column is the bias bench's nbias_ratio in the $signed, and the generator stops unless the nbias_ratio and oxide_max_v of each run equal the sign-off's at the same corner within 1e-5 of their value." ""
+        set rows {}
+        foreach corner [dict keys $corners] {
+            set run [dict get $waves $corner]
+            set vdd [dict get $run vdd]
+            set signed_values {}
+            foreach entry [dict get $data judged] {
+                if {[dict get $entry row name] eq "nbias_ratio" && [dict exists $entry corners $corner]} {
+                    lappend signed_values "[format %.4f [lindex [dict get $entry corners $corner] 0]] ([dict get $entry netlist])"
+                }
+            }
+            set signed_value [expr {[llength $signed_values] ? [join $signed_values ", "] : "-"}]
+            set ratio [dict get $run nbias_ratio]
+            lappend rows [list $corner "$vdd V" "[format %.3f [dict get $run v_nbias]] V" [format %.4f $ratio] $signed_value \
+                "[format %.3f [dict get $run v_mid]] V" [format %.4f [dict get $run mid_ratio]] [verdict $nbias_row $ratio]]
+        }
+        lappend lines {*}[table {corner VDD Nbias "Nbias over VDD" "sign-off" mid "mid over VDD" "nbias_ratio row"} $rows] ""
+
+        set oxide_rows {}
+        set across_rows {}
+        foreach device [dict get $data mos] {
+            lassign $device name - written
+            set oxide_cells [list $name [dict get $data parts $name] [join $written ", "]]
+            set across_cells $oxide_cells
+            foreach corner [dict keys $corners] {
+                set bias [lsearch -inline -index 0 -exact [dict get $waves $corner biases] $name]
+                set text [format %.3f [lindex $bias 1]]
+                if {[verdict $oxide_row [lindex $bias 1]] eq "miss"} {
+                    append text " miss"
+                }
+                lappend oxide_cells $text
+                lappend across_cells [format %.3f [lindex $bias 2]]
+            }
+            lappend oxide_rows $oxide_cells
+            lappend across_rows $across_cells
+        }
+        set header [concat [list device part "drain, gate, source, body"] [dict keys $corners]]
+        lappend lines "### Gate oxide" ""
+        lappend lines "The larger of the gate-source and gate-drain voltage of each MOS device of the schematic in V, from its nets' voltages in the runs above. The row oxide_stress requires [limit_words $oxide_row] for every device. At each corner the largest of the column is the bias bench's oxide_max_v of the same run, and the generator stops when the two differ by more than 0.1 mV." ""
+        lappend lines {*}[table $header $oxide_rows] ""
+        lappend lines "### Drain-source voltage" ""
+        lappend lines "The drain-source voltage of each MOS device in V, from the same runs. No row judges it, and at each corner the largest of the column is the bias bench's vds_max_v. The resistors are poly on field oxide, so no 1.8 V limit applies to them and they are not listed." ""
+        lappend lines {*}[table $header $across_rows] ""
+        return $lines
+    }
+
+    proc section_stack_sweep {data context} {
+        dict with context {}
+        set width [dict get $engine width]
+        set built [dict get $dates engine]
+        set signed_date [dict get $dates signoff]
+        set low [lindex [clampsize::width_shares] 0]
+        set high [lindex [clampsize::width_shares] end]
+        set total [format %.0f [dict get $width total_um]]
+        set each [format %.0f [dict get $width each_um]]
+        set vdd [format %.3f [dict get $width vdd_v]]
+        set low_sum [clampsize::inverse_width_sum [list $low [expr {1.0 - $low}]]]
+        set lines {}
+
+        lappend lines "## Widths of the clamp devices" ""
+        lappend lines "For a fixed total width the stack carries the most current when both devices are equally wide. Section II.b of \"New Considerations for MOSFET Power Clamps\" shows this with the square law: with both gates at the same level, a stack carries (Vgs - Vt)^2 / (2 sum(1/z_i)), where z_i is proportional to the width of device i, and the sum is least at equal widths. With a top share s of the total the sum is 1/s + 1/(1 - s). That is [format %.0f [clampsize::inverse_width_sum [clampsize::square_law_optimum 2]]] at equal widths and [format %.2f $low_sum] at $low or $high, so the square law puts the current at either end at [format %.2f [clampsize::square_law_ratio [list $low [expr {1.0 - $low}]]]] of the peak, a drop of [format %.0f [clampsize::square_law_drop_pct $low]]%." ""
+        lappend lines "In our stack the two gates are not at the same level. With both gates on VSS the top device has the whole drop as its VGS, while the bottom one has only mid. The engine therefore also finds the optimum on its pfet_01v8 tables. At each top share from $low to $high in steps of 0.05 it solves for the mid at which both devices carry the same current, with each body on its source and both gates on VSS, at VDD equal to the clamping drop and at 3.3 V. Steps within 0.1% of the greatest current are taken as equal and the one nearest equal widths is kept, so the pick never hangs on the last digit of a current. The peak between steps is the vertex of a parabola through the greatest step and its neighbours, and the drops at the ends are taken below the greatest step. The clamp takes its widths from the maximum at ss_hot at the clamping drop. That maximum is at a share of [dict get $width clamping ss_hot share], so both devices have [dict get $width leaves] stack_finger leaves ($each um at L = [dict get $width l] um, $total um in total)." ""
+        lappend lines "The width-ratio sweep (sim/sweep.tcl, the sweep bench of the sign-off) checks this in ngspice at every sign-off corner. It holds the total width at the engine's $total um, puts VDD at the engine's clamping drop of $vdd V, ties both gates to VSS and steps the top share from $low to $high in steps of 0.05, one op a share in a single ngspice run. It simulates the two clamp pfets alone on the kit's models. From the netlist under test it takes only the clamp devices' model, sizes and nets, which must match the engine's counts. It never simulates the extracted netlist, so its figures will be the same before and after the layout. The section Specification gives its three rows." ""
+        lappend lines "!\[Stack current against the top share at each sign-off corner\]($cell/sweep.png)" ""
+        lappend lines "The plot gives the stack current against the top device's share at the five sign-off corners, from the sweep of the sign-off run of $signed_date (solid) and from the engine's tables in the build of $built (dashed)." ""
+        lappend lines "Each cell of the table below gives the engine's figure from the tables (build of $built), then the sweep's (sign-off run of $signed_date), at VDD = $vdd V and $total um in total. The last column is the sweep's current at equal widths over the engine's." ""
+
+        set body {}
+        set index [lsearch -exact [clampsize::width_shares] 0.50]
+        foreach corner [dict keys $corners] {
+            set tables [dict get $width clamping $corner]
+            set sweep [dict get $data sweeps $corner]
+            set engine_a [expr {[lindex [dict get $tables current_a_per_um] $index] * [dict get $width total_um]}]
+            set sweep_a [lindex [dict get $sweep points] $index 1]
+            lappend body [list $corner "[dict get $tables share] / [dict get $sweep share]" \
+                [pair [dict get $tables fit_share] [dict get $sweep fit_share] %.3f] \
+                [pair $engine_a $sweep_a %.3f] \
+                [pair [dict get $tables drop_low_pct] [dict get $sweep drop_low_pct] %.1f] \
+                [pair [dict get $tables drop_high_pct] [dict get $sweep drop_high_pct] %.1f] \
+                [format %+.2f%% [expr {100.0 * ($sweep_a / $engine_a - 1.0)}]]]
+        }
+        lappend lines {*}[table [list corner "share at the maximum" "peak between steps" "current at 0.50 (A)" \
+            "drop at $low (%)" "drop at $high (%)" "sweep over tables at 0.50"] $body] ""
+
+        set body {}
+        foreach corner [dict keys $corners] {
+            set tables [dict get $width rail $corner]
+            lappend body [list $corner [dict get $tables share] [format %.3f [dict get $tables fit_share]] \
+                [format %.1f [expr {[dict get $tables fit_current_a_per_um] * 1e6}]] \
+                [format %.1f [dict get $tables drop_low_pct]] [format %.1f [dict get $tables drop_high_pct]]]
+        }
+        lappend lines "At 3.3 V, the rail in steady state, the engine's tables give the same picture (build of $built):" ""
+        lappend lines {*}[table [list corner "share at the maximum" "peak between steps" "peak (uA per um of total width)" \
+            "drop at $low (%)" "drop at $high (%)"] $body] ""
+
+        foreach item [dict get $signoff checks faults items] {
+            if {[dict get $item name] ne "sweep_max_at_wrong_end"} continue
+            lappend lines "The fault sweep_max_at_wrong_end (tests/faults/sweep_max_at_wrong_end.patch) makes the sweep grow the top device while it holds the bottom one at half the total, so the current rises all the way to the wide-top end. In the same sign-off run its item of the faults check [expr {[dict get $item status] eq "pass" ? "passed" : "did not pass"}]: [dict get $item text]." ""
+        }
+        return $lines
+    }
+
+    proc pair {engine sweep format} {
+        return "[format $format $engine] / [format $format $sweep]"
+    }
+
+    proc section_stack_cross {data context} {
+        dict with context {}
+        set cross [dict get $data cross]
+        set processes {}
+        set resistances {}
+        set temps {}
+        set supplies {}
+        set rows {}
+        set total 0
+        set bad 0
+        foreach record [dict get $cross records] {
+            lassign [split [dict get $record corner] _] process res temp supply
+            foreach {list value} [list processes $process resistances $res temps [string map {m -} $temp] \
+                    supplies [string map {v .} $supply]] {
+                if {$value ni [set $list]} {
+                    lappend $list $value
+                }
+            }
+        }
+        dict for {check summary} [dict get $data cross_summary] {
+            set row [dict get $summary row]
+            set verdicts [dict get $summary verdicts]
+            set runs [tcl::mathop::+ {*}[dict values $verdicts]]
+            incr total $runs
+            incr bad [expr {$runs - [dict get $verdicts pass]}]
+            set words [expr {[dict get $verdicts pass] == $runs ? "all pass" :
+                "[dict get $verdicts miss] missed, [dict get $verdicts failed] failed"}]
+            lassign [dict get $summary worst] value corner
+            if {$value eq ""} {
+                set value -
+                set corner -
+            } else {
+                set value [with_unit $value [dict get $row unit]]
+            }
+            lappend rows [list $check [dict get $summary figure] [limit_words $row] $runs $value $corner $words]
+        }
+        set lines {}
+        lappend lines "## Other corners" ""
+        lappend lines "`make cross BLOCK=$cell` ([dict get $cross date]) ran the bias bench at [series $processes] with res and cap both [join $resistances { or }], at [series $temps] C and at [series $supplies] V, on [dict get $cross source] (sha1 [dict get $cross sha1]), the netlist of the sign-off. A cross corner is named process_res_temperature_supply, so fs_high_m40_3v6 is fs with res and cap high at -40 C and 3.6 V. `make cross` starts ngspice without the kit's initialization file, unlike the sign-off and the bias runs above, so at a corner that both run its figures need not agree with theirs to the last digit." ""
+        lappend lines {*}[table {row figure limit runs worst corner verdict} $rows] ""
+        lappend lines "[expr {$bad ? "$bad of $total figures missed or failed." : "Every one of the $total figures meets its row."}] The figures of every run are in the document \"$cell at sf and fs\"." ""
+        return $lines
+    }
+
+    proc section_stack_area {data context} {
+        dict with context {}
+        set lines {}
+        lappend lines "## Area" ""
+        if {$layout eq ""} {
+            lappend lines "$cell has no layout yet. Its sign-off configuration names none, so there is no area to give." ""
+        } else {
+            set area [dict get $data area]
+            lappend lines "The tiled block measures [dict get $area box], [with_unit [dict get $area area] um2] (the engine's report, section Layout, of [dict get $dates engine])." ""
+        }
+        return $lines
+    }
+
+    proc section_stack_not_run {data context} {
+        dict with context {}
+        set lines {}
+        set netlists [lsort -unique [lmap entry [dict get $data judged] {dict get $entry netlist}]]
+        set benches [lsort -unique [lmap row [dict get $data rows] {lindex [split [dict get $row figure] .] 0}]]
+        set skipped {}
+        dict for {check result} [dict get $signoff checks] {
+            if {[dict get $result status] eq "n/a" && $check in {drc lvs pex lef}} {
+                lappend skipped "$check ([join [dict get $result notes] {; }])"
+            }
+        }
+        set notes [lmap note [dict get $signoff checks spec notes] {
+            expr {[string match "stretch row *" $note] ? [continue] : $note}
+        }]
+        lappend lines "## Not run" ""
+        lappend lines "- No CDM, TLP, latch-up or system-level ESD run, and no HBM pulse of the other polarity or between other pins. The hbm bench discharges into VDD alone, with VSS grounded."
+        lappend lines "- Every figure of the sign-off is of the [join $netlists { and }] netlist, as its netlist column says."
+        if {[llength $skipped]} {
+            lappend lines "- Not applicable in the sign-off: [join $skipped {, }]."
+        }
+        if {[llength $notes]} {
+            lappend lines "- Notes of the sign-off's spec check: [join $notes {; }]."
+        }
+        lappend lines "- sf and fs run only in `make cross`, with the bias bench. The [series [lmap bench $benches {expr {$bench eq "bias" ? [continue] : $bench}}]] benches never ran there."
+        lappend lines "- ngspice leaves out the temperature coefficient of res_xhigh_po, so every simulated R is flat over temperature. The divider and the tie are of one resistor, so their ratio does not depend on it, but the timer's R and so the on-time do."
+        lappend lines "- The width-ratio sweep simulates the two clamp devices alone, never the whole block."
+        lappend lines "- The engine's figures come from its own runs on the schematic with its bus model."
+        lappend lines "- Nothing here was measured on silicon." ""
+        return $lines
+    }
+
+    proc section_stack_runs {data context} {
+        variable generator
+        dict with context {}
+        set cross [dict get $data cross]
+        set commits [lsort -unique [lmap {corner run} $waves {dict get $run commit}]]
+        set dated [lsort -unique [lmap {corner run} $waves {dict get $run date}]]
+        set lines {}
+        lappend lines "## Runs" ""
+        lappend lines "Each figure above names its run. The engine, the sign-off and `make cross` do not record the commit they ran at. The sign-off's report records the SHA-256 of each file it read, and `make cross` the sha1 of its netlist, and the generator holds both to the files of this build." ""
+        lappend lines {*}[table {figures command date commit} [list \
+            [list "devices, sizes, Nbias ratio of the divider, width study" "`make build BLOCKS=$cell` (bin/clampsize)" [dict get $dates engine] "not recorded"] \
+            [list "sign-off checks, rows and sweep" "`signoff run signoff/$cell.toml`" [dict get $dates signoff] "not recorded"] \
+            [list "node voltages and device bias" "`make datasheet BLOCK=$cell` (tclsh $generator -block $cell run bias_CORNER)" [join $dated { and }] [join $commits { and }]] \
+            [list "sf and fs" "`make cross BLOCK=$cell`" [dict get $cross date] "not recorded, netlist sha1 [dict get $cross sha1]"] \
+            [list "sweep plot" "`make datasheet BLOCK=$cell` (plots/stack_sweep.py)" "with this document" $commit]]]
+        return $lines
+    }
+
+    # Commands of clamp_1v2
+
+    proc clamp_check {} {
+        variable folder
+        set data [clamp_load]
         file mkdir $folder
         write_plot_data $data
         set dates [dict get $data dates]
         puts "datasheet: inputs read, from the sign-off run of [dict get $dates signoff], make cross of [dict get $dates cross], make mc of [dict get $dates mc] and make compare-va of [dict get $data compare date]"
     }
 
-    proc command_run {name} {
+    proc clamp_run {name} {
         variable speeds
         if {[dict exists $speeds $name]} {
             puts "datasheet: [run_speed $name]"
@@ -1975,18 +3357,42 @@ namespace eval datasheet {
         }
     }
 
-    proc command_write {} {
+    proc clamp_figures {data} {
         variable waves
         variable speeds
+        set figures {}
+        foreach wave [concat [dict keys $waves] [dict keys $speeds]] {
+            dict set figures $wave [read_wave $wave]
+        }
+        return $figures
+    }
+
+    # Every input of the block, read and checked
+    proc load {} {
+        variable topology
+        return [${topology}_load]
+    }
+
+    # Commands
+
+    proc command_check {} {
+        variable topology
+        ${topology}_check
+    }
+
+    proc command_run {name} {
+        variable topology
+        ${topology}_run $name
+    }
+
+    proc command_write {} {
+        variable topology
         variable folder
         variable plots
         variable pictures
         variable output
         set data [load]
-        set figures {}
-        foreach wave [concat [dict keys $waves] [dict keys $speeds]] {
-            dict set figures $wave [read_wave $wave]
-        }
+        set figures [${topology}_figures $data]
         set started [file mtime [file join $folder plot.tsv]]
         foreach picture $pictures {
             set path [file join $plots $picture]
@@ -1999,16 +3405,23 @@ namespace eval datasheet {
     }
 }
 
+datasheet::use_block clamp_1v2
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set block clamp_1v2
+    if {[lindex $argv 0] eq "-block"} {
+        set block [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     set command [lindex $argv 0]
     set arguments [lrange $argv 1 end]
     if {!(($command in {check write} && [llength $arguments] == 0)
             || ($command eq "run" && [llength $arguments] == 1))} {
-        puts stderr "usage: tclsh sim/datasheet.tcl check | run RUN | write"
+        puts stderr "usage: tclsh sim/datasheet.tcl ?-block NAME? check | run RUN | write"
         exit 2
     }
     cd $datasheet::root
-    if {[catch {datasheet::command_$command {*}$arguments} message]} {
+    if {[catch {datasheet::use_block $block; datasheet::command_$command {*}$arguments} message]} {
         puts stderr "datasheet: $message"
         exit 1
     }

@@ -5,7 +5,7 @@ ankle-clamp builds RC-triggered ESD supply clamps on SKY130. A Tcl sizing engine
 | block | what it is | state |
 |---|---|---|
 | clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | sized by the engine from spec/clamp_1v2.tcl for 2 kV and 4 kV with both HBM edges, laid out and signed off by `make test`, with its LEF abstract in views/clamp_1v2.lef, its Verilog-A view of the typical corner (models/rc_clamp.va with the parameters that `make build` fits, held to the schematic by `make compare-va`) and its datasheet in doc/clamp_1v2.md (`make datasheet`) |
-| stack_clamp_3v3 | two-stack single-RC clamp of 1.8 V devices on a 3.3 V rail: two pfet_01v8 clamp devices in their own wells, one RC timer in the upper half, an nbias divider at half the rail | sized by the engine from spec/stack_clamp_3v3.tcl, closed with its hbm and step benches on the schematic, which `make build` writes; its benches run in `signoff run signoff/stack_clamp_3v3.toml` on the schematic, and `make cross BLOCK=stack_clamp_3v3` runs its bias bench beyond the sign-off corners; the equal-width result of its clamp devices, from the engine's tables and the sign-off's width-ratio sweep, is in doc/stack_clamp_3v3.md (`make stack-doc`); no layout, LEF or Verilog-A view yet |
+| stack_clamp_3v3 | two-stack single-RC clamp of 1.8 V devices on a 3.3 V rail: two pfet_01v8 clamp devices in their own wells, one RC timer in the upper half, an nbias divider at half the rail | sized by the engine from spec/stack_clamp_3v3.tcl, closed with its hbm and step benches on the schematic, which `make build` writes; its benches run in `signoff run signoff/stack_clamp_3v3.toml` on the schematic, and `make cross BLOCK=stack_clamp_3v3` runs its bias bench beyond the sign-off corners; its datasheet, with the equal-width result of its clamp devices from the engine's tables and the sign-off's width-ratio sweep and the steady-state bias of every device, is in doc/stack_clamp_3v3.md (`make datasheet BLOCK=stack_clamp_3v3`); no layout, LEF or Verilog-A view yet |
 | clamp_3v3 | the clamp on the kit's 3.3 V devices | not built yet |
 
 What is not met or not built yet is listed in signoff/pending, one row each.
@@ -23,8 +23,8 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 | `make cross` | leak, standby and step on the extracted block at sf and fs with res high and low, and leak at twice the specification's leak at sf and fs with res high at -40 C, judged against the specification and written to doc/cross_clamp_1v2.md (outside CI) |
 | `make cross BLOCK=stack_clamp_3v3` | the bias bench of the stack on build/stack_clamp_3v3/stack_clamp_3v3.spice, or on the netlist that `CROSS_NETLIST=PATH` names, at sf and fs with res high and low, -40 and 125 C, and 3.0 and 3.6 V. It is judged against the nbias_ratio and oxide_stress rows and written to doc/cross_stack_clamp_3v3.md, whose first line names the netlist with its sha1 (outside CI) |
 | `make compare-va` | runs the step, ramp and leak benches and the hbm bench at 2 and 4 kV on the schematic and on the Verilog-A view of clamp_1v2, at tt with the specification's VDD, CLAMPSIZE_JOBS runs at a time. The view must give the schematic's on-time within 10%, its peak VDD within 0.15 V at each level and edge and its timer node under leak within 20 mV, and the ramp current of both views must stay under the ramp row of the limits. Prints the table and writes build/compare_va/compare.md; refuses to run when either netlist or models/rc_clamp.va is missing, or the .osdi that the view loads is missing or older than models/rc_clamp.va |
-| `make datasheet` | writes doc/clamp_1v2.md and its plots in doc/clamp_1v2/ from the sign-off run that `make test` left, the engine's sizing and Verilog-A view, `make compare-va`, `make cross` and `make mc`, after runs of its own in build/datasheet: waveform runs on the extracted block, then one timed hbm run at 4 kV and tt on each of the Verilog-A view, the schematic and the extracted block, one at a time. Fails naming any input that is missing, garbled, or older than the layout or schematic it was made from (outside CI) |
-| `make stack-doc` | writes doc/stack_clamp_3v3.md and its plot doc/stack_clamp_3v3/sweep.png from the engine's build of stack_clamp_3v3 and its last `signoff run`: the width study on the tables against the sweep bench's figures at each corner, and the sweep rows and their fault. Fails naming any input that is missing or garbled, a schematic changed since the sign-off run, or a sweep whose printed figures its own sweep file does not give (outside CI) |
+| `make datasheet` | for clamp_1v2, the default BLOCK: writes doc/clamp_1v2.md and its plots in doc/clamp_1v2/ from the sign-off run that `make test` left, the engine's sizing and Verilog-A view, `make compare-va`, `make cross` and `make mc`, after runs of its own in build/datasheet: waveform runs on the extracted block, then one timed hbm run at 4 kV and tt on each of the Verilog-A view, the schematic and the extracted block, one at a time. Fails naming any input that is missing, garbled, or older than the layout or schematic it was made from (outside CI) |
+| `make datasheet BLOCK=stack_clamp_3v3` | writes doc/stack_clamp_3v3.md and its plot doc/stack_clamp_3v3/sweep.png from the engine's build of the stack, its last `signoff run` and `make cross BLOCK=stack_clamp_3v3`, after an op of the bias bench of its own at each sign-off corner on the sign-off's netlist (the extracted one once signoff/stack_clamp_3v3.toml names a layout), in build/datasheet_stack_clamp_3v3, one single-threaded ngspice each with the kit's ngspice initialization, as the sign-off runs it. It gives the devices and sizes, the nets, the rows with the netlist of each figure, Nbias and mid, the gate oxide and drain-source voltage of every MOS device at each corner, the width study against the sweep bench, the runs of `make cross` and the area once there is a layout. Fails naming any input that is missing or garbled, a file changed since the sign-off run read it, a sweep whose printed figures its own sweep file does not give, a `make cross` on another netlist, a bias run whose largest device voltage is not the bench's own or whose Nbias ratio and oxide voltage are not the sign-off's, and, once the configuration names a layout, a missing layout or extraction (outside CI) |
 | `bin/clampsize spec/clamp_1v2.tcl` | sizes the block: build/clamp_1v2/sizing.tcl, counts.tcl, clamp_1v2.spice and report.md; its closing runs use as many cores as `nproc` gives, or CLAMPSIZE_JOBS. For spec/clamp_1v2.tcl it then fits the Verilog-A view's parameters to the tt tables and to trip and AC runs of the schematic and writes build/clamp_1v2/clamp_1v2_va.spice (a subcircuit clamp_1v2 with the same ports and internal node names, so every bench runs on it), the fits' residuals in model_fits.tcl (a fit past its bound is printed and makes `make compare-va` refuse the view, while the build goes on so that a fault's sign-off still runs) and their section of report.md. For spec/stack_clamp_3v3.tcl it writes the same files and no Verilog-A view, and `--sizing` reads block 1's sizing files only |
 | `make check-guard-ring` | checks build/layout/NAME.mag of every block in LAYOUT_BLOCKS against layout/rings/NAME.tcl: every cell that a ring of the table surrounds must lie inside a closed ring of its tap layer, at least as wide as drawn and on its net. For clamp_1v2 that is a p+ ring on VSS, 1 um wide, around every clamp finger |
 
@@ -54,7 +54,7 @@ signoff/stack_clamp_3v3.toml signs the stack off on its schematic, build/stack_c
 | Magic 8.3 | the leaf cells, the tiler and the guard ring check |
 | ngspice | the device tables, the engine's closing runs, `make mc`, `make cross` and the testbenches that `signoff` runs |
 | OpenVAF | compiles the Verilog-A model models/rc_clamp.va into build/osdi in `make build`, for ngspice's OSDI |
-| Python 3 with matplotlib | the histograms of `make mc` and the plots of `make datasheet` and `make stack-doc` only; these targets install matplotlib into build/venv when it is missing |
+| Python 3 with matplotlib | the histograms of `make mc` and the plots of `make datasheet` only; these targets install matplotlib into build/venv when it is missing |
 | Netgen, KLayout | LVS and DRC inside `signoff` |
 | sky130A under `$PDK_ROOT` | models, Magic technology, DRC decks (default /opt/pdk) |
 
@@ -67,7 +67,7 @@ signoff/stack_clamp_3v3.toml signs the stack off on its schematic, build/stack_c
 | bin/clampsize, lib/clampsize/ | the engine: specification checks, table reader, sizing, closing runs, quantisation to leaf cells, netlist writer, report, and the fits of the Verilog-A view |
 | models/ | the Verilog-A model of the family, rc_clamp.va |
 | spec/ | block specifications (Tcl dicts) |
-| sim/ | ngspice control scripts and make rules of the device tables, `make mc`, `make cross`, `make compare-va`, `make datasheet` (sim/datasheet.tcl, the datasheet's generator) and `make stack-doc` (sim/stack_doc.tcl); the stack's sweep bench, sim/sweep.tcl |
+| sim/ | ngspice control scripts and make rules of the device tables, `make mc`, `make cross`, `make compare-va`, `make datasheet` (sim/datasheet.tcl, the generator of every block's datasheet, with a table of inputs and sections a block); the stack's sweep bench, sim/sweep.tcl |
 | layout/leaf/ | leaf cells drawn in Magic |
 | layout/draw.tcl | the tiler's drawing code that every block shares: boxes, via stacks, trunks, arrays of leaf cells, guard rings and labels |
 | layout/floorplan/ | the tiler's floorplan of each block, which reads the block's leaf counts and calls layout/draw.tcl; `make build` runs layout/floorplan/NAME.tcl |
@@ -79,4 +79,4 @@ signoff/stack_clamp_3v3.toml signs the stack off on its schematic, build/stack_c
 | signoff/ | configurations, the locked limits, the pending list |
 | tests/ | tcltest files, tests/after (comparisons with the signed-off block), tests/cases (our inputs), tests/faults (deliberate test bugs that `signoff` plants) |
 | plots/ | Python plot scripts |
-| doc/ | design notes, the design review table, the results of `make cross` and the generated datasheet |
+| doc/ | design notes, the design review table, the results of `make cross` and the generated datasheets |
