@@ -1,5 +1,5 @@
 # Predicted figures of the engine, written by bin/clampsize from spec/stack_clamp_3v3.tcl
-# Copied into tests/cases/stack_doc from a make build BLOCKS=stack_clamp_3v3 of 2026-12-24, for tests/stack_doc.test
+# Copied into tests/cases/stack_datasheet from a make build BLOCKS=stack_clamp_3v3 of 2026-12-24, for tests/stack_datasheet.test
 hbm_current_a {hbm_2kv_peak_vdd {7.5 1.2205312646338597 1.5 1.2974755833652505}}
 peak_ss_hot_v {hbm_2kv_peak_vdd 5.37723}
 peak_worst {hbm_2kv_peak_vdd {5.37723 {ss_hot 1.5}}}

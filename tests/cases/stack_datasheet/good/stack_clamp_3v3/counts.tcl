@@ -1,5 +1,5 @@
 # Leaf counts of stack_clamp_3v3, written by bin/clampsize from spec/stack_clamp_3v3.tcl
-# Copied into tests/cases/stack_doc from a make build BLOCKS=stack_clamp_3v3 of 2026-12-24, for tests/stack_doc.test
+# Copied into tests/cases/stack_datasheet from a make build BLOCKS=stack_clamp_3v3 of 2026-12-24, for tests/stack_datasheet.test
 cell stack_clamp_3v3
 stack_finger 104
 stack_l 0.25
