@@ -107,3 +107,13 @@ The design review of the plan raised nineteen findings, DR1 to DR11 in its first
      - high
      - the hbm bench runs both edges and prints every figure for each, the row holds both, and the engine closes with both
      - tests/hbm_window.test, each edge's short-circuit rise, decay and peak against the standard's window; hbm_2kv_peak_vdd met at all seven corners with both edges in the ``signoff`` run
+   * - DR20
+     - on the first extracted stack the 2 kV fast-edge peak was 11.4 V at tt against 5.0 V on the schematic; the clamp gates rode up with VDD through the clamp's gate-source capacitance, and the charge that the upper chain pulled out of the top gate went into Nbias through 50 ohm of narrow spine, so Nbias rose to 2.9 V and turned the lower predriver the wrong way
+     - high
+     - the gate spines are 3 um of metal 2, the last stages' outputs and the upper row's Nbias rail carry metal 3 along the rows, the Nbias spine is 3 um wide, and the Nbias capacitor sits right above the upper row. The same run at tt then gave 7.2 V; the rest comes from the gate pull-down through the extracted wiring and the clamp fingers' poly, which the engine's closing runs on the schematic leave out
+     - tests/after/stack.test, peak-fast-edge (the engine's predicted worst 2 kV peak against the extracted block at the same corner and edge), listed as a miss in signoff/pending; hbm_2kv_peak_vdd is a stretch row of the stack's limits
+   * - DR21
+     - the stack's discharge path runs through two devices in series, each of whose fingers adds its contacts, so block 1's bus model put the bus at 0.156 ohm where the extracted stack had 0.385 ohm
+     - medium
+     - the stack's bus model is fitted to its own extracted layouts, 0.1164 ohm of wiring plus 13.95 ohm per leaf for each device, through 0.385 ohm at 104 leaves and 0.295 ohm at 156; the engine then sized the stack at 109 leaves a device
+     - tests/after/stack.test, bus-resistance (the model against the extracted port-to-port resistance) and peak-from-bus (the slow-edge peak against the stack's drop plus peak current through the extracted bus)

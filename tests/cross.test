@@ -517,10 +517,10 @@ proc stack_row {check} {
 
 # A stack folder with passing figures at every corner, changed by
 # {figure corner value} triples; a value of "none" leaves the file out.
-proc stack_runs {name changes {source build/stack_clamp_3v3/stack_clamp_3v3.spice}} {
+proc stack_runs {name changes {source build/stack_clamp_3v3/stack_clamp_3v3.spice} {first "stack_clamp_3v3 from a test"}} {
     set folder [makeDirectory $name]
     write_file [file join $folder netlist.tsv] [join [list "source\t$source" "written\t2026-01-01 00:00 UTC" \
-        "sha1\t0123456789abcdef0123456789abcdef01234567" "first_line\tstack_clamp_3v3 from a test"] \n]\n
+        "sha1\t0123456789abcdef0123456789abcdef01234567" "first_line\t$first"] \n]\n
     set table {}
     foreach corner [stack {cross::corners}] {
         foreach {figure value} {nbias_ratio 0.5 oxide_max_v 1.65 mid_ratio 0.5 vds_max_v 1.65 body_max_v 3.3} {
@@ -721,6 +721,14 @@ test stack-report-stand-in {a report on another netlist says it is a stand-in} -
     list [string match "*from tests/cases/stack/prototype.spice, sha1*" [lindex [split $report \n] 0]] \
         [string match "*It is a stand-in for the engine's netlist (build/stack_clamp_3v3/stack_clamp_3v3.spice)*" $report]
 } -result {1 1}
+
+test stack-report-extracted {a report on an extracted netlist calls it the extracted layout and no stand-in} -body {
+    set folder [stack_runs stack_extracted {} build/signoff/stack_clamp_3v3/netlists/stack_clamp_3v3.spice "* stack_clamp_3v3, extracted by Magic"]
+    stack_judge $folder
+    set report [read_file [file join $folder report.md]]
+    list [string match "*The runs use the extracted layout, build/signoff/stack_clamp_3v3/netlists/stack_clamp_3v3.spice,*" $report] \
+        [string match "*stand-in*" $report]
+} -result {1 0}
 
 test stack-report-body {the report gives the greatest body voltage against the oxide row's limit, in both orders} -body {
     set above [stack_runs stack_body_above {body_max_v fs_low_125_3v6 3.6 body_max_v sf_high_m40_3v0 1.2}]

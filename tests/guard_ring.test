@@ -364,4 +364,35 @@ test guard_ring-16.2 {the p+ width in the stack's table is the tap width of ring
     expr {abs($width - $drawn) < 1e-6 ? "equal" : "table $width um, drawn $drawn um"}
 } -result equal
 
+# The stack built from a fixed set of the engine's leaf counts, once
+set stack_counts tests/cases/stack_datasheet/good/stack_clamp_3v3/counts.tcl
+
+proc built_stack {} {
+    set out [makeDirectory built_stack]
+    if {![file exists [file join $out stack_clamp_3v3.mag]]} {
+        set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+        exec env TILE_COUNTS=$::stack_counts TILE_OUT=$out \
+            magic -dnull -noconsole -rcfile $rcfile layout/floorplan/stack_clamp_3v3.tcl </dev/null >/dev/null 2>@1
+    }
+    return [file join $out stack_clamp_3v3.mag]
+}
+
+test guard_ring-7.3 {the layout of stack_clamp_3v3 built from the engine's counts passes its table} -body {
+    outcome [built_stack] layout/rings/stack_clamp_3v3.tcl
+} -result {0 {guard ring: PASS}}
+
+test guard_ring-7.4 {both rings of the built stack see every stack_finger of both devices} -body {
+    lassign [run_check [built_stack] layout/rings/stack_clamp_3v3.tcl] status last output
+    set counts [dict create {*}[table_rings $::stack_counts]]
+    set wanted [expr {2 * [dict get $counts stack_finger]}]
+    set seen [regexp -all -inline -line {^stack_finger instances in stack_clamp_3v3: \d+$} $output]
+    expr {$seen eq [lrepeat 2 "stack_finger instances in stack_clamp_3v3: $wanted"] ? "all" : $seen}
+} -result all
+
+test guard_ring-16.3 {the n+ width in the stack's table is the tap width of nring_straight} -body {
+    set width [dict get [table_rings layout/rings/stack_clamp_3v3.tcl] wells width]
+    set drawn [leaf_tap_width_um layout/leaf/nring_straight.mag {nsubdiff nsubdiffcont}]
+    expr {abs($width - $drawn) < 1e-6 ? "equal" : "table $width um, drawn $drawn um"}
+} -result equal
+
 tcltest::cleanupTests

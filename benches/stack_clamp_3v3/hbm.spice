@@ -5,6 +5,9 @@ stack_clamp_3v3 HBM discharge into VDD, chip unpowered
 * the pulse runs twice: 7.5 uH gives the slow end (8.6 ns) and 1.5 uH the
 * fast end (2.0 ns). Every figure is printed once for each edge, after the
 * edge's inductance, so the row holds both.
+* Each run follows the pulse for 300 ns, twice the source's 150 ns time
+* constant, by which its current has fallen below a seventh of its peak and
+* VDD far below its own; the on-time row keeps the clamp on for longer.
 * uic starts every node of the block at 0 V, as in an unpowered chip. The
 * run stops once VDD passes 10 V, well past the row's limit, so that a
 * clamp that fails to hold prints a peak of at least 10 V instead of
@@ -24,7 +27,7 @@ save v(vdd) v(xdut.timer) v(xdut.mid) v(xdut.nbias) i(Lhbm)
 stop when v(vdd) > 10
 foreach henry 7.5u 1.5u
   alter Lhbm $henry
-  tran 0.1n 1u 0 1n uic
+  tran 0.1n 300n 0 1n uic
   let edge_uh = @Lhbm[inductance] * 1e6
   let vdd_peak_v = vecmax(v(vdd))
   let ipeak_a = vecmax(i(Lhbm))

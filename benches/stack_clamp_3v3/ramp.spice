@@ -10,7 +10,7 @@ Vdd vdd 0 pwl(0 0 100u {vdd})
 .control
 set num_threads=1
 save i(Vdd)
-tran 0.5u 110u 0 0.5u
+tran 1u 110u 0 1u
 let supply = -i(Vdd)
 let clamp_peak_ma = vecmax(supply) * 1e3
 echo "clamp_peak_ma = $&clamp_peak_ma"

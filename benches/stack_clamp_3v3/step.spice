@@ -5,6 +5,8 @@ stack_clamp_3v3 supply step: clamp on-time
 * never falls there gives 0 rather than a failed measure. bottom_on_us is
 * the same for the bottom gate against half of mid, printed though no row
 * holds it: the bottom device must stay on for as long as the top one.
+* The run ends at 5 us, so an on-time reads at most about 5 us; the
+* 20 ns step puts the figure within about 20 ns.
 .options klu
 Xdut vdd 0 stack_clamp_3v3
 Vdd vdd 0 pwl(0 0 10n {vdd})
@@ -12,7 +14,7 @@ Vdd vdd 0 pwl(0 0 10n {vdd})
 .control
 set num_threads=1
 save v(vdd) v(xdut.gate_top) v(xdut.gate_bottom) v(xdut.mid)
-tran 5n 8u 0 10n
+tran 10n 5u 0 20n
 let half = v(vdd)[length(v(vdd)) - 1] / 2
 let below = v(xdut.gate_top) lt half
 let spent = integ(below)

@@ -255,10 +255,13 @@ proc floorplan {counts out} {
     set width [expr {max($ring_x1, $vss_left + $trunk, $cap_right, $pcap_right, $vss_via + 1.4) + $::edge}]
     set height [expr {$divider_top + $::edge}]
 
-    # Trunks over the whole height
-    trunk 0 0 $trunk $divider_top
-    trunk $vss_left 0 $width $height
-    trunk [expr {$cap_right - 3.6}] $cap_y $width $cap_top
+    # Trunks: metal 3 and 4 beside the pair, where the clamp current flows,
+    # and metal 3 alone above it
+    trunk 0 0 $trunk $ring_y1
+    trunk $vss_left 0 $width $ring_y1
+    paint_box metal3 0 $ring_y1 $trunk $divider_top
+    paint_box metal3 $vss_left $ring_y1 $width $height
+    paint_box metal3 [expr {$cap_right - 3.6}] $cap_y $width $cap_top
 
     # mid bus from the pair up over the lower row's start and the tie's end
     paint_box {metal3 metal4} $mid_left $array_y0 $mid_right $lower_top

@@ -6,6 +6,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root lib]
 package require clampsize
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
 
@@ -13,6 +14,7 @@ set signed [file join $root build signoff clamp_1v2]
 set extracted [file join $signed netlists clamp_1v2.spice]
 set schematic [file join $root build clamp_1v2 clamp_1v2.spice]
 set benches [file join $root benches clamp_1v2]
+set clamp_device {sky130_fd_pr__nfet_01v8 .*\mw=20\M.*\ml=0\.15\M}
 set ss_hot {process ss res high cap high temp 125}
 set typical {process tt res nom cap nom temp 27}
 
@@ -24,99 +26,12 @@ proc predicted {name} {
     return [dict get $predicted $name]
 }
 
-# Every figure of a row at one place of the sign-off's values.csv, in the
-# order printed (the hbm bench prints one for each edge)
-proc signed_values {row where} {
-    set path [file join $::signed spec values.csv]
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: unexpected header '[lindex $lines 0]'"
-    }
-    set found {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[lindex $fields 0] eq $row && [lindex $fields 1] eq $where && [lindex $fields 4] eq "layout"} {
-            lappend found [lindex $fields 2]
-        }
-    }
-    if {![llength $found]} {
-        error "$path: no value of $row at '$where'"
-    }
-    foreach value $found {
-        if {![string is double -strict $value]} {
-            error "$path: $row at '$where' is '$value'"
-        }
-    }
-    return $found
-}
-
-proc signed_value {row where} {
-    set found [signed_values $row $where]
-    if {[llength [lsort -unique $found]] != 1} {
-        error "no single value of $row at '$where' (found: $found)"
-    }
-    return [lindex $found 0]
-}
-
-proc greatest {values} {
-    return [tcl::mathfunc::max {*}$values]
-}
-
 proc near {value expected tolerance} {
     puts "[format %.4g $value] against [format %.4g $expected]"
     if {abs($value - $expected) <= $tolerance * abs($expected)} {
         return near
     }
     return "$value, expected $expected within [expr {$tolerance * 100}]%"
-}
-
-# Port-to-port resistance of the extracted block with every clamp device
-# replaced by 1 milliohm from drain to source and the other devices and
-# the capacitors left out, driven with 1 A
-proc bus_resistance {netlist folder} {
-    set channel [open $netlist r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set kept {}
-    set shorted 0
-    foreach line $lines {
-        if {[string match X* $line]} {
-            if {[regexp {sky130_fd_pr__nfet_01v8 .*\mw=20\M.*\ml=0\.15\M} $line]} {
-                lappend kept "Rshort[incr shorted] [lindex $line 1] [lindex $line 3] 1e-3"
-            }
-            continue
-        }
-        if {[string match C* $line]} {
-            continue
-        }
-        lappend kept $line
-    }
-    if {$shorted == 0} {
-        error "$netlist: no clamp device to short"
-    }
-    file mkdir $folder
-    set channel [open [file join $folder shorted.spice] w]
-    puts $channel [join $kept \n]
-    close $channel
-    set channel [open [file join $folder run.sp] w]
-    puts $channel [join {
-        "clamp_1v2 port-to-port resistance with the clamp shorted"
-        ".include shorted.spice"
-        "Xdut vdd 0 clamp_1v2"
-        "Idrive 0 vdd 1"
-        ".control"
-        "set num_threads=1"
-        "op"
-        "let bus_ohm = v(vdd)"
-        "echo \"bus_ohm = $&bus_ohm\""
-        ".endc"
-        ".end"
-    } \n]
-    close $channel
-    exec sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} ngspice $folder
-    return [dict get [clampsize::bench_result $folder bus_ohm] bus_ohm]
 }
 
 # HBM peak current: the closed form against the hbm bench on the layout,
@@ -182,7 +97,7 @@ test peak-ss-hot-4kv {the predicted 4 kV peak VDD against the hbm bench at ss_ho
 
 # Bus resistance: the engine's model against the extracted block (DR1)
 test bus-resistance {the engine's bus model against the extracted port-to-port resistance} -body {
-    near [bus_resistance $extracted [makeDirectory bus]] [predicted bus_ohm] 0.20
+    near [bus_resistance $extracted clamp_1v2 $clamp_device [makeDirectory bus]] [predicted bus_ohm] 0.20
 } -result near
 
 # Peak VDD as the clamp's drop on the schematic plus the peak current
@@ -190,7 +105,7 @@ test bus-resistance {the engine's bus model against the extracted port-to-port r
 # slow edge (DR1). At the fast edge the peak comes in the first
 # nanosecond, before the current has built up, so the bus adds little there.
 test peak-from-bus {clamp drop plus peak current times bus resistance at ss_hot, 7.5 uH} -body {
-    set bus [bus_resistance $extracted [makeDirectory bus_again]]
+    set bus [bus_resistance $extracted clamp_1v2 $clamp_device [makeDirectory bus_again]]
     set folder [makeDirectory hbm_schematic]
     clampsize::run_bench [file join $benches hbm.spice] $ss_hot {vdd 1.2 hbm_kv 2} $schematic $folder {}
     set series [clampsize::bench_series $folder {edge_uh vdd_peak_v ipeak_a}]

@@ -1,17 +1,23 @@
 # The engine's predictions for stack_clamp_3v3 against ngspice runs of the
-# schematic that `make build` wrote; the stack has no layout yet
+# schematic that `make build` wrote and against its sign-off on the
+# extracted layout. Runs after `signoff run signoff/stack_clamp_3v3.toml`.
 package require tcltest
 namespace import tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path [file join $root lib]
 package require clampsize
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
 
 set built [file join $root build stack_clamp_3v3]
 set schematic [file join $built stack_clamp_3v3.spice]
 set benches [file join $root benches stack_clamp_3v3]
+set signed [file join $root build signoff stack_clamp_3v3]
+set extracted [file join $signed netlists stack_clamp_3v3.spice]
+set clamp_device {sky130_fd_pr__pfet_01v8 .*\mw=20\M.*\ml=0\.25\M}
+set ss_hot {process ss res high cap high temp 125}
 set typical {process tt res nom cap nom temp 27}
 
 proc predicted {name} {
@@ -134,5 +140,41 @@ test sweep-typical {the tables' stack current at equal widths and share at the m
     list [expr {[dict get $figures total_um] == $total}] [near [dict get $figures equal_a] $engine 0.05] \
         [expr {[dict get $figures peak_ratio] eq [dict get $optimum share]}]
 } -result {1 near 1}
+
+# The extracted block. The hbm bench prints the slow edge (7.5 uH) first.
+
+# Bus resistance: the engine's model against the extracted block
+test bus-resistance {the engine's bus model against the extracted port-to-port resistance} -body {
+    near [bus_resistance $extracted stack_clamp_3v3 $clamp_device [makeDirectory bus]] [predicted bus_ohm] 0.20
+} -result near
+
+# At the slow edge the peak comes with the peak current, so it is the
+# stack's drop on the schematic plus that current through the extracted bus
+test peak-from-bus {stack drop plus peak current times bus resistance at ss_hot, 7.5 uH} -body {
+    set bus [bus_resistance $extracted stack_clamp_3v3 $clamp_device [makeDirectory bus_again]]
+    set folder [makeDirectory hbm_schematic]
+    clampsize::run_bench [file join $benches hbm.spice] $ss_hot {vdd 3.3 hbm_kv 2} $schematic $folder {}
+    set series [clampsize::bench_series $folder {edge_uh vdd_peak_v ipeak_a}]
+    set slow [lsearch -exact -real [dict get $series edge_uh] 7.5]
+    set estimate [expr {[lindex [dict get $series vdd_peak_v] $slow] + [lindex [dict get $series ipeak_a] $slow] * $bus}]
+    near [lindex [signed_values hbm_2kv_peak_vdd "ss_hot hbm_kv=2"] $slow] $estimate 0.10
+} -result near
+
+# At the fast edge the peak comes in the first nanosecond, while the
+# predrivers pull the clamp gates down through the extracted wiring, which
+# the engine's closing runs leave out
+test peak-fast-edge {the predicted 2 kV peak against the extracted block at the engine's worst corner and edge} -body {
+    lassign [dict get [predicted peak_worst] hbm_2kv_peak_vdd] peak where
+    lassign $where corner edge
+    set index [lsearch -exact -real {7.5 1.5} $edge]
+    near [lindex [signed_values hbm_2kv_peak_vdd "$corner hbm_kv=2"] $index] $peak 0.10
+} -result near
+
+# Nbias of the extracted block at tt against the divider's ratio of segments
+test nbias-extracted {the sign-off's Nbias ratio at tt against the divider's ratio of segments} -body {
+    set counts [clampsize::read_counts [file join $built counts.tcl]]
+    set hand [expr {[dict get $counts divider_lower] / double([dict get $counts divider_upper] + [dict get $counts divider_lower])}]
+    near [signed_value nbias_ratio tt] $hand 0.02
+} -result near
 
 cleanupTests
