@@ -47,6 +47,29 @@ The fast edge sets the peak at every corner. Its peak comes within the first nan
 
 `signoff run signoff/stack_clamp_3v3.toml` in that run ended in SIGNOFF OPEN, as planned until the stack has a layout: nbias_ratio and oxide_stress met on the schematic at the five corners, the three sweep rows open for want of the sweep bench, and the stretch rows met on the schematic (a 2 kV peak of at most 5.35 V at ss_hot, standby of at most 1.6 uA at ff_hot and an on-time of at least 1.43 us at ff_cold, on the flat ngspice R).
 
+## Layout of stack_clamp_3v3
+
+The stack is tiled by layout/floorplan/stack_clamp_3v3.tcl. The two clamp devices lie side by side in their own n-wells, each inside an n+ ring tied to its source, with one p+ ring on VSS around both; the VDD trunk is on the left, the mid bus between the wells and the VSS trunk on the right. The lower predriver and the tie lie above the pair, the upper chain above them in its deep n-well, then the Nbias capacitor, the timer chain with its capacitor and the divider.
+
+The first extracted layout (104 leaves a device) gave 11.4 V on the fast edge of the 2 kV pulse at tt against 5.0 V on the schematic. Runs of the hbm bench at tt and 1.5 uH on the extracted netlist, saving the inner nets, showed the clamp gates riding up with VDD and Nbias rising to 2.9 V. Wider gate and Nbias spines, metal 3 over the last stages' outputs and the rows' rails, and the Nbias capacitor moved next to the upper row brought the same run to 7.2 V (design review DR20).
+
+The port-to-port resistance with both clamp devices shorted (the method of the section above, tests/after/helpers.tcl) was 0.385 ohm at 104 leaves a device and 0.295 ohm at 156, both extracted with `signoff run signoff/stack_clamp_3v3.toml --only lvs,pex` on 2026-12-24 from layouts of commit 216b038's floorplan. A line through them gives 0.1164 ohm of wiring and 13.95 ohm per leaf for each device, the bus entry of spec/stack_clamp_3v3.tcl since then, against block 1's 0.156 ohm that the engine had used. The engine then sized the stack at 109 leaves a device.
+
+`signoff run signoff/stack_clamp_3v3.toml` on 2026-12-24 under `taskset -c 0,1`, on the build of commit f1822eb's tree, ended in SIGNOFF PASS in 13 min 50 s: 3 min 27 s of lef, lvs, drc and pex, 520 s of spec check on an extracted netlist of about 46,000 wiring resistors, and 306 s for the two faults, whose builds size the stack again. That is over the 10 minutes that the budget gives the block on 2 cores. The hbm bench was cut from 1 us to 300 ns and the step bench from 8 us to 5 us before that run; the run before the cuts, at 104 leaves, took 24 min 19 s. Every binding row was met at the five corners:
+
+| row | worst figure | where | limit |
+|---|---|---|---|
+| sweep_peak_ratio | 0.50 | every corner | 0.45 to 0.55 |
+| sweep_drop_narrow_top | 43.8% | ss_cold | at least 10% |
+| sweep_drop_wide_top | 40.6% | ss_cold | at least 10% |
+| nbias_ratio | 0.5003 | ss_hot | 0.45 to 0.55 |
+| oxide_stress | 1.664 V | ff_hot | at most 1.98 V |
+| standby_current (stretch) | 1.60 uA | ff_hot | at most 5 uA |
+| hbm_2kv_peak_vdd (stretch) | 6.90 V, missed | ss_hot, 1.5 uH | at most 6.0 V |
+| on_time (stretch) | 1.70 us | ff_cold | at least 1 us |
+
+The slow edge stays at or below 5.10 V at every corner. `make cross BLOCK=stack_clamp_3v3` on the extracted netlist of that run passed all 32 figures (doc/cross_stack_clamp_3v3.md).
+
 ## Bus resistance of the layout
 
 The discharge path matters because 1 ohm in series with the clamp costs about 1.3 V at 2 kV. tests/after/extracted.test measures it on every `make test`: in the extracted netlist of the `signoff` run, every clamp device is replaced by a 1 milliohm resistor, the other devices and the capacitors are left out, and ngspice drives 1 A from the VDD port to the VSS port. Two findings from such runs, made with the same method before the test existed, shaped the layout:
