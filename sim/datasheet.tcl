@@ -1828,6 +1828,36 @@ namespace eval datasheet {
         return [join $lines \n]\n
     }
 
+    # DRC, LVS, extraction and faults rows of a sign-off report, each result
+    # in the words that the given proc makes of its items
+    proc check_rows {signoff words} {
+        set rows {}
+        foreach {name check} {DRC drc LVS lvs extraction pex} {
+            lappend rows [list $name [dict get $signoff checks $check status] [$words $signoff $check]]
+        }
+        lappend rows [list faults [dict get $signoff checks faults status] [fault_words [dict get $signoff checks faults items]]]
+        return $rows
+    }
+
+    # A row's worst figure at each corner, a dash where the row leaves the
+    # corner out and "miss" after a figure past the limit
+    proc corner_cells {entry row corners} {
+        set cells {}
+        dict for {corner -} $corners {
+            if {![dict exists $entry corners $corner]} {
+                lappend cells -
+                continue
+            }
+            set value [lindex [dict get $entry corners $corner] 0]
+            set text [number $value]
+            if {[verdict $row $value] eq "miss"} {
+                append text " miss"
+            }
+            lappend cells $text
+        }
+        return $cells
+    }
+
     proc section_opening {data context} {
         variable generator
         dict with context {}
@@ -1867,15 +1897,7 @@ namespace eval datasheet {
         set lines {}
         lappend lines "## Sign-off" ""
         lappend lines "The figures of this section and the next come from the $signed, which judged the extracted layout and ended in SIGNOFF [dict get $signoff verdict]." ""
-        set faults [dict get $signoff checks faults items]
-        set caught [llength [lsearch -all -index 3 -exact $faults pass]]
-        set checks [list \
-            [list DRC [dict get $signoff checks drc status] [check_text $signoff drc]] \
-            [list LVS [dict get $signoff checks lvs status] [check_text $signoff lvs]] \
-            [list extraction [dict get $signoff checks pex status] [check_text $signoff pex]] \
-            [list faults [dict get $signoff checks faults status] \
-                [fault_words $faults]]]
-        lappend lines {*}[table {check status result} $checks] ""
+        lappend lines {*}[table {check status result} [check_rows $signoff check_text]] ""
         lappend lines "Every row is judged at the corners of the specification:" ""
         lappend lines {*}[table {corner process "res and cap" temperature VDD} [corner_rows $corners]] ""
         return $lines
@@ -1909,20 +1931,7 @@ namespace eval datasheet {
             if {[dict get $row stretch] eq "true"} {
                 append name " (stretch)"
             }
-            set cells [list $name [limit_words $row]]
-            dict for {corner -} $corners {
-                if {![dict exists $entry corners $corner]} {
-                    lappend cells -
-                    continue
-                }
-                set value [lindex [dict get $entry corners $corner] 0]
-                set text [number $value]
-                if {[verdict $row $value] eq "miss"} {
-                    append text " miss"
-                }
-                lappend cells $text
-            }
-            lappend rows $cells
+            lappend rows [concat [list $name [limit_words $row]] [corner_cells $entry $row $corners]]
             if {[dict exists $row at] && [regexp {\mtemp\s*=\s*\[([^\]]*)\]} [dict get $row at] -> temps]} {
                 set temps [lmap temp [split $temps ,] {string trim $temp}]
                 lappend notes "The [dict get $row name] row runs every corner at [series $temps] C in place of the corner's own temperature, so the corners of one process and res read alike, and each cell gives the worst of them."
@@ -3048,12 +3057,7 @@ namespace eval datasheet {
         set lines {}
         lappend lines "## Sign-off" ""
         lappend lines "The figures of this section and the next come from the $signed, which simulated $simulated and ended in SIGNOFF [dict get $signoff verdict]. Its report records the SHA-256 of every file it read, and each equals the file of this build." ""
-        set checks [list \
-            [list DRC [dict get $signoff checks drc status] [check_words $signoff drc]] \
-            [list LVS [dict get $signoff checks lvs status] [check_words $signoff lvs]] \
-            [list extraction [dict get $signoff checks pex status] [check_words $signoff pex]] \
-            [list faults [dict get $signoff checks faults status] [fault_words [dict get $signoff checks faults items]]]]
-        lappend lines {*}[table {check status result} $checks] ""
+        lappend lines {*}[table {check status result} [check_rows $signoff check_words]] ""
         lappend lines "The items of its spec check:" ""
         lappend lines {*}[table {item status result} [lmap item [dict get $signoff checks spec items] {
             list [dict get $item name] [dict get $item status] [dict get $item text]
@@ -3089,20 +3093,7 @@ namespace eval datasheet {
             if {[dict get $row stretch] eq "true"} {
                 append name " (stretch)"
             }
-            set cells [list $name [limit_words $row] [dict get $entry netlist]]
-            dict for {corner -} $corners {
-                if {![dict exists $entry corners $corner]} {
-                    lappend cells -
-                    continue
-                }
-                set value [lindex [dict get $entry corners $corner] 0]
-                set text [number $value]
-                if {[verdict $row $value] eq "miss"} {
-                    append text " miss"
-                }
-                lappend cells $text
-            }
-            lappend rows $cells
+            lappend rows [concat [list $name [limit_words $row] [dict get $entry netlist]] [corner_cells $entry $row $corners]]
             if {[string match hbm.* [dict get $row figure]]} {
                 lappend hbm_rows [dict get $row name]
             }
