@@ -231,7 +231,6 @@ proc floorplan {counts out} {
     set cap_y [expr {$top + $::section_gap}]
     lassign [capacitor_array [dict get $counts cap_unit] $cap_columns $cap_right $cap_y] cap_gates cap_grounds cap_top
 
-
     # Levels above: the timer chain with the timer capacitor, then the divider
     set chain_y [expr {$cap_top + $::section_gap}]
     set chain_x 1.5
@@ -247,6 +246,9 @@ proc floorplan {counts out} {
 
     set divider_y [expr {max($pcap_top, $chain_y + $segment_height) + $::section_gap}]
     set upper_count [dict get $counts divider_upper]
+    if {$upper_count % 2} {
+        error "the divider's nbias joint is a top pad only for an even upper half, not $upper_count segments"
+    }
     set divider_count [expr {$upper_count + [dict get $counts divider_lower]}]
     set divider_x [expr {$nbias_x - ($upper_count + 0.5 * ([dict get $counts divider_lower] - 1)) * $segment_width}]
     lassign [resistor_chain $divider_count $divider_x $divider_y] divider_start divider_end
