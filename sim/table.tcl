@@ -1,4 +1,4 @@
-# One device table of one corner: tclsh sim/table.tcl CORNER TABLE OUTPUT RUN_FOLDER
+# One device table of one corner: tclsh sim/table.tcl CORNER TABLE OUTPUT RUN_FOLDER ?SPEC?
 
 set sim [file dirname [file normalize [info script]]]
 
@@ -10,6 +10,17 @@ set devices {
     inv_pfet {model sky130_fd_pr__pfet_01v8_lvt polarity -1 w 5  lengths {0.35 0.5 1.0 2.0}}
     restorer {model sky130_fd_pr__pfet_01v8_lvt polarity -1 w 1  lengths {0.35 0.5 1.0}}
 }
+
+# Roles of block 1's specification that name the model of each table.
+# The decks name their device in a line of their own, which is rewritten
+# to the specification's model when a specification is given.
+set table_roles {clamp clamp inv_nfet inverter.nfet inv_pfet inverter.pfet restorer restorer}
+set deck_roles {
+    capacitor.spice {Xcapacitor capacitor}
+    inverter.spice  {Xpfet inverter.pfet Xnfet inverter.nfet}
+    resistor.spice  {Xsegment timer}
+}
+set chosen {}
 
 # Devices of stack_clamp_3v3, swept to 6 V and summarised at half the
 # 3.3 V rail, which every device sees in steady state
@@ -130,11 +141,54 @@ proc write_file {path text} {
     close $channel
 }
 
+# Models of a specification's devices entry, by role
+proc read_devices {path} {
+    if {![file readable $path]} {
+        fail "cannot read specification $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set spec [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
+    if {[catch {dict size $spec}] || [llength $spec] % 2 || ![dict exists $spec devices]} {
+        fail "$path: no devices entry in a Tcl dict"
+    }
+    set models {}
+    foreach role {clamp inverter.nfet inverter.pfet restorer capacitor timer} {
+        set keys [split $role .]
+        if {![dict exists [dict get $spec devices] {*}$keys model]} {
+            fail "$path: no model for devices.$role"
+        }
+        dict set models $role [dict get [dict get $spec devices] {*}$keys model]
+    }
+    return $models
+}
+
+proc deck_text {deck} {
+    global sim chosen deck_roles
+    set channel [open [file join $sim $deck] r]
+    set text [read $channel]
+    close $channel
+    if {![dict size $chosen] || ![dict exists $deck_roles $deck]} {
+        return $text
+    }
+    set lines [split $text \n]
+    dict for {instance role} [dict get $deck_roles $deck] {
+        set index [lsearch -regexp $lines "^$instance\\s"]
+        set line [lindex $lines $index]
+        if {$index < 0 || ![regsub {\msky130_fd_pr__\w+} $line [dict get $chosen $role] line]} {
+            fail "sim/$deck: no device line $instance to give the model of $role"
+        }
+        lset lines $index $line
+    }
+    return [join $lines \n]
+}
+
 proc run_ngspice {folder deck setup} {
     global sim env
     file delete -force $folder
     file mkdir $folder
-    file copy [file join $sim $deck] [file join $folder $deck]
+    write_file [file join $folder $deck] [deck_text $deck]
     write_file [file join $folder setup.spice] $setup
     write_file [file join $folder .spiceinit] \
         "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -482,11 +536,19 @@ proc resistor_table {run} {
 
 # Command line
 
-if {[llength $argv] != 4} {
-    fail "usage: tclsh sim/table.tcl CORNER TABLE OUTPUT RUN_FOLDER"
+if {[llength $argv] ni {4 5}} {
+    fail "usage: tclsh sim/table.tcl CORNER TABLE OUTPUT RUN_FOLDER ?SPEC?"
 }
-lassign $argv corner table output run
+lassign $argv corner table output run spec
 file delete -force $output $output.partial
+
+# Without a specification the models above stand
+if {$spec ne ""} {
+    set chosen [read_devices $spec]
+    foreach {key role} $table_roles {
+        dict set devices $key model [dict get $chosen $role]
+    }
+}
 
 if {$corner eq "rescap"} {
     if {$table ne "resistor"} {

@@ -18,7 +18,9 @@ TABLE_NAMES := $(TABLE_DEVICES) $(addsuffix _summary,$(TABLE_DEVICES)) inverter 
 	$(STACK_DEVICES) $(addsuffix _summary,$(STACK_SUMMARIES)) pcap stack_inverter
 TABLE_FILES := $(foreach corner,$(TABLE_CORNERS),$(foreach name,$(TABLE_NAMES),build/tables/$(corner)/$(name).tsv)) \
 	build/tables/rescap/resistor.tsv
-TABLE_SCRIPTS := sim/table.tcl $(wildcard sim/*.spice)
+# Block 1's specification names the models of its tables
+TABLE_SPEC := spec/clamp_1v2.tcl
+TABLE_SCRIPTS := sim/table.tcl $(wildcard sim/*.spice) $(TABLE_SPEC)
 
 .PHONY: tables table-files
 
@@ -31,7 +33,7 @@ tables:
 table-files: $(TABLE_FILES)
 
 build/tables/%.tsv: $(TABLE_SCRIPTS)
-	$(TCLSH) sim/table.tcl $(subst /, ,$*) $@ build/tables/run/$*
+	$(TCLSH) sim/table.tcl $(subst /, ,$*) $@ build/tables/run/$* $(TABLE_SPEC)
 
 ifneq ($(tables_makefile),$(firstword $(MAKEFILE_LIST)))
 .DEFAULT_GOAL := $(tables_default_goal)

@@ -407,6 +407,7 @@ namespace eval clampsize {
         if {[dict get $spec topology] eq "stack"} {
             return [size_stack_block $spec $folder]
         }
+        use_devices [dict get $spec devices]
         set timer [size_timer $spec]
         set restorer [size_restorer $spec]
         set clamp [size_clamp_rows $spec]

@@ -3,23 +3,24 @@
 namespace eval clampsize {
     # Sizes are in um, as the kit's models take them. A leaf's device list
     # must match what Magic extracts from the .mag, because the netlist and
-    # the tiled layout are both built from these counts.
+    # the tiled layout are both built from these counts. The role names the
+    # entry of the specification's devices that the leaf draws.
     variable leaves {
         clamp_finger {
-            clamp {model sky130_fd_pr__nfet_01v8 w 20.0 l 0.15 fingers 2}
+            clamp {role clamp model sky130_fd_pr__nfet_01v8 w 20.0 l 0.15 fingers 2}
         }
         res_segment {
-            resistor {model sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 6.5}
+            resistor {role timer model sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 6.5}
         }
         cap_unit {
-            capacitor {model sky130_fd_pr__nfet_01v8 w 10.0 l 10.0 fingers 1}
+            capacitor {role capacitor model sky130_fd_pr__nfet_01v8 w 10.0 l 10.0 fingers 1}
         }
         inv_unit {
-            pfet {model sky130_fd_pr__pfet_01v8_lvt w 5.0 l 1.0 fingers 2}
-            nfet {model sky130_fd_pr__nfet_01v8_lvt w 5.0 l 0.35 fingers 1}
+            pfet {role inverter.pfet model sky130_fd_pr__pfet_01v8_lvt w 5.0 l 1.0 fingers 2}
+            nfet {role inverter.nfet model sky130_fd_pr__nfet_01v8_lvt w 5.0 l 0.35 fingers 1}
         }
         restorer {
-            restorer {model sky130_fd_pr__pfet_01v8_lvt w 1.0 l 0.35 fingers 1}
+            restorer {role restorer model sky130_fd_pr__pfet_01v8_lvt w 1.0 l 0.35 fingers 1}
         }
     }
 
@@ -60,11 +61,43 @@ namespace eval clampsize {
         }
     }
 
+    # Devices of the block being sized, from its specification
+    variable devices {}
+
+    # A leaf draws one model at one length, so the specification must name
+    # that model for the leaf's role and no least length above it.
+    proc use_devices {chosen} {
+        variable leaves
+        variable devices
+        dict for {name parts} $leaves {
+            dict for {part device} $parts {
+                set role [split [dict get $device role] .]
+                if {![dict exists $chosen {*}$role]} {
+                    error "devices: no role [dict get $device role] for leaf cell $name"
+                }
+                set choice [dict get $chosen {*}$role]
+                if {[dict get $choice model] ne [dict get $device model]} {
+                    error "devices.[dict get $device role].model: [dict get $choice model] has no leaf cell; $name draws [dict get $device model]"
+                }
+                if {[dict get $device l] < [dict get $choice least_l] - 1e-6} {
+                    error "devices.[dict get $device role].least_l: $name draws [dict get $device l] um, under [dict get $choice least_l] um"
+                }
+            }
+        }
+        set devices $chosen
+    }
+
     proc leaf {name part} {
         variable leaves
         variable stack_leaves
+        variable devices
         if {[dict exists $leaves $name $part]} {
-            return [dict get $leaves $name $part]
+            set device [dict get $leaves $name $part]
+            set role [split [dict get $device role] .]
+            if {[dict exists $devices {*}$role model]} {
+                dict set device model [dict get $devices {*}$role model]
+            }
+            return $device
         }
         if {[dict exists $stack_leaves $name $part]} {
             return [dict get $stack_leaves $name $part]

@@ -23,6 +23,7 @@ namespace eval clampsize {
         timer_min                number  {> 0 < 5}
         standby_max_ua           number  {> 0}
         area_max_um2             number  {> 0}
+        devices                  devices {}
         bus.wiring_ohm           number  {>= 0 < 10}
         bus.leaf_ohm             number  {>= 0 < 1000}
         margins.peak_vdd         number  {> 0 <= 1}
@@ -62,6 +63,21 @@ namespace eval clampsize {
         level_kv                 number  {> 0 <= 8}
         peak_vdd_max             number  {> 0 < 20}
     }
+
+    # Roles of the single topology's devices, each with the kit device it
+    # uses and the least length the engine may give it
+    variable device_roles {clamp inverter.nfet inverter.pfet restorer capacitor timer}
+    variable device_keys {model least_l}
+
+    # Kit files that declare the devices and their least lengths, under
+    # PDK_ROOT, read once a process
+    variable kit_model_files {
+        sky130A/libs.tech/combined/continuous/models_fet.spice
+        sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice
+    }
+    variable kit_device_file sky130A/libs.tech/magic/sky130A.tcl
+    variable kit_subcircuits {}
+    variable kit_generators {}
 
     proc spec_fail {message} {
         return -code error -errorcode {CLAMPSIZE SPEC} "spec: $message"
@@ -155,6 +171,128 @@ namespace eval clampsize {
         return $checked
     }
 
+    proc kit_root {} {
+        global env
+        if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+            spec_fail "PDK_ROOT is not set"
+        }
+        return $env(PDK_ROOT)
+    }
+
+    proc kit_text {path} {
+        if {![file readable $path]} {
+            spec_fail "cannot read the kit's $path"
+        }
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        return $text
+    }
+
+    # Subcircuit names of the kit's model files
+    proc kit_subcircuits {} {
+        variable kit_model_files
+        variable kit_subcircuits
+        set root [kit_root]
+        if {[dict exists $kit_subcircuits $root]} {
+            return [dict get $kit_subcircuits $root]
+        }
+        set names {}
+        foreach file $kit_model_files {
+            set text [kit_text [file join $root $file]]
+            foreach {line name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+                dict set names $name 1
+            }
+        }
+        dict set kit_subcircuits $root $names
+        return $names
+    }
+
+    # Least drawn length of a kit device, as the kit's Magic device
+    # generator gives it (lmin of its defaults)
+    proc kit_least_length {model} {
+        variable kit_device_file
+        variable kit_generators
+        set root [kit_root]
+        if {![dict exists $kit_generators $root]} {
+            dict set kit_generators $root [kit_text [file join $root $kit_device_file]]
+        }
+        set text [dict get $kit_generators $root]
+        set start [string first "proc sky130::${model}_defaults " $text]
+        if {$start < 0} {
+            return ""
+        }
+        set end [string first "\nproc " $text [expr {$start + 1}]]
+        set body [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+        if {![regexp {\mlmin\s+([0-9.]+)} $body -> least]} {
+            return ""
+        }
+        return $least
+    }
+
+    # Devices of the single topology: every role once, each a kit
+    # subcircuit at no less than the kit's least length
+    proc spec_devices {path devices} {
+        variable device_roles
+        variable device_keys
+        if {[catch {dict size $devices}] || [llength $devices] % 2} {
+            spec_fail "$path: expected a dict, got '$devices'"
+        }
+        set groups [lsort -unique [lmap role $device_roles {lindex [split $role .] 0}]]
+        dict for {name value} $devices {
+            if {$name ni $groups} {
+                spec_fail "$path.$name: unknown role; the roles are [join $device_roles {, }]"
+            }
+            if {$name in $device_roles} continue
+            if {[catch {dict size $value}] || [llength $value] % 2} {
+                spec_fail "$path.$name: expected a dict, got '$value'"
+            }
+            foreach part [dict keys $value] {
+                if {"$name.$part" ni $device_roles} {
+                    spec_fail "$path.$name.$part: unknown role; the roles are [join $device_roles {, }]"
+                }
+            }
+        }
+
+        set subcircuits [kit_subcircuits]
+        set checked {}
+        foreach role $device_roles {
+            set where $path.$role
+            if {![dict exists $devices {*}[split $role .]]} {
+                spec_fail "missing key $where"
+            }
+            set device [dict get $devices {*}[split $role .]]
+            if {[catch {dict size $device}] || [llength $device] % 2} {
+                spec_fail "$where: expected a dict, got '$device'"
+            }
+            foreach key [dict keys $device] {
+                if {$key ni $device_keys} {
+                    spec_fail "$where.$key: unknown key"
+                }
+            }
+            foreach key $device_keys {
+                if {![dict exists $device $key]} {
+                    spec_fail "missing key $where.$key"
+                }
+            }
+            set model [dict get $device model]
+            if {![dict exists $subcircuits $model]} {
+                spec_fail "$where.model: the kit has no device '$model'"
+            }
+            set length [spec_number $where.least_l [dict get $device least_l] {> 0 < 100}]
+            set least [kit_least_length $model]
+            if {$least eq ""} {
+                spec_fail "$where.model: the kit gives no least length for '$model'"
+            }
+            # Lengths sit on the 5 nm grid; the tolerance only absorbs the binary form
+            if {$length < $least - 1e-6} {
+                spec_fail "$where.least_l: $length um lies under $least um, the kit's least length of $model"
+            }
+            dict set checked {*}[split $role .] [dict create model $model least_l $length]
+        }
+        return $checked
+    }
+
     # The topology decides which keys the rest of the file must have
     proc spec_topology {spec} {
         variable topologies
@@ -209,6 +347,9 @@ namespace eval clampsize {
                         lappend numbers [spec_number "$path item $index" $item $range]
                     }
                     set value $numbers
+                }
+                devices {
+                    set value [spec_devices $path $value]
                 }
                 rows {
                     set value [spec_hbm_rows $path $value [spec_number vdd [spec_value $spec vdd] {}]]
