@@ -183,6 +183,148 @@ test peak-above-vdd {an HBM peak limit just above the supply is taken} -body {
     spec_error [spec_with hbm_rows.hbm_2kv_peak_vdd.peak_vdd_max 1.201]
 } -result accepted
 
+# Device roles
+set variant_spec [file join $root spec clamp_3v3.tcl]
+
+proc variant_with {path value} {
+    set spec [clampsize::read_dict_file $::variant_spec]
+    dict set spec {*}[split $path .] $value
+    return $spec
+}
+
+test variant-spec {spec/clamp_3v3.tcl is read and checked} -body {
+    set spec [clampsize::read_spec $variant_spec]
+    list [dict get $spec block] [dict get $spec topology] [dict get $spec vdd] [dict get $spec timer_min] \
+        [dict get $spec hbm_rows] [dict get $spec devices]
+} -result {clamp_3v3 single 3.3 3.2 {hbm_2kv_peak_vdd {level_kv 2.0 peak_vdd_max 6.0} hbm_4kv_peak_vdd {level_kv 4.0 peak_vdd_max 7.0}} {clamp {model sky130_fd_pr__nfet_g5v0d10v5 least_l 0.5} inverter {nfet {model sky130_fd_pr__nfet_g5v0d10v5 least_l 0.5} pfet {model sky130_fd_pr__pfet_g5v0d10v5 least_l 0.5}} restorer {model sky130_fd_pr__pfet_g5v0d10v5 least_l 0.5} capacitor {model sky130_fd_pr__nfet_g5v0d10v5 least_l 0.5} timer {model sky130_fd_pr__res_xhigh_po_0p35 least_l 0.5}}}
+
+test block-devices-are-leaves {block 1's device choices are what its leaf cells draw} -body {
+    set devices [dict get [clampsize::read_spec $block_spec] devices]
+    set differ {}
+    foreach {name part} {clamp_finger clamp res_segment resistor cap_unit capacitor
+            inv_unit pfet inv_unit nfet restorer restorer} {
+        set drawn [dict get $clampsize::leaves $name $part]
+        set choice [dict get $devices {*}[split [dict get $drawn role] .]]
+        if {[dict get $choice model] ne [dict get $drawn model]
+                || [dict get $choice least_l] != [dict get $drawn l]} {
+            lappend differ $name.$part
+        }
+    }
+    list $differ [llength [dict keys $clampsize::leaves]]
+} -result {{} 5}
+
+test device-nokit {a role naming a device the kit lacks fails naming the key} -body {
+    spec_error [variant_with devices.clamp.model sky130_fd_pr__nokit]
+} -result {spec: devices.clamp.model: the kit has no device 'sky130_fd_pr__nokit'}
+
+test device-nokit-inner {an inverter device the kit lacks is named with its part} -body {
+    spec_error [spec_with devices.inverter.pfet.model sky130_fd_pr__nokit]
+} -result {spec: devices.inverter.pfet.model: the kit has no device 'sky130_fd_pr__nokit'}
+
+test device-nokit-timer {a timer resistor the kit lacks is refused} -body {
+    spec_error [spec_with devices.timer.model sky130_fd_pr__res_nokit]
+} -result {spec: devices.timer.model: the kit has no device 'sky130_fd_pr__res_nokit'}
+
+test length-under-thick {a thick-oxide length one grid step under 0.5 um fails} -body {
+    spec_error [variant_with devices.clamp.least_l 0.495]
+} -result {spec: devices.clamp.least_l: 0.495 um lies under 0.50 um, the kit's least length of sky130_fd_pr__nfet_g5v0d10v5}
+
+test length-under-restorer {a thick-oxide restorer under 0.5 um fails} -body {
+    spec_error [variant_with devices.restorer.least_l 0.495]
+} -result {spec: devices.restorer.least_l: 0.495 um lies under 0.50 um, the kit's least length of sky130_fd_pr__pfet_g5v0d10v5}
+
+test length-under-thin {a thin-oxide clamp one grid step under 0.15 um fails} -body {
+    spec_error [spec_with devices.clamp.least_l 0.145]
+} -result {spec: devices.clamp.least_l: 0.145 um lies under 0.15 um, the kit's least length of sky130_fd_pr__nfet_01v8}
+
+test length-under-lvt-pfet {an lvt pfet one grid step under 0.35 um fails} -body {
+    spec_error [spec_with devices.inverter.pfet.least_l 0.345]
+} -result {spec: devices.inverter.pfet.least_l: 0.345 um lies under 0.35 um, the kit's least length of sky130_fd_pr__pfet_01v8_lvt}
+
+test length-under-timer {a timer segment under the resistor's least length fails} -body {
+    spec_error [variant_with devices.timer.least_l 0.495]
+} -result {spec: devices.timer.least_l: 0.495 um lies under 0.50 um, the kit's least length of sky130_fd_pr__res_xhigh_po_0p35}
+
+test length-at-least {the kit's least length itself is taken} -body {
+    spec_error [spec_with devices.inverter.pfet.least_l 0.35]
+} -result accepted
+
+test length-garbled {a length that is not a number is named} -body {
+    spec_error [variant_with devices.clamp.least_l 0,5]
+} -result {spec: devices.clamp.least_l: expected a number, got '0,5'}
+
+test role-missing {a missing role is named} -body {
+    set spec [clampsize::read_dict_file $variant_spec]
+    dict unset spec devices restorer
+    spec_error $spec
+} -result {spec: missing key devices.restorer}
+
+test role-missing-part {an inverter without its pfet is named} -body {
+    set spec [clampsize::read_dict_file $block_spec]
+    dict unset spec devices inverter pfet
+    spec_error $spec
+} -result {spec: missing key devices.inverter.pfet}
+
+test role-unknown {a role the engine does not know is refused} -body {
+    spec_error [variant_with devices.buffer {model sky130_fd_pr__nfet_g5v0d10v5 least_l 0.5}]
+} -result {spec: devices.buffer: unknown role; the roles are clamp, inverter.nfet, inverter.pfet, restorer, capacitor, timer}
+
+test role-unknown-part {an inverter part the engine does not know is refused} -body {
+    spec_error [variant_with devices.inverter.tail {model sky130_fd_pr__nfet_g5v0d10v5 least_l 0.5}]
+} -result {spec: devices.inverter.tail: unknown role; the roles are clamp, inverter.nfet, inverter.pfet, restorer, capacitor, timer}
+
+test role-unknown-key {a key a role does not have is refused} -body {
+    spec_error [variant_with devices.clamp.w 20]
+} -result {spec: devices.clamp.w: unknown key}
+
+test role-missing-model {a role without its model is named} -body {
+    spec_error [variant_with devices.capacitor {least_l 0.5}]
+} -result {spec: missing key devices.capacitor.model}
+
+test devices-missing {a single-topology specification without devices is refused} -body {
+    set spec [clampsize::read_dict_file $block_spec]
+    dict unset spec devices
+    spec_error $spec
+} -result {spec: missing key devices}
+
+test devices-garbled {devices given as a word is refused} -body {
+    spec_error [spec_with devices nfet]
+} -result {spec: devices: expected a dict, got 'nfet'}
+
+test kit-models-missing {a kit without its model files fails naming the file} -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [makeDirectory empty_kit]
+    set message [spec_error [clampsize::read_dict_file $variant_spec]]
+    set ::env(PDK_ROOT) $saved
+    string match "spec: cannot read the kit's *empty_kit/sky130A/libs.tech/combined/continuous/models_fet.spice" $message
+} -result 1
+
+test kit-root-unset {without PDK_ROOT the devices cannot be checked} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    set message [spec_error [clampsize::read_dict_file $variant_spec]]
+    set ::env(PDK_ROOT) $saved
+    set message
+} -result {spec: PDK_ROOT is not set}
+
+test leaves-refuse-variant {the engine refuses devices that block 1's leaves do not draw} -body {
+    set devices [dict get [clampsize::read_spec $variant_spec] devices]
+    catch {clampsize::use_devices $devices} message
+    set message
+} -result {devices.clamp.model: sky130_fd_pr__nfet_g5v0d10v5 has no leaf cell; clamp_finger draws sky130_fd_pr__nfet_01v8}
+
+test leaves-refuse-longer-least {a least length above a leaf's drawn length is refused} -body {
+    set devices [dict get [clampsize::read_spec $block_spec] devices]
+    dict set devices clamp least_l 0.18
+    catch {clampsize::use_devices $devices} message
+    set message
+} -result {devices.clamp.least_l: clamp_finger draws 0.15 um, under 0.18 um}
+
+test leaves-take-block {block 1's devices give the leaves their models} -body {
+    clampsize::use_devices [dict get [clampsize::read_spec $block_spec] devices]
+    dict get [clampsize::leaf inv_unit pfet] model
+} -result sky130_fd_pr__pfet_01v8_lvt
+
 # Files and the front end
 test missing-file {a missing specification file is named} -body {
     catch {clampsize::read_spec [file join $root tests cases spec no_such.tcl]} message
