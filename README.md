@@ -6,7 +6,7 @@ ankle-clamp builds RC-triggered ESD supply clamps on SKY130. A Tcl sizing engine
 |---|---|---|
 | clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | sized by the engine from spec/clamp_1v2.tcl for 2 kV and 4 kV with both HBM edges, laid out and signed off by `make test`, with its LEF abstract in views/clamp_1v2.lef, its Verilog-A view of the typical corner (models/rc_clamp.va with the parameters that `make build` fits, held to the schematic by `make compare-va`) and its datasheet in doc/clamp_1v2.md (`make datasheet`) |
 | stack_clamp_3v3 | two-stack single-RC clamp of 1.8 V devices on a 3.3 V rail: two pfet_01v8 clamp devices in their own wells, one RC timer in the upper half, an nbias divider at half the rail | sized by the engine from spec/stack_clamp_3v3.tcl, closed with its hbm and step benches on the schematic, laid out by layout/floorplan/stack_clamp_3v3.tcl and signed off on its extracted layout by `make test`, with its LEF abstract in views/stack_clamp_3v3.lef; `make cross BLOCK=stack_clamp_3v3` runs its bias bench beyond the sign-off corners; its datasheet, with the equal-width result of its clamp devices from the engine's tables and the sign-off's width-ratio sweep and the steady-state bias of every device, is in doc/stack_clamp_3v3.md (`make datasheet BLOCK=stack_clamp_3v3`); no Verilog-A view |
-| clamp_3v3 | the clamp on the kit's 3.3 V devices | not built yet |
+| clamp_3v3 | block 1's topology on the kit's thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5, res_xhigh_po timer) on a 3.3 V rail | spec/clamp_3v3.tcl is read and checked by the engine's tests; no tables, leaves, sizing or layout yet, and it is not in BLOCKS |
 
 What is not met or not built yet is listed in signoff/pending, one row each.
 
@@ -66,7 +66,7 @@ signoff/stack_clamp_3v3.toml signs the stack off on its extracted layout, with `
 |---|---|
 | bin/clampsize, lib/clampsize/ | the engine: specification checks, table reader, sizing, closing runs, quantisation to leaf cells, netlist writer, report, and the fits of the Verilog-A view |
 | models/ | the Verilog-A model of the family, rc_clamp.va |
-| spec/ | block specifications (Tcl dicts) |
+| spec/ | block specifications (Tcl dicts). A block of the single topology names the kit device and least length of each role (clamp, inverter nfet and pfet, restorer, capacitor, timer) in its devices entry. The engine refuses a device that the kit's model files do not declare and a length under the least one of the kit's Magic device generator, and block 1's leaves must draw the named device at no less than that length |
 | sim/ | ngspice control scripts and make rules of the device tables, `make mc`, `make cross`, `make compare-va`, `make datasheet` (sim/datasheet.tcl, the generator of every block's datasheet, with a table of inputs and sections a block); the stack's sweep bench, sim/sweep.tcl |
 | layout/leaf/ | leaf cells drawn in Magic |
 | layout/leaf_devices.tcl | extracts one leaf cell and prints its devices with their nets, for the leaf tests |
