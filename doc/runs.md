@@ -20,6 +20,8 @@ The budget is 50 minutes for .ci/run on 2 cores and 20 minutes on 8.
 | the same with stack_clamp_3v3 sized, built and signed off on its schematic | 2 cores | 27 min 47 s | 2026-12-24 | fafa541 |
 | the same with the stack's width-ratio sweep and its fault | 2 cores | 20 min 11 s | 2026-12-24 | 71b8b98 |
 | the same with the tiler split into shared drawing code and one floorplan a block, and the ring check driven by a table a block | 2 cores | 19 min 17 s | 2026-12-24 | df12874 |
+| the same with stack_clamp_3v3 laid out and signed off on its extracted layout | 2 cores | 30 min 16 s | 2026-12-24 | 6f023ec |
+| the same with the device roles read from the specification, every device table made afresh | 2 cores | 29 min 11 s | 2026-12-24 | 0eab29b |
 
 The first four rows signed the layout off with the standby bench alone. In the 4b2add4 rows, the spec check takes 2 minutes on 8 cores and under 7 minutes on 2, about 90 transients and 35 operating points on the extracted block. In the last two rows the hbm bench runs two edges for 1 us at two levels and the extracted block holds 7,090 wiring resistors, and all benches run on KLU. The sign-off of clamp_1v2 took 100 s of spec check and 70 s of faults on 8 cores, and 323 s and 119 s under `taskset -c 0,1`, within the 15 minutes that the budget gives it on 2 cores. Commit f3d30e5 differs from 51053e2 only in a refactoring of the engine's closing round that changes no sizing and in a test comment. In the 1daf640 run the spec check took 763 s and the eight faults 332 s; each fault's build now also fits the Verilog-A view, about 20 s of Tcl, and two faults run `make compare-va`. No run on 8 cores was made at that commit. In the fafa541 run, the device tables of both blocks, the stack's closing runs and the stack's sign-off on its schematic came in; clamp_1v2's spec check took 566 s and its faults 526 s, and the stack's sign-off 66 s of spec check, against its budget of 10 minutes on 2 cores, with another session's runs on the other cores.
 
@@ -55,7 +57,7 @@ The first extracted layout (104 leaves a device) gave 11.4 V on the fast edge of
 
 The port-to-port resistance with both clamp devices shorted (the method of the section above, tests/after/helpers.tcl) was 0.385 ohm at 104 leaves a device and 0.295 ohm at 156, both extracted with `signoff run signoff/stack_clamp_3v3.toml --only lvs,pex` on 2026-12-24 from layouts of commit 216b038's floorplan. A line through them gives 0.1164 ohm of wiring and 13.95 ohm per leaf for each device, the bus entry of spec/stack_clamp_3v3.tcl since then, against block 1's 0.156 ohm that the engine had used. The engine then sized the stack at 109 leaves a device.
 
-`signoff run signoff/stack_clamp_3v3.toml` on 2026-12-24 under `taskset -c 0,1`, on the build of commit f1822eb's tree, ended in SIGNOFF PASS in 13 min 50 s: 3 min 27 s of lef, lvs, drc and pex, 520 s of spec check on an extracted netlist of about 46,000 wiring resistors, and 306 s for the two faults, whose builds size the stack again. That is over the 10 minutes that the budget gives the block on 2 cores. The hbm bench was cut from 1 us to 300 ns and the step bench from 8 us to 5 us before that run; the run before the cuts, at 104 leaves, took 24 min 19 s. Every binding row was met at the five corners:
+`signoff run signoff/stack_clamp_3v3.toml` on 2026-12-24 under `taskset -c 0,1`, on the build of commit f1822eb's tree, ended in SIGNOFF PASS in 13 min 50 s: 3 min 27 s of lef, lvs, drc and pex, 520 s of spec check on an extracted netlist of about 46,000 wiring resistors, and 306 s for the two faults, whose builds size the stack again. That is over the 10 minutes that the budget gives the block on 2 cores. The hbm bench was cut from 1 us to 300 ns and the step bench from 8 us to 5 us before that run; the run before the cuts, at 104 leaves, took 24 min 19 s. Inside the .ci/run of 0eab29b the stack's spec check took 454 s and its pex 95 s. Every binding row was met at the five corners:
 
 | row | worst figure | where | limit |
 |---|---|---|---|
@@ -69,6 +71,8 @@ The port-to-port resistance with both clamp devices shorted (the method of the s
 | on_time (stretch) | 1.70 us | ff_cold | at least 1 us |
 
 The slow edge stays at or below 5.10 V at every corner. `make cross BLOCK=stack_clamp_3v3` on the extracted netlist of that run passed all 32 figures (doc/cross_stack_clamp_3v3.md).
+
+In the .ci/run of 0eab29b, where the engine first took its device roles from the specification and every device table was made afresh, the counts, netlists and reports of both blocks came out byte-identical to those of the 6f023ec run.
 
 ## Bus resistance of the layout
 
