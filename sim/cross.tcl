@@ -68,15 +68,7 @@ namespace eval cross {
 
     proc use_block {name} {
         variable blocks
-        variable block
-        if {![dict exists $blocks $name]} {
-            error "unknown block '$name', expected one of [join [dict keys $blocks] {, }]"
-        }
-        dict for {key value} [dict get $blocks $name] {
-            variable $key
-            set $key $value
-        }
-        set block $name
+        clampsize::use_block [namespace current] $blocks $name
     }
 
     # The leak bench again at twice the specification's leak, for DR13 of

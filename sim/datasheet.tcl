@@ -116,15 +116,7 @@ namespace eval datasheet {
 
     proc use_block {name} {
         variable blocks
-        variable block
-        if {![dict exists $blocks $name]} {
-            error "unknown block '$name', expected one of [join [dict keys $blocks] {, }]"
-        }
-        dict for {key value} [dict get $blocks $name] {
-            variable $key
-            set $key $value
-        }
-        set block $name
+        clampsize::use_block [namespace current] $blocks $name
     }
 
     # Mismatch samples of make mc and the rows that judge them

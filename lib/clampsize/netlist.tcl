@@ -264,6 +264,18 @@ namespace eval clampsize {
         return [join $lines \n]
     }
 
+    # Sets a script's variables in namespace NS from one block's entry of its
+    # table of blocks, and NS's block to the block's name
+    proc use_block {ns blocks name} {
+        if {![dict exists $blocks $name]} {
+            error "unknown block '$name', expected one of [join [dict keys $blocks] {, }]"
+        }
+        dict for {key value} [dict get $blocks $name] {
+            set ${ns}::$key $value
+        }
+        set ${ns}::block $name
+    }
+
     proc write_text {path text} {
         file mkdir [file dirname $path]
         set channel [open $path w]
