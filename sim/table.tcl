@@ -11,20 +11,9 @@ set devices {
     restorer {model sky130_fd_pr__pfet_01v8_lvt polarity -1 w 1  lengths {0.35 0.5 1.0}}
 }
 
-# Roles of block 1's specification that name the model of each table.
-# The decks name their device in a line of their own, which is rewritten
-# to the specification's model when a specification is given.
-set table_roles {clamp clamp inv_nfet inverter.nfet inv_pfet inverter.pfet restorer restorer}
-set deck_roles {
-    capacitor.spice {Xcapacitor capacitor}
-    inverter.spice  {Xpfet inverter.pfet Xnfet inverter.nfet}
-    resistor.spice  {Xsegment timer}
-}
-set chosen {}
-
 # Devices of stack_clamp_3v3, swept to 6 V and summarised at half the
 # 3.3 V rail, which every device sees in steady state
-set stack_device {deck stack_device.spice summary stack_summary.spice rail 6.0 bias 1.65
+set stack_device {deck device_3v3.spice summary summary_3v3.spice rail 6.0 bias 1.65
     vds {0 0.05 0.1 0.3 0.6 1.0 1.65 2.0 2.5 3.0 3.5 4.0 5.0 6.0} vgs_count 61}
 foreach {key device} {
     stack_clamp {model sky130_fd_pr__pfet_01v8 polarity -1 w 20 lengths {0.15 0.18 0.25 0.5}}
@@ -34,6 +23,48 @@ foreach {key device} {
     weak_pfet   {model sky130_fd_pr__pfet_01v8 polarity -1 w 1  lengths {1.0}}
 } {
     dict set devices $key [dict merge $stack_device $device]
+}
+
+# Thick-oxide devices of clamp_3v3, at the widths of its leaves, swept as
+# the stack's and summarised on its 3.3 V rail
+foreach {key device} {
+    hv_clamp    {model sky130_fd_pr__nfet_g5v0d10v5 polarity 1  w 20 lengths {0.5 0.6 0.8 1.0}}
+    hv_inv_nfet {model sky130_fd_pr__nfet_g5v0d10v5 polarity 1  w 5  lengths {0.5 1.0 2.0}}
+    hv_inv_pfet {model sky130_fd_pr__pfet_g5v0d10v5 polarity -1 w 5  lengths {0.5 1.0 2.0}}
+    hv_restorer {model sky130_fd_pr__pfet_g5v0d10v5 polarity -1 w 1  lengths {0.5 1.0 2.0}}
+} {
+    dict set devices $key [dict merge $stack_device $device {bias 3.3}]
+}
+
+# Roles of a block's specification that name the model of each table. The
+# decks of the inverter, capacitor and resistor tables name their devices
+# in lines of their own, which are rewritten to the specification's models
+# when a specification is given.
+set table_roles {
+    clamp clamp inv_nfet inverter.nfet inv_pfet inverter.pfet restorer restorer
+    hv_clamp clamp hv_inv_nfet inverter.nfet hv_inv_pfet inverter.pfet hv_restorer restorer
+}
+set deck_roles {
+    capacitor    {Xcapacitor capacitor}
+    hv_capacitor {Xcapacitor capacitor}
+    inverter     {Xpfet inverter.pfet Xnfet inverter.nfet}
+    hv_inverter  {Xpfet inverter.pfet Xnfet inverter.nfet}
+    resistor     {Xsegment timer}
+}
+set chosen {}
+
+# Inverter and capacitor tables of each leaf set: the deck, the supply
+# or the top of the bias, and the lengths or the step. The unit and the
+# text name what the deck draws.
+set inverters {
+    inverter {deck inverter.spice supply 1.2 lengths {0.35 0.5 1.0 2.0}
+        text "sky130_fd_pr__pfet_01v8_lvt 2 x w 5 at l lp, sky130_fd_pr__nfet_01v8_lvt w 5 l 0.35"}
+    hv_inverter {deck hv_inverter.spice supply 3.3 lengths {0.5 1.0 2.0}
+        text "sky130_fd_pr__pfet_g5v0d10v5 2 x w 5 at l lp, sky130_fd_pr__nfet_g5v0d10v5 w 5 l 0.5"}
+}
+set capacitors {
+    capacitor {deck capacitor.spice step 0.05 count 25 text "sky130_fd_pr__nfet_01v8 w 10 l 10"}
+    hv_capacitor {deck hv_capacitor.spice step 0.1 count 34 text "sky130_fd_pr__nfet_g5v0d10v5 w 20 l 10"}
 }
 
 # First stages of stack_clamp_3v3: pfet and nfet as w l m, each on the
@@ -46,7 +77,6 @@ set stack_supplies {1.65 3.3}
 set processes {tt ss ff sf fs}
 set temperatures {m40 -40 27 27 125 125}
 set resistor_options {low nom high}
-set inverter_lengths {0.35 0.5 1.0 2.0}
 
 # Grids as the decks sweep them
 set vds_grid {0.05 0.1 0.3 0.6 1.2 2.0 3.0 4.0}
@@ -54,8 +84,6 @@ set vgs_count 41
 set vgs_step 0.1
 set threshold_step 0.001
 set threshold_count 2001
-set capacitor_count 25
-set capacitor_step 0.05
 
 # Below this a drain current is at ngspice's numerical floor and its sign means nothing
 set current_floor 1e-12
@@ -164,16 +192,17 @@ proc read_devices {path} {
     return $models
 }
 
-proc deck_text {deck} {
+# The deck of a table, with its device lines on the specification's models
+proc deck_text {deck table} {
     global sim chosen deck_roles
     set channel [open [file join $sim $deck] r]
     set text [read $channel]
     close $channel
-    if {![dict size $chosen] || ![dict exists $deck_roles $deck]} {
+    if {![dict size $chosen] || ![dict exists $deck_roles $table]} {
         return $text
     }
     set lines [split $text \n]
-    dict for {instance role} [dict get $deck_roles $deck] {
+    dict for {instance role} [dict get $deck_roles $table] {
         set index [lsearch -regexp $lines "^$instance\\s"]
         set line [lindex $lines $index]
         if {$index < 0 || ![regsub {\msky130_fd_pr__\w+} $line [dict get $chosen $role] line]} {
@@ -184,11 +213,11 @@ proc deck_text {deck} {
     return [join $lines \n]
 }
 
-proc run_ngspice {folder deck setup} {
+proc run_ngspice {folder deck setup {table ""}} {
     global sim env
     file delete -force $folder
     file mkdir $folder
-    write_file [file join $folder $deck] [deck_text $deck]
+    write_file [file join $folder $deck] [deck_text $deck $table]
     write_file [file join $folder setup.spice] $setup
     write_file [file join $folder .spiceinit] \
         "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -280,6 +309,9 @@ proc device_setup {process temp device l} {
     set polarity [dict get $device polarity]
     set rail [expr {$polarity > 0 ? 0 : [device_option $device rail 4.0]}]
     set extra ".param polarity=$polarity rail=$rail\n"
+    if {[dict exists $device bias]} {
+        append extra ".param bias=[dict get $device bias]\n"
+    }
     append extra ".subckt dut drain gate source body\n"
     append extra "X0 drain gate source body [dict get $device model] w=[dict get $device w] l=$l\n"
     append extra ".ends dut\n"
@@ -385,53 +417,57 @@ proc summary_table {corner key run} {
         "l\tvth\tioff_per_um\tcgg_per_um" {*}$rows]
 }
 
-proc inverter_table {corner run} {
-    global inverter_lengths
+proc inverter_table {corner table run} {
+    global inverters
     lassign [parse_corner $corner] process temp
+    dict with inverters $table {}
+    set half [expr {$supply / 2.0}]
+    set points [expr {int(round($supply / 0.001)) + 1}]
     set rows {}
-    foreach lp $inverter_lengths {
+    foreach lp $lengths {
         set folder [file join $run lp$lp]
-        run_ngspice $folder inverter.spice [setup_text $process $temp nom ".param lp=$lp\n"]
-        set data [read_data [file join $folder transfer.data] 2 1201]
+        run_ngspice $folder $deck [setup_text $process $temp nom ".param lp=$lp\n"] $table
+        set data [read_data [file join $folder transfer.data] 2 $points]
         set crossings {}
         set previous ""
         foreach row $data {
             lassign $row vin vout
             if {$previous ne ""} {
                 lassign $previous vin_low vout_low
-                if {($vout_low >= 0.6) != ($vout >= 0.6)} {
-                    lappend crossings [expr {$vin_low + ($vout_low - 0.6) / ($vout_low - $vout) * ($vin - $vin_low)}]
+                if {($vout_low >= $half) != ($vout >= $half)} {
+                    lappend crossings [expr {$vin_low + ($vout_low - $half) / ($vout_low - $vout) * ($vin - $vin_low)}]
                 }
             }
             set previous $row
         }
         if {[llength $crossings] != 1} {
-            fail "$folder/transfer.data: output crosses 0.6 V [llength $crossings] times"
+            fail "$folder/transfer.data: output crosses $half V [llength $crossings] times"
         }
-        if {[lindex $data 0 1] < 0.6} {
+        if {[lindex $data 0 1] < $half} {
             fail "$folder/transfer.data: output starts low"
         }
         lappend rows [format "%s\t%.4f" $lp [lindex $crossings 0]]
     }
     return [list \
-        "# inverter unit cell corner $corner, from sim/inverter.spice" \
-        "# sky130_fd_pr__pfet_01v8_lvt 2 x w 5 at l lp, sky130_fd_pr__nfet_01v8_lvt w 5 l 0.35, unloaded, on 1.2 V" \
-        "# vm in V is the input at which the output crosses 0.6 V" \
+        "# inverter unit cell corner $corner, from sim/$deck" \
+        "# $text, unloaded, on $supply V" \
+        "# vm in V is the input at which the output crosses $half V" \
         "# $process at $temp C, res nom, cap nom, ngspice gmin 1e-15" \
         "lp\tvm" {*}$rows]
 }
 
-proc capacitor_table {corner run} {
-    global capacitor_count capacitor_step
+proc capacitor_table {corner table run} {
+    global capacitors
     lassign [parse_corner $corner] process temp
-    run_ngspice $run capacitor.spice [setup_text $process $temp nom ""]
-    set data [read_data [file join $run capacitance.data] 3 $capacitor_count]
+    dict with capacitors $table {}
+    run_ngspice $run $deck [setup_text $process $temp nom ""] $table
+    set data [read_data [file join $run capacitance.data] 3 $count]
     set rows {}
     set index 0
     foreach row $data {
         lassign $row frequency vg capacitance
-        if {![near $vg [expr {$index * $capacitor_step}]]} {
-            fail "$run/capacitance.data row [expr {$index + 1}]: expected vg [expr {$index * $capacitor_step}], got $vg"
+        if {![near $vg [expr {$index * $step}]]} {
+            fail "$run/capacitance.data row [expr {$index + 1}]: expected vg [expr {$index * $step}], got $vg"
         }
         if {$capacitance <= 0} {
             fail "$run/capacitance.data row [expr {$index + 1}]: capacitance $capacitance is not positive"
@@ -440,7 +476,7 @@ proc capacitor_table {corner run} {
         incr index
     }
     return [list \
-        "# capacitor unit sky130_fd_pr__nfet_01v8 w 10 l 10 corner $corner, from sim/capacitor.spice" \
+        "# capacitor unit $text corner $corner, from sim/$deck" \
         "# small-signal C in F at 1 MHz over gate bias in V, drain, source and body tied to ground" \
         "# $process at $temp C, res nom, cap nom, ngspice gmin 1e-15" \
         "vg\tc_farad" {*}$rows]
@@ -519,7 +555,7 @@ proc resistor_table {run} {
     foreach res $resistor_options {
         foreach {name temp} $temperatures {
             set folder [file join $run ${res}_$name]
-            run_ngspice $folder resistor.spice [setup_text tt $temp $res ""]
+            run_ngspice $folder resistor.spice [setup_text tt $temp $res ""] resistor
             set current [lindex [read_data [file join $folder resistor.data] 2 1] 0 1]
             if {$current >= 0} {
                 fail "$folder/resistor.data: supply current $current does not flow into the segment"
@@ -542,11 +578,14 @@ if {[llength $argv] ni {4 5}} {
 lassign $argv corner table output run spec
 file delete -force $output $output.partial
 
-# Without a specification the models above stand
+# Without a specification the models above stand. A specification gives
+# the model of the device that this table sweeps.
 if {$spec ne ""} {
     set chosen [read_devices $spec]
-    foreach {key role} $table_roles {
-        dict set devices $key model [dict get $chosen $role]
+    set swept $table
+    regexp {^(.+)_summary$} $table -> swept
+    if {[dict exists $table_roles $swept] && [dict exists $devices $swept]} {
+        dict set devices $swept model [dict get $chosen [dict get $table_roles $swept]]
     }
 }
 
@@ -555,10 +594,10 @@ if {$corner eq "rescap"} {
         fail "corner rescap has only the resistor table, not '$table'"
     }
     set lines [resistor_table $run]
-} elseif {$table eq "inverter"} {
-    set lines [inverter_table $corner $run]
-} elseif {$table eq "capacitor"} {
-    set lines [capacitor_table $corner $run]
+} elseif {[dict exists $inverters $table]} {
+    set lines [inverter_table $corner $table $run]
+} elseif {[dict exists $capacitors $table]} {
+    set lines [capacitor_table $corner $table $run]
 } elseif {$table eq "pcap"} {
     set lines [pcap_table $corner $run]
 } elseif {$table eq "stack_inverter"} {

@@ -203,15 +203,30 @@ test block-devices-are-leaves {block 1's device choices are what its leaf cells 
     set differ {}
     foreach {name part} {clamp_finger clamp res_segment resistor cap_unit capacitor
             inv_unit pfet inv_unit nfet restorer restorer} {
-        set drawn [dict get $clampsize::leaves $name $part]
+        set drawn [dict get $clampsize::leaf_sets thin leaves $name $part]
         set choice [dict get $devices {*}[split [dict get $drawn role] .]]
         if {[dict get $choice model] ne [dict get $drawn model]
                 || [dict get $choice least_l] != [dict get $drawn l]} {
             lappend differ $name.$part
         }
     }
-    list $differ [llength [dict keys $clampsize::leaves]]
+    list $differ [llength [dict keys [dict get $clampsize::leaf_sets thin leaves]]]
 } -result {{} 5}
+
+test variant-devices-are-leaves {the variant's models are what the thick leaves draw, at no less than each least length} -body {
+    set devices [dict get [clampsize::read_spec $variant_spec] devices]
+    set differ {}
+    dict for {name parts} [dict get $clampsize::leaf_sets thick leaves] {
+        dict for {part drawn} $parts {
+            set choice [dict get $devices {*}[split [dict get $drawn role] .]]
+            if {[dict get $choice model] ne [dict get $drawn model]
+                    || [dict get $drawn l] < [dict get $choice least_l]} {
+                lappend differ $name.$part
+            }
+        }
+    }
+    list $differ [dict keys [dict get $clampsize::leaf_sets thick cells]]
+} -result {{} {clamp_finger res_segment cap_unit inv_unit restorer}}
 
 test device-nokit {a role naming a device the kit lacks fails naming the key} -body {
     spec_error [variant_with devices.clamp.model sky130_fd_pr__nokit]
@@ -307,11 +322,42 @@ test kit-root-unset {without PDK_ROOT the devices cannot be checked} -body {
     set message
 } -result {spec: PDK_ROOT is not set}
 
-test leaves-refuse-variant {the engine refuses devices that block 1's leaves do not draw} -body {
-    set devices [dict get [clampsize::read_spec $variant_spec] devices]
+test leaves-take-variant {the variant's thick-oxide devices take the thick leaf set and its tables} -body {
+    clampsize::use_devices [dict get [clampsize::read_spec $variant_spec] devices]
+    set result [list $clampsize::leaf_set [clampsize::leaf_cell clamp_finger] [clampsize::leaf_cell res_segment] \
+        [dict get [clampsize::leaf inv_unit pfet] model] [file tail [clampsize::table_path tt_27 clamp]] \
+        [file tail [clampsize::table_path tt_27 stack_clamp]] [file tail [clampsize::table_path rescap resistor]]]
+    clampsize::use_devices [dict get [clampsize::read_spec $block_spec] devices]
+    lappend result $clampsize::leaf_set [clampsize::leaf_cell clamp_finger] [file tail [clampsize::table_path tt_27 clamp]]
+} -result {thick hv_clamp_finger res_segment sky130_fd_pr__pfet_g5v0d10v5 hv_clamp.tsv stack_clamp.tsv resistor.tsv thin clamp_finger clamp.tsv}
+
+test leaves-refuse-mixed {a thin clamp with a thick-oxide inverter has no leaf set} -body {
+    set devices [dict get [clampsize::read_spec $block_spec] devices]
+    dict set devices inverter pfet model sky130_fd_pr__pfet_g5v0d10v5
     catch {clampsize::use_devices $devices} message
     set message
-} -result {devices.clamp.model: sky130_fd_pr__nfet_g5v0d10v5 has no leaf cell; clamp_finger draws sky130_fd_pr__nfet_01v8}
+} -result {devices.inverter.pfet.model: sky130_fd_pr__pfet_g5v0d10v5 has no leaf cell; inv_unit draws sky130_fd_pr__pfet_01v8_lvt}
+
+test leaves-refuse-mixed-thick {a thick clamp with a thin restorer names the thick leaf} -body {
+    set devices [dict get [clampsize::read_spec $variant_spec] devices]
+    dict set devices restorer model sky130_fd_pr__pfet_01v8_lvt
+    catch {clampsize::use_devices $devices} message
+    set message
+} -result {devices.restorer.model: sky130_fd_pr__pfet_01v8_lvt has no leaf cell; hv_restorer draws sky130_fd_pr__pfet_g5v0d10v5}
+
+test leaves-refuse-clamp {a clamp that no set draws names every set's clamp} -body {
+    set devices [dict get [clampsize::read_spec $block_spec] devices]
+    dict set devices clamp model sky130_fd_pr__nfet_01v8_lvt
+    catch {clampsize::use_devices $devices} message
+    set message
+} -result {devices.clamp.model: sky130_fd_pr__nfet_01v8_lvt has no leaf cell; clamp_finger draws sky130_fd_pr__nfet_01v8 or sky130_fd_pr__nfet_g5v0d10v5}
+
+test leaves-refuse-longer-least-thick {a least length above the thick clamp finger's 0.5 um is refused} -body {
+    set devices [dict get [clampsize::read_spec $variant_spec] devices]
+    dict set devices clamp least_l 0.6
+    catch {clampsize::use_devices $devices} message
+    set message
+} -result {devices.clamp.least_l: hv_clamp_finger draws 0.5 um, under 0.6 um}
 
 test leaves-refuse-longer-least {a least length above a leaf's drawn length is refused} -body {
     set devices [dict get [clampsize::read_spec $block_spec] devices]
@@ -321,6 +367,7 @@ test leaves-refuse-longer-least {a least length above a leaf's drawn length is r
 } -result {devices.clamp.least_l: clamp_finger draws 0.15 um, under 0.18 um}
 
 test leaves-take-block {block 1's devices give the leaves their models} -body {
+    clampsize::use_devices [dict get [clampsize::read_spec $variant_spec] devices]
     clampsize::use_devices [dict get [clampsize::read_spec $block_spec] devices]
     dict get [clampsize::leaf inv_unit pfet] model
 } -result sky130_fd_pr__pfet_01v8_lvt

@@ -106,7 +106,8 @@ namespace eval clampsize {
                 set leaves [expr {$leaves * 2}]
                 continue
             }
-            set per_um [current clamp ss_125 [dict get $device l] [expr {min($drop, 4.0)}] [expr {min($drop, 4.0)}]]
+            set reach [expr {min($drop, [current_reach clamp ss_125 [dict get $device l]])}]
+            set per_um [current clamp ss_125 [dict get $device l] $reach $reach]
             set leaves [whole [expr {$current / $per_um}] [leaf_width clamp_finger clamp]]
         }
         if {$drop <= 0} {
@@ -133,14 +134,17 @@ namespace eval clampsize {
         return $widest
     }
 
-    # Last stage: the clamp gate charged to 2 V within 2 ns at ss and 125 C
+    # Last stage: the clamp gate charged within 2 ns at ss and 125 C, to the
+    # leaf set's gate voltage from its pull-up's drive
     proc size_stage {clamp_leaves} {
         set clamp [leaf clamp_finger clamp]
         set pfet [leaf inv_unit pfet]
         set gate [expr {$clamp_leaves * [leaf_width clamp_finger clamp] \
             * [summary clamp ss_125 [dict get $clamp l] cgg_per_um]}]
-        set per_um [current inv_pfet ss_125 [dict get $pfet l] 2.0 1.0]
-        set width [expr {$gate * 2.0 / ($per_um * 2e-9)}]
+        set drive [leaf_setting stage]
+        dict with drive {}
+        set per_um [current inv_pfet ss_125 [dict get $pfet l] $vgs $vds]
+        set width [expr {$gate * $gate_v / ($per_um * 2e-9)}]
         return [whole $width [leaf_width inv_unit pfet]]
     }
 

@@ -4,10 +4,10 @@ namespace eval clampsize {
     proc leaf_area {counts} {
         set area 0.0
         foreach leaf {clamp_finger res_segment cap_unit restorer} {
-            lassign [leaf_box $leaf] width height
+            lassign [leaf_box [leaf_cell $leaf]] width height
             set area [expr {$area + [dict get $counts $leaf] * $width * $height}]
         }
-        lassign [leaf_box inv_unit] width height
+        lassign [leaf_box [leaf_cell inv_unit]] width height
         foreach units [dict get $counts inv_unit] {
             set area [expr {$area + $units * $width * $height}]
         }

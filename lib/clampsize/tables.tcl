@@ -18,6 +18,11 @@ namespace eval clampsize {
     }
     variable table_devices {clamp inv_nfet inv_pfet restorer
         stack_clamp stack_nfet stack_pfet weak_nfet weak_pfet}
+    # Tables of the single topology's leaves, whose file names take the
+    # prefix of the leaf set in use (lib/clampsize/leaves.tcl)
+    variable prefixed_tables {clamp inv_nfet inv_pfet restorer clamp_summary inv_nfet_summary
+        inv_pfet_summary restorer_summary inverter capacitor}
+    variable table_prefix ""
     # Capacitor tables: their kind and the column of the bias
     variable capacitor_tables {capacitor {capacitor vg} pcap {pcap vwg}}
     variable summary_fields {vth ioff_per_um cgg_per_um}
@@ -49,10 +54,23 @@ namespace eval clampsize {
         return $table_folder
     }
 
+    proc use_table_prefix {prefix} {
+        variable table_prefix
+        if {![regexp {^([a-z][a-z0-9]*_)?$} $prefix]} {
+            table_fail "'$prefix' is not a table prefix"
+        }
+        set table_prefix $prefix
+    }
+
     proc table_path {corner name} {
         variable table_folder
+        variable prefixed_tables
+        variable table_prefix
         if {$corner ni [table_corners] && $corner ne "rescap"} {
             table_fail "unknown corner '$corner'; the corners are [table_corners] and rescap"
+        }
+        if {$name in $prefixed_tables} {
+            set name $table_prefix$name
         }
         return [file join $table_folder $corner $name.tsv]
     }
@@ -282,6 +300,13 @@ namespace eval clampsize {
             + (1 - $s) * $t * [dict get $grid $g0 $d1]
             + $s * (1 - $t) * [dict get $grid $g1 $d0]
             + $s * $t * [dict get $grid $g1 $d1]}]
+    }
+
+    # Greatest VGS and VDS at which a current table holds both, at a length
+    proc current_reach {key corner l} {
+        table_device $key
+        lassign [current_grid $key $corner $l] path vgs_axis vds_axis
+        return [expr {min([lindex $vgs_axis end], [lindex $vds_axis end])}]
     }
 
     proc summary {key corner l field} {

@@ -1,6 +1,7 @@
-Threshold, off current and gate capacitance of one device at half the 3.3 V rail
+Threshold, off current and gate capacitance of one device of a 3.3 V block at its bias
 
 .include setup.spice
+.csparam bias={bias}
 
 * Same drive as device.spice, with an ammeter in the gate for the AC run
 Vrail rail 0 {rail}
@@ -23,13 +24,13 @@ wrdata threshold.data drain_current
 
 * off current
 alter vgs dc = 0
-alter vds dc = 1.65
+alter vds dc = $&bias
 op
 let drain_current = i(vdrain)
 wrdata off.data drain_current
 
 * gate capacitance
-alter vgs dc = 1.65
+alter vgs dc = $&bias
 alter vds dc = 0
 ac lin 1 1meg 1meg
 let gate_capacitance = imag(i(vgate)/v(gate))/(2*pi*real(frequency))
