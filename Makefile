@@ -17,32 +17,53 @@ include sim/cross.mk
 include sim/compare_va.mk
 include sim/datasheet.mk
 
-.PHONY: all build osdi check-guard-ring signoff unit compare test pending clean
+.PHONY: all build check-guard-ring signoff unit compare test pending clean
 
 # Steps of all and test run in order even under make -j
 all:
 	$(MAKE) --no-print-directory build
 	$(MAKE) --no-print-directory signoff
 
-# The sizing and the layout are redone on every build, because faults patch
-# sources in a copy and rebuild there. Device tables are made only when
-# missing or older than their scripts. `make build BLOCKS=NAME` builds one
-# block and leaves the others as they are.
+# A build remakes only what its inputs changed, by file dates, so a
+# fault's build in signoff's copy of the project (which keeps the dates of
+# the files it copies) redraws a patched layout without sizing the block
+# again. Device tables are made when missing or older than their scripts.
+# `make build BLOCKS=NAME` builds one block and leaves the others as they are.
 build: $(addprefix build-,$(BLOCKS))
 
-# The Verilog-A model, compiled on every build like the sizing
-osdi:
-	mkdir -p build/osdi
-	openvaf models/rc_clamp.va -o build/osdi/rc_clamp.osdi
+.SECONDEXPANSION:
+.DELETE_ON_ERROR:
+# Sizings and layouts are kept although only the chain of patterns names them
+.SECONDARY:
 
-build-%: osdi
+ENGINE_SOURCES := bin/clampsize $(wildcard lib/clampsize/*.tcl)
+LEAF_CELLS := $(wildcard layout/leaf/*.mag)
+
+build-%: build/osdi/rc_clamp.osdi build/%/counts.tcl \
+		$$(if $$(filter $$*,$$(LAYOUT_BLOCKS)),build/layout/$$*.mag build/views/$$*.lef)
+	@:
+
+# The Verilog-A model
+build/osdi/rc_clamp.osdi: models/rc_clamp.va
+	mkdir -p build/osdi
+	openvaf models/rc_clamp.va -o $@
+
+# Sizing, netlist and Verilog-A view. The engine's closing runs use the
+# block's benches, and the view's parameters follow the model's source.
+build/%/counts.tcl: spec/%.tcl $(ENGINE_SOURCES) $$(wildcard benches/$$*/*.spice) $(TABLE_FILES) \
+		$(LEAF_CELLS) models/rc_clamp.va
 	$(TCLSH) bin/clampsize spec/$*.tcl --out build/$*
-	rm -f build/layout/$*.mag build/layout/$*.gds build/views/$*.lef
-	$(if $(filter $*,$(LAYOUT_BLOCKS)),TILE_COUNTS=build/$*/counts.tcl TILE_OUT=build/layout \
-		TILE_REPORT=build/$*/report.md TILE_SPEC=spec/$*.tcl \
-		$(MAGIC) layout/floorplan/$*.tcl </dev/null)
-	$(if $(filter $*,$(LAYOUT_BLOCKS)),LEF_CELL=$* LEF_LAYOUT=build/layout/$* LEF_OUT=build/views/$*.lef \
-		$(MAGIC) layout/lef.tcl </dev/null)
+
+build/layout/%.mag: build/%/counts.tcl spec/%.tcl layout/floorplan/%.tcl layout/draw.tcl $(LEAF_CELLS) \
+		$(ENGINE_SOURCES)
+	rm -f build/layout/$*.mag build/layout/$*.gds
+	TILE_COUNTS=build/$*/counts.tcl TILE_OUT=build/layout TILE_REPORT=build/$*/report.md \
+		TILE_SPEC=spec/$*.tcl $(MAGIC) layout/floorplan/$*.tcl </dev/null
+	test -f $@
+
+build/views/%.lef: build/layout/%.mag layout/lef.tcl
+	rm -f $@
+	LEF_CELL=$* LEF_LAYOUT=build/layout/$* LEF_OUT=$@ $(MAGIC) layout/lef.tcl </dev/null
 
 check-guard-ring:
 	status=0; for block in $(LAYOUT_BLOCKS); do \

@@ -414,7 +414,16 @@ proc report_area {report spec block width height rows} {
     if {[dict exists $spec area_max_um2]} {
         set limit [format "at most %.0f um2 (area row)" [dict get $spec area_max_um2]]
     }
-    set channel [open $report a]
+    # A layout redrawn on an old sizing replaces the section it wrote before
+    set channel [open $report r]
+    set text [read $channel]
+    close $channel
+    set start [string first "\n## Layout\n" $text]
+    if {$start >= 0} {
+        set text [string range $text 0 [expr {$start - 1}]]
+    }
+    set channel [open $report w]
+    puts -nonewline $channel $text
     puts $channel ""
     puts $channel "## Layout"
     puts $channel ""
