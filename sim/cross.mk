@@ -1,6 +1,6 @@
-# A block beyond its sign-off corners, `make cross BLOCK=NAME`. clamp_1v2 (the default): leak,
-# standby and step at sf and fs, res high and low, and leak at twice its leak at sf and fs, res
-# high, -40 C. stack_clamp_3v3: bias at sf and fs, res high and low, -40 and 125 C, 3.0 and 3.6 V,
+# A block beyond its sign-off corners, `make cross BLOCK=NAME`. clamp_1v2 (the default) and
+# clamp_3v3: leak, standby and step at sf and fs, res high and low, and leak at twice its leak at
+# sf and fs, res high, -40 C. stack_clamp_3v3: bias at sf and fs, res high and low, -40 and 125 C, 3.0 and 3.6 V,
 # on its schematic or on CROSS_NETLIST.
 
 PDK_ROOT ?= /opt/pdk
@@ -21,6 +21,12 @@ CROSS_CORNERS := $(foreach process,sf fs,$(foreach res,high low,$(foreach temp,m
 CROSS_TWICE_CORNERS := sf_high_m40 fs_high_m40
 CROSS_RESULTS := $(foreach bench,$(CROSS_BENCHES),$(foreach corner,$(CROSS_CORNERS),build/cross/run/$(bench)/$(corner)/result.tsv)) \
 	$(foreach corner,$(CROSS_TWICE_CORNERS),build/cross/run/leak_twice/$(corner)/result.tsv)
+else ifeq ($(BLOCK),clamp_3v3)
+CROSS_FOLDER := build/cross_clamp_3v3
+CROSS_TCL = $(TCLSH) sim/cross.tcl -block clamp_3v3
+CROSS_CORNERS := $(foreach process,sf fs,$(foreach res,high low,$(foreach temp,m40 27 125,$(process)_$(res)_$(temp))))
+CROSS_RESULTS := $(foreach bench,leak standby step,$(foreach corner,$(CROSS_CORNERS),$(CROSS_FOLDER)/run/$(bench)/$(corner)/result.tsv)) \
+	$(foreach corner,sf_high_m40 fs_high_m40,$(CROSS_FOLDER)/run/leak_twice/$(corner)/result.tsv)
 else ifeq ($(BLOCK),stack_clamp_3v3)
 CROSS_FOLDER := build/cross_stack_clamp_3v3
 CROSS_TCL = $(TCLSH) sim/cross.tcl -block stack_clamp_3v3
@@ -47,6 +53,9 @@ cross-runs: $(CROSS_RESULTS)
 
 build/cross/run/%/result.tsv:
 	$(TCLSH) sim/cross.tcl run $(subst /, ,$*)
+
+build/cross_clamp_3v3/run/%/result.tsv:
+	$(TCLSH) sim/cross.tcl -block clamp_3v3 run $(subst /, ,$*)
 
 build/cross_stack_clamp_3v3/run/%/result.tsv:
 	$(TCLSH) sim/cross.tcl -block stack_clamp_3v3 run $(subst /, ,$*)

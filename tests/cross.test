@@ -115,6 +115,16 @@ test limits-rows {the three rows come from the locked limits} -body {
     }
 } -result {{standby_current idd_ua max 5 uA} {timer_with_leak timer_v min 1.1 V} {on_time on_time_us min 1.0 us}}
 
+test variant-rows {clamp_3v3 judges its own limits: its 3.2 V timer row just past and inside, at 3.3 V} -body {
+    cross::use_block clamp_3v3
+    set rows [cross::read_limits $cross::limits]
+    set leak [dict get $rows leak]
+    set result [list [dict get $leak limit] $cross::vdd [cross::judge $leak 3.1999] [cross::judge $leak 3.2001] \
+        [llength [cross::points]] [lindex [cross::points] 0] $cross::report]
+    cross::use_block clamp_1v2
+    set result
+} -result {3.2 3.3 miss pass 38 {standby sf_high_m40} doc/cross_clamp_3v3.md}
+
 test limits-missing-row {a limits file without the on_time row fails, naming the file} -body {
     failure {cross::read_limits [file join $cases limits_no_on_time.toml]}
 } -result "[file join $cases limits_no_on_time.toml]: expected one \[\[spec\]\] row on_time, found 0"
@@ -546,7 +556,7 @@ proc stack_judge {folder} {
 
 test stack-block-unknown {an unknown block is refused, naming the blocks there are} -body {
     failure {cross::use_block nokit}
-} -result {unknown block 'nokit', expected one of clamp_1v2, stack_clamp_3v3}
+} -result {unknown block 'nokit', expected one of clamp_1v2, clamp_3v3, stack_clamp_3v3}
 
 test stack-block-back {block 1's settings come back whole after the stack's} -body {
     stack {cross::corners}
