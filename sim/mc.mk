@@ -1,20 +1,24 @@
-# Mismatch Monte Carlo of clamp_1v2: make mc RUNS=N, one target per sample and bench
+# Mismatch Monte Carlo of a block: make mc RUNS=N ?BLOCK=NAME?, one target per sample and bench.
+# clamp_1v2 (the default) writes build/mc, another block build/mc_NAME.
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 TCLSH ?= tclsh
 PYTHON ?= python3
 RUNS ?= 100
+BLOCK ?= clamp_1v2
 
 # Keep the includer's default goal; this file may be included before its first rule.
 mc_default_goal := $(.DEFAULT_GOAL)
 mc_makefile := $(lastword $(MAKEFILE_LIST))
 
-MC_LAYOUT := build/layout/clamp_1v2.mag
-MC_NETLIST := build/extracted/clamp_1v2.spice
+MC_FOLDER := $(if $(filter clamp_1v2,$(BLOCK)),build/mc,build/mc_$(BLOCK))
+MC_TCL = $(TCLSH) sim/mc.tcl -block $(BLOCK)
+MC_LAYOUT := build/layout/$(BLOCK).mag
+MC_NETLIST := build/extracted/$(BLOCK).spice
 MC_SAMPLES := $(shell seq 1 '$(RUNS)' 2>/dev/null)
-MC_STEP := $(MC_SAMPLES:%=build/mc/run/step/%/result.tsv)
-MC_TRIP := $(MC_SAMPLES:%=build/mc/run/trip/%/result.tsv)
+MC_STEP := $(MC_SAMPLES:%=$(MC_FOLDER)/run/step/%/result.tsv)
+MC_TRIP := $(MC_SAMPLES:%=$(MC_FOLDER)/run/trip/%/result.tsv)
 MC_SCRIPTS := sim/mc.tcl lib/clampsize/simulate.tcl
 
 .PHONY: mc mc-summary mc-layout
@@ -32,20 +36,20 @@ mc: mc-summary
 			build/venv/bin/pip install --no-cache-dir --disable-pip-version-check --quiet matplotlib || exit 1; \
 		fi; \
 	fi; \
-	MPLCONFIGDIR=$(CURDIR)/build/mc/matplotlib $$python plots/mc_histogram.py build/mc
+	MPLCONFIGDIR=$(CURDIR)/$(MC_FOLDER)/matplotlib $$python plots/mc_histogram.py $(MC_FOLDER) $(BLOCK)
 
 mc-summary: $(MC_STEP) $(MC_TRIP)
-	$(TCLSH) sim/mc.tcl collect '$(RUNS)' build/mc
+	$(MC_TCL) collect '$(RUNS)' $(MC_FOLDER)
 
-$(MC_STEP): build/mc/run/step/%/result.tsv: benches/clamp_1v2/step.spice $(MC_NETLIST) $(MC_SCRIPTS)
-	$(TCLSH) sim/mc.tcl sample step $* $(MC_NETLIST) $(@D)
+$(MC_STEP): $(MC_FOLDER)/run/step/%/result.tsv: benches/$(BLOCK)/step.spice $(MC_NETLIST) $(MC_SCRIPTS)
+	$(MC_TCL) sample step $* $(MC_NETLIST) $(@D)
 
-$(MC_TRIP): build/mc/run/trip/%/result.tsv: benches/clamp_1v2/trip.spice $(MC_NETLIST) $(MC_SCRIPTS)
-	$(TCLSH) sim/mc.tcl sample trip $* $(MC_NETLIST) $(@D)
+$(MC_TRIP): $(MC_FOLDER)/run/trip/%/result.tsv: benches/$(BLOCK)/trip.spice $(MC_NETLIST) $(MC_SCRIPTS)
+	$(MC_TCL) sample trip $* $(MC_NETLIST) $(@D)
 
 # The layout comes from make build, which this file does not run
 $(MC_NETLIST): $(wildcard $(MC_LAYOUT)) | mc-layout
-	signoff extract signoff/clamp_1v2.toml
+	signoff extract signoff/$(BLOCK).toml
 	@test $@ -nt $(MC_LAYOUT) || { echo "mc: signoff extract left $@ older than $(MC_LAYOUT)" >&2; exit 1; }
 
 mc-layout:

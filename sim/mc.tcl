@@ -1,4 +1,4 @@
-# Mismatch Monte Carlo of clamp_1v2: tclsh sim/mc.tcl sample|collect ...
+# Mismatch Monte Carlo of a block, clamp_1v2 by default: tclsh sim/mc.tcl ?-block NAME? sample|collect ...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
@@ -6,13 +6,33 @@ package require clampsize
 
 namespace eval mc {
     variable root $::root
-    variable benches {
-        step {deck benches/clamp_1v2/step.spice figure on_time_us table on_time.tsv row on_time_mismatch}
-        trip {deck benches/clamp_1v2/trip.spice figure threshold_v table threshold.tsv row trip_mismatch}
+    # Settings of each block; use_block sets the variables of the same
+    # names. A bench whose row is empty is summarised but judged by no row.
+    variable blocks {
+        clamp_1v2 {
+            benches {
+                step {deck benches/clamp_1v2/step.spice figure on_time_us table on_time.tsv row on_time_mismatch}
+                trip {deck benches/clamp_1v2/trip.spice figure threshold_v table threshold.tsv row trip_mismatch}
+            }
+            vdd 1.2
+            limits signoff/clamp_1v2.limits.toml
+        }
+        clamp_3v3 {
+            benches {
+                step {deck benches/clamp_3v3/step.spice figure on_time_us table on_time.tsv row on_time_mismatch}
+                trip {deck benches/clamp_3v3/trip.spice figure threshold_v table threshold.tsv row ""}
+            }
+            vdd 3.3
+            limits signoff/clamp_3v3.limits.toml
+        }
     }
+    variable block ""
     variable corner {process tt res nom cap nom temp 27}
-    variable vdd 1.2
-    variable limits signoff/clamp_1v2.limits.toml
+
+    proc use_block {name} {
+        variable blocks
+        clampsize::use_block [namespace current] $blocks $name
+    }
 
     proc seed {sample} {
         return [expr {1000 + $sample}]
@@ -174,7 +194,8 @@ namespace eval mc {
         variable vdd
         set setting [format "Extracted netlist (parasitics rc), %s, %s C, VDD %s V, res and cap nominal;\
             %s samples, seed %d + sample." [dict get $corner process] [dict get $corner temp] $vdd $runs [seed 0]]
-        set lines [list "# clamp_1v2 Monte Carlo with device mismatch" "" $setting "" \
+        variable block
+        set lines [list "# $block Monte Carlo with device mismatch" "" $setting "" \
             "| figure | count | mean | sigma | least (sample) | greatest (sample) | specification | met |" \
             "|---|---|---|---|---|---|---|---|"]
         dict for {bench setup} $benches {
@@ -185,6 +206,14 @@ namespace eval mc {
                 lappend pairs [list [lindex $row 0] [lindex $row 2]]
             }
             set stats [statistics $pairs]
+            if {[dict get $setup row] eq ""} {
+                lappend lines [format "| %s.%s | %d | %.5g | %.3g | %.5g (%d) | %.5g (%d) | %s | %s |" \
+                    $bench [dict get $setup figure] [dict get $stats count] \
+                    [dict get $stats mean] [dict get $stats sigma] \
+                    [dict get $stats least] [dict get $stats least_sample] \
+                    [dict get $stats greatest] [dict get $stats greatest_sample] "no row" -]
+                continue
+            }
             set row [spec_row [file join $root $limits] [dict get $setup row]]
             set name [dict get $row name]
             if {[dict get $row stretch] eq "true"} {
@@ -239,8 +268,15 @@ namespace eval mc {
     }
 }
 
+mc::use_block clamp_1v2
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {mc::main $argv} message]} {
+    set block clamp_1v2
+    if {[lindex $argv 0] eq "-block"} {
+        set block [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
+    if {[catch {mc::use_block $block; mc::main $argv} message]} {
         puts stderr "mc: $message"
         exit 1
     }

@@ -89,6 +89,24 @@ test summary-rows {the summary gives both figures with their rows of the specifi
     "| trip.threshold_v | 3 | 0.56833 | 0.00306 | 0.565 (3) | 0.571 (2) | sigma at most 0.03 V (trip_mismatch, stretch) | yes |" \
     1 "sample\tseed\tvalue\n1\t1001\t2.10\n2\t1002\t2.25\n3\t1003\t0.95"]
 
+test summary-variant {clamp_3v3's summary names its block and leaves the trip figure, which no row of its limits holds, unjudged} -setup {
+    set folder [makeDirectory mc_summary_variant]
+    file delete -force [file join $folder run]
+    file copy [file join $cases run] $folder
+} -body {
+    mc::use_block clamp_3v3
+    set lines [split [mc::collect 3 $folder] \n]
+    mc::use_block clamp_1v2
+    list [lindex $lines 0] [lindex $lines end-1] [lindex $lines end]
+} -result [list "# clamp_3v3 Monte Carlo with device mismatch" \
+    "| step.on_time_us | 3 | 1.7667 | 0.711 | 0.95 (3) | 2.25 (2) | every sample at least 1.0 us (on_time_mismatch) | no |" \
+    "| trip.threshold_v | 3 | 0.56833 | 0.00306 | 0.565 (3) | 0.571 (2) | no row | - |"]
+
+test unknown-block {an unknown block is refused by name} -body {
+    catch {mc::use_block nokit} message
+    set message
+} -result {unknown block 'nokit', expected one of clamp_1v2, clamp_3v3}
+
 # Seeds, on one small nfet_01v8 under ngspice
 proc probe_sample {sample name} {
     set folder [makeDirectory $name]
