@@ -54,7 +54,7 @@ build/%/counts.tcl: spec/%.tcl $(ENGINE_SOURCES) $$(wildcard benches/$$*/*.spice
 		$(LEAF_CELLS) models/rc_clamp.va
 	$(TCLSH) bin/clampsize spec/$*.tcl --out build/$*
 
-build/layout/%.mag: build/%/counts.tcl spec/%.tcl layout/floorplan/%.tcl layout/draw.tcl $(LEAF_CELLS) \
+build/layout/%.mag: build/%/counts.tcl spec/%.tcl layout/floorplan/%.tcl layout/draw.tcl layout/single.tcl $(LEAF_CELLS) \
 		$(ENGINE_SOURCES)
 	rm -f build/layout/$*.mag build/layout/$*.gds
 	TILE_COUNTS=build/$*/counts.tcl TILE_OUT=build/layout TILE_REPORT=build/$*/report.md \

@@ -276,15 +276,15 @@ proc frame_place {leaf x} {
 # at the start. Each stage's output joins the next stage's input across
 # the gap and is labelled with the stage's name. Returns the row x spans of
 # the first and last stage.
-proc inverter_row {stages restorers gap group names} {
+proc inverter_row {stages restorers gap group names {restorer restorer}} {
     set row_height [lindex [fixed_size [lindex $stages 0 0]] 1]
-    set restorer_width [lindex [fixed_size restorer] 0]
+    set restorer_width [lindex [fixed_size $restorer] 0]
     lassign [band $group out] out_low out_high
     lassign [band $group in] in_low in_high
     lassign [band $group vdd] vdd_low vdd_high
     lassign [band $group vss] vss_low vss_high
 
-    set x [inverter_row_width $stages $restorers $gap]
+    set x [inverter_row_width $stages $restorers $gap $restorer]
     set stage 0
     foreach pair $stages {
         lassign $pair leaf count
@@ -293,7 +293,7 @@ proc inverter_row {stages restorers gap group names} {
         if {$stage == 1} {
             for {set index 0} {$index < $restorers} {incr index} {
                 set x [expr {$x - $restorer_width}]
-                frame_place restorer $x
+                frame_place $restorer $x
             }
         }
         set unit_width [lindex [fixed_size $leaf] 0]
@@ -325,8 +325,8 @@ proc inverter_row {stages restorers gap group names} {
     return [list $first $last]
 }
 
-proc inverter_row_width {stages restorers gap} {
-    set width [expr {$restorers * [lindex [fixed_size restorer] 0] + ([llength $stages] - 1) * $gap}]
+proc inverter_row_width {stages restorers gap {restorer restorer}} {
+    set width [expr {$restorers * [lindex [fixed_size $restorer] 0] + ([llength $stages] - 1) * $gap}]
     foreach pair $stages {
         lassign $pair leaf count
         set width [expr {$width + $count * [lindex [fixed_size $leaf] 0]}]
