@@ -9,11 +9,22 @@ package require clampsize
 # the full width of its leaf; x ranges are given only for strips and pads.
 # stack_inverter gives the four stack inverter units' bands by the names
 # that inverter_row reads: vss is their nsrc and vdd their psrc.
+# hv_clamp_finger and hv_clamp_tap carry a MASKHINTS_HVI property over their
+# whole paint. The thick-oxide marker that Magic grows from the diffusion
+# would end across the gate strap, and the kit's deck refuses poly that
+# straddles the marker (hvpoly.14). A row of thick-oxide fingers may hold 12
+# between two tap columns (LU.2). A block that ends at the ring holds 12 only
+# while the ring's inner edge is at most 1.6 um from its paint, and LU.2 fails
+# at 1.75 um.
 set bands {
     clamp_finger {
         vss {0.0 10.04} vdd {10.44 20.24} gate {20.47 20.84} overhang 0.635
     }
     ring_straight {width 1.0 length 2.0}
+    hv_clamp_finger {
+        vss {0.0 10.04} vdd {10.44 20.24} gate {20.47 20.84} overhang 0.62
+    }
+    hv_clamp_tap {vss {0.0 10.04} vdd {10.44 20.24} gate {20.47 20.84} tap_x {1.0 1.31}}
     res_segment {pad_x {0.38 0.89} bottom_pad {0.33 2.43} top_pad {8.83 10.93}}
     cap_unit {timer {11.00 11.60} vss {0.0 0.60}}
     inverter {vss {0.0 0.60} out {2.80 3.28} in {5.96 6.44} vdd {11.92 12.52} nwell {6.20 12.52}}
