@@ -25,6 +25,7 @@ set bands {
         vss {0.0 10.04} vdd {10.44 20.24} gate {20.47 20.84} overhang 0.62
     }
     hv_clamp_tap {vss {0.0 10.04} vdd {10.44 20.24} gate {20.47 20.84} tap_x {1.0 1.31}}
+    hv_ring_straight {width 1.0 length 2.0}
     res_segment {pad_x {0.38 0.89} bottom_pad {0.33 2.43} top_pad {8.83 10.93}}
     cap_unit {timer {11.00 11.60} vss {0.0 0.60}}
     inverter {vss {0.0 0.60} out {2.80 3.28} in {5.96 6.44} vdd {11.92 12.52} nwell {6.20 12.52}}
