@@ -2,6 +2,7 @@
 
 namespace eval guard_ring {
     variable tap_layers {p+ {psubdiff psubdiffcont} n+ {nsubdiff nsubdiffcont}}
+    variable thick_tap_layers {p+ {mvpsubdiff mvpsubdiffcont} n+ {mvnsubdiff mvnsubdiffcont}}
     variable ring_keys {layer net surrounds width}
     variable work_folder ""
 }
@@ -45,6 +46,15 @@ proc guard_ring::arguments {} {
         error "expected a ring table and a layout after the script, got [llength $words]: $words"
     }
     return $words
+}
+
+# Tap types of a layer, thin oxide first. A ring may be of either kind or of both
+# joined, so the thick-oxide types count as the same layer. Messages name the
+# thin types only, so that the check prints the same as ever on thin blocks.
+proc guard_ring::tap_types {layer} {
+    variable tap_layers
+    variable thick_tap_layers
+    return [concat [dict get $tap_layers $layer] [dict get $thick_tap_layers $layer]]
 }
 
 # Ring table
@@ -572,7 +582,7 @@ proc guard_ring::check_ring {name ring top boxes tap micron_per_unit} {
     set tied {}
     foreach point $ring_points {
         lassign [lmap value $point {expr {$value / 4}}] x y
-        set labels [labels_on_net $x $y $types]
+        set labels [labels_on_net $x $y [tap_types $layer]]
         set where [format "(%.3f %.3f) um" [expr {$x * $micron_per_unit}] [expr {$y * $micron_per_unit}]]
         set matched {}
         foreach net $nets {
@@ -677,7 +687,7 @@ proc guard_ring::check {} {
     dict for {name ring} $rings {
         set layer [dict get $ring layer]
         if {![dict exists $taps $layer]} {
-            set tap [merged_tap $flat_path [dict get $tap_layers $layer] [dict size $taps]]
+            set tap [merged_tap $flat_path [tap_types $layer] [dict size $taps]]
             report "$layer tap rectangles after merging: [llength $tap]"
             dict set taps $layer $tap
         }

@@ -395,4 +395,37 @@ test guard_ring-16.3 {the n+ width in the stack's table is the tap width of nrin
     expr {abs($width - $drawn) < 1e-6 ? "equal" : "table $width um, drawn $drawn um"}
 } -result equal
 
+# Rings of thick-oxide tap, drawn by tests/cases/guard_ring/draw_hv_cases.tcl
+test guard_ring-17.1 {thick-oxide fingers in a closed ring of the hv ring pieces on VSS pass} -body {
+    outcome $cases/hv_good.mag $cases/rings_hv.tcl
+} -result {0 {guard ring: PASS}}
+
+test guard_ring-17.2 {every thick-oxide finger is inside the ring and the ring is on VSS} -body {
+    lassign [run_check $cases/hv_good.mag $cases/rings_hv.tcl] status last output
+    list [regexp -all -line {^hv_clamp_finger_\d+ .*: inside the ring$} $output] \
+        [regexp -all -inline -line {^ring at .*: on the net labelled .*$} $output]
+} -result {3 {{ring at (0.000 1.000) um: on the net labelled VSS}}}
+
+test guard_ring-17.3 {the hv ring with one piece left out fails} -body {
+    outcome $cases/hv_gap.mag $cases/rings_hv.tcl
+} -result {1 {guard ring: FAIL 3 of 3 instances not inside a closed p+ ring (ring guard)}}
+
+test guard_ring-17.4 {the hv ring with a side one grid step narrower fails} -body {
+    outcome $cases/hv_narrow.mag $cases/rings_hv.tcl
+} -result {1 {guard ring: FAIL 3 of 3 instances inside a ring narrower than 1.0 um (ring guard)}}
+
+test guard_ring-17.5 {the width in the hv table is the tap width of hv_ring_straight} -body {
+    set width [dict get [table_rings $cases/rings_hv.tcl] guard width]
+    set drawn [leaf_tap_width_um layout/leaf/hv_ring_straight.mag {mvpsubdiff mvpsubdiffcont}]
+    expr {abs($width - $drawn) < 1e-6 ? "equal" : "table $width um, drawn $drawn um"}
+} -result equal
+
+test guard_ring-17.6 {an n+ ring of thick-oxide tap on VDD counts as n+} -body {
+    outcome $cases/hv_nring.mag $cases/rings_hv_n.tcl
+} -result {0 {guard ring: PASS}}
+
+test guard_ring-17.7 {a p+ table on the n+ ring of thick-oxide tap fails} -body {
+    outcome $cases/hv_nring.mag $cases/rings_hv.tcl
+} -result {1 {guard ring: FAIL no p+ tap (psubdiff, psubdiffcont) in hv_nring (ring guard)}}
+
 tcltest::cleanupTests
