@@ -1,11 +1,11 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798164088
+timestamp 1798164408
 << checkpaint >>
-rect -1260 2940 3582 5580
-rect -1260 1380 3508 2940
-rect -1260 -1260 3582 1380
+rect -1260 2940 3590 5580
+rect -1260 1380 3582 2940
+rect -1260 -1260 3590 1380
 << mvnmos >>
 rect 190 160 2190 4160
 << mvndiff >>
@@ -25,13 +25,13 @@ rect 0 4136 58 4160
 rect 0 104 12 4136
 rect 46 104 58 4136
 rect 0 80 58 104
-rect 0 57 2322 80
+rect 0 57 2330 80
 rect 0 23 24 57
-rect 2298 23 2322 57
-rect 0 0 2322 23
+rect 2306 23 2330 57
+rect 0 0 2330 23
 << mvpsubdiffcont >>
 rect 12 104 46 4136
-rect 24 23 2298 57
+rect 24 23 2306 57
 << poly >>
 rect 190 4266 2190 4290
 rect 190 4232 220 4266
@@ -41,30 +41,30 @@ rect 190 134 2190 160
 << polycont >>
 rect 220 4232 2160 4266
 << locali >>
-rect 0 4266 2322 4320
+rect 0 4266 2330 4320
 rect 0 4232 220 4266
-rect 2160 4232 2322 4266
-rect 0 4210 2322 4232
+rect 2160 4232 2330 4266
+rect 0 4210 2330 4232
 rect 12 4136 46 4152
 rect 144 4148 178 4164
 rect 144 156 178 172
 rect 2202 4148 2236 4164
 rect 2202 156 2236 172
 rect 12 80 46 104
-rect 0 57 2322 80
+rect 0 57 2330 80
 rect 0 23 24 57
-rect 2298 23 2322 57
-rect 0 0 2322 23
+rect 2306 23 2330 57
+rect 0 0 2330 23
 << viali >>
 rect 220 4232 2160 4266
 rect 144 172 178 4148
 rect 2202 172 2236 4148
-rect 24 23 2298 57
+rect 24 23 2306 57
 << metal1 >>
-rect 0 4266 2322 4320
+rect 0 4266 2330 4320
 rect 0 4232 220 4266
-rect 2160 4232 2322 4266
-rect 0 4200 2322 4232
+rect 2160 4232 2330 4266
+rect 0 4200 2330 4232
 rect 138 4148 184 4160
 rect 138 172 144 4148
 rect 178 172 184 4148
@@ -73,10 +73,10 @@ rect 2196 4148 2242 4160
 rect 2196 172 2202 4148
 rect 2236 172 2242 4148
 rect 2196 120 2242 172
-rect 0 57 2322 120
+rect 0 57 2330 120
 rect 0 23 24 57
-rect 2298 23 2322 57
-rect 0 0 2322 23
+rect 2306 23 2330 57
+rect 0 0 2330 23
 << properties >>
-string FIXED_BBOX 0 0 2322 4320
+string FIXED_BBOX 0 0 2330 4320
 << end >>
