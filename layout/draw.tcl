@@ -9,6 +9,8 @@ package require clampsize
 # the full width of its leaf; x ranges are given only for strips and pads.
 # stack_inverter gives the four stack inverter units' bands by the names
 # that inverter_row reads: vss is their nsrc and vdd their psrc.
+# hv_inverter gives the bands of clamp_3v3's thick-oxide inverter unit and
+# restorer, hv_inv_unit and hv_restorer.
 set bands {
     clamp_finger {
         vss {0.0 10.04} vdd {10.44 20.24} gate {20.47 20.84} overhang 0.635
@@ -29,6 +31,8 @@ set bands {
     lower_inv {nsrc {0.0 0.60} out {2.80 3.28} in {5.90 6.38} psrc {12.70 13.30} nwell {6.20 13.30}}
     pcap_unit {body {0.0 0.60} gate {10.95 11.45}}
     stack_inverter {vss {0.0 0.60} out {2.80 3.28} in {5.90 6.38} vdd {12.70 13.30} nwell {6.20 13.30}}
+    hv_inverter {vss {0.0 0.60} out {2.80 3.28} in {5.90 6.38} vdd {11.85 12.50} nwell {6.20 12.50}}
+    hv_cap_unit {timer {21.00 21.60} vss {0.0 0.60}}
 }
 
 proc band {leaf name} {
@@ -274,17 +278,17 @@ proc frame_place {leaf x} {
 # placed from the row's far end back, so the first stage with its
 # restorers sits at the far end (the top of a turned column) and the last
 # at the start. Each stage's output joins the next stage's input across
-# the gap and is labelled with the stage's name. Returns the row x spans of
-# the first and last stage.
-proc inverter_row {stages restorers gap group names} {
+# the gap and is labelled with the stage's name. restorer names the leaf
+# of the restorers. Returns the row x spans of the first and last stage.
+proc inverter_row {stages restorers gap group names {restorer restorer}} {
     set row_height [lindex [fixed_size [lindex $stages 0 0]] 1]
-    set restorer_width [lindex [fixed_size restorer] 0]
+    set restorer_width [lindex [fixed_size $restorer] 0]
     lassign [band $group out] out_low out_high
     lassign [band $group in] in_low in_high
     lassign [band $group vdd] vdd_low vdd_high
     lassign [band $group vss] vss_low vss_high
 
-    set x [inverter_row_width $stages $restorers $gap]
+    set x [inverter_row_width $stages $restorers $gap $restorer]
     set stage 0
     foreach pair $stages {
         lassign $pair leaf count
@@ -293,7 +297,7 @@ proc inverter_row {stages restorers gap group names} {
         if {$stage == 1} {
             for {set index 0} {$index < $restorers} {incr index} {
                 set x [expr {$x - $restorer_width}]
-                frame_place restorer $x
+                frame_place $restorer $x
             }
         }
         set unit_width [lindex [fixed_size $leaf] 0]
@@ -325,8 +329,8 @@ proc inverter_row {stages restorers gap group names} {
     return [list $first $last]
 }
 
-proc inverter_row_width {stages restorers gap} {
-    set width [expr {$restorers * [lindex [fixed_size restorer] 0] + ([llength $stages] - 1) * $gap}]
+proc inverter_row_width {stages restorers gap {restorer restorer}} {
+    set width [expr {$restorers * [lindex [fixed_size $restorer] 0] + ([llength $stages] - 1) * $gap}]
     foreach pair $stages {
         lassign $pair leaf count
         set width [expr {$width + $count * [lindex [fixed_size $leaf] 0]}]
