@@ -16,6 +16,8 @@ package require clampsize
 # between two tap columns (LU.2). A block that ends at the ring holds 12 only
 # while the ring's inner edge is at most 1.6 um from its paint, and LU.2 fails
 # at 1.75 um.
+# hv_inverter gives the bands of clamp_3v3's thick-oxide inverter unit and
+# restorer, hv_inv_unit and hv_restorer.
 set bands {
     clamp_finger {
         vss {0.0 10.04} vdd {10.44 20.24} gate {20.47 20.84} overhang 0.635
@@ -41,6 +43,8 @@ set bands {
     lower_inv {nsrc {0.0 0.60} out {2.80 3.28} in {5.90 6.38} psrc {12.70 13.30} nwell {6.20 13.30}}
     pcap_unit {body {0.0 0.60} gate {10.95 11.45}}
     stack_inverter {vss {0.0 0.60} out {2.80 3.28} in {5.90 6.38} vdd {12.70 13.30} nwell {6.20 13.30}}
+    hv_inverter {vss {0.0 0.60} out {2.80 3.28} in {5.90 6.38} vdd {11.85 12.50} nwell {6.20 12.50}}
+    hv_cap_unit {timer {21.00 21.60} vss {0.0 0.60}}
 }
 
 proc band {leaf name} {
@@ -286,8 +290,8 @@ proc frame_place {leaf x} {
 # placed from the row's far end back, so the first stage with its
 # restorers sits at the far end (the top of a turned column) and the last
 # at the start. Each stage's output joins the next stage's input across
-# the gap and is labelled with the stage's name. Returns the row x spans of
-# the first and last stage.
+# the gap and is labelled with the stage's name. restorer names the leaf
+# of the restorers. Returns the row x spans of the first and last stage.
 proc inverter_row {stages restorers gap group names {restorer restorer}} {
     set row_height [lindex [fixed_size [lindex $stages 0 0]] 1]
     set restorer_width [lindex [fixed_size $restorer] 0]
