@@ -6,10 +6,10 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH := tclsh
 
-BLOCKS := clamp_1v2 stack_clamp_3v3
+BLOCKS := clamp_1v2 stack_clamp_3v3 clamp_3v3
 # Blocks with a floorplan in layout/floorplan and a ring table in layout/rings,
 # which the tiler lays out and the LEF writer abstracts
-LAYOUT_BLOCKS := clamp_1v2 stack_clamp_3v3
+LAYOUT_BLOCKS := clamp_1v2 stack_clamp_3v3 clamp_3v3
 
 include sim/tables.mk
 include sim/mc.mk

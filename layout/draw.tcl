@@ -12,7 +12,10 @@ package require clampsize
 # hv_clamp_finger and hv_clamp_tap carry a MASKHINTS_HVI property over their
 # whole paint. The thick-oxide marker that Magic grows from the diffusion
 # would end across the gate strap, and the kit's deck refuses poly that
-# straddles the marker (hvpoly.14). A row of thick-oxide fingers may hold 12
+# straddles the marker (hvpoly.14). The finger's marker reaches 0.185 um past
+# its paint on both sides, as far as the marker grown from its diffusion, so
+# that a row ending short of its neighbour leaves no notch under the 0.7 um
+# marker spacing (hvi.2a). A row of thick-oxide fingers may hold 12
 # between two tap columns (LU.2). A block that ends at the ring holds 12 only
 # while the ring's inner edge is at most 1.6 um from its paint, and LU.2 fails
 # at 1.75 um.

@@ -2,8 +2,10 @@
 # rail. Limits are the specification's.
 # The thick-oxide devices take no length under 0.5 um. The timer's least
 # length is the kit's least for res_xhigh_po_0p35.
-# The bus model and the margins are block 1's until the variant has
-# extracted layouts of its own to fit them to.
+# The discharge path in series with the clamp is wiring_ohm plus leaf_ohm
+# over the number of clamp_finger leaves, fitted to the port-to-port
+# resistance of extracted layouts with 80 and 130 leaves. The margins are
+# block 1's.
 block clamp_3v3
 kit sky130
 topology single
@@ -28,5 +30,5 @@ devices {
     capacitor {model sky130_fd_pr__nfet_g5v0d10v5 least_l 0.5}
     timer     {model sky130_fd_pr__res_xhigh_po_0p35 least_l 0.5}
 }
-bus {wiring_ohm 0.0752 leaf_ohm 4.195}
+bus {wiring_ohm 0.0849 leaf_ohm 3.840}
 margins {peak_vdd 0.9 on_time 1.3 standby 0.5 restorer_v 0.1 restorer_current 2.0 leak 2.0}

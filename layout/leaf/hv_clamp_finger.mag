@@ -159,5 +159,5 @@ rect 398 20 572 1996
 rect 0 0 572 20
 << properties >>
 string FIXED_BBOX 0 0 448 4168
-string MASKHINTS_HVI 0 0 572 4168
+string MASKHINTS_HVI -37 0 609 4168
 << end >>
