@@ -10,7 +10,9 @@ set gate_clearance 1.5
 set column_gap 1.0
 set section_gap 1.0
 set cap_gap 0.5
-set edge 0.3
+# The thick-oxide marker grows past the leaves at the block's edges by up
+# to 0.1 um more than block 1's implants, so edge is 0.1 um wider.
+set edge 0.4
 set stage_gap 1.0
 set spine_width 0.5
 set block_fingers 11
