@@ -30,5 +30,5 @@ devices {
     capacitor {model sky130_fd_pr__nfet_g5v0d10v5 least_l 0.5}
     timer     {model sky130_fd_pr__res_xhigh_po_0p35 least_l 0.5}
 }
-bus {wiring_ohm 0.0849 leaf_ohm 3.840}
+bus {wiring_ohm 0.0851 leaf_ohm 3.838}
 margins {peak_vdd 0.9 on_time 1.3 standby 0.5 restorer_v 0.1 restorer_current 2.0 leak 2.0}
