@@ -60,17 +60,39 @@ foreach name $failures {
         lappend unlisted $name
     }
 }
-# Cases defined in a set of test files
+# Cases defined in a set of test files and in the shared bodies that they
+# source from beside them. A shared body names its cases after the prefix
+# that each sourcing file sets (set prefix NAME, or "" for none).
 proc defined_cases {files} {
     set names {}
     foreach file $files {
         set channel [open $file r]
-        foreach line [split [read $channel] \n] {
-            if {[regexp {^test\s+(\S+)\s} $line -> name]} {
-                lappend names $name
+        set text [read $channel]
+        close $channel
+        set prefixes {}
+        foreach {- prefix} [regexp -all -inline -line {^set prefix (\S+)$} $text] {
+            lappend prefixes [expr {$prefix eq {""} ? "" : $prefix}]
+        }
+        set bodies [list $text]
+        foreach {- body} [regexp -all -inline -line {^source \[file join \$root (tests after \S+\.tcl)\]$} $text] {
+            set path [file join {*}$body]
+            if {[file readable $path]} {
+                set channel [open $path r]
+                lappend bodies [read $channel]
+                close $channel
             }
         }
-        close $channel
+        foreach body $bodies {
+            foreach {- name} [regexp -all -inline -line {^test\s+(\S+)\s} $body] {
+                if {[string match {${prefix}*} $name]} {
+                    foreach prefix $prefixes {
+                        lappend names $prefix[string range $name 9 end]
+                    }
+                } else {
+                    lappend names $name
+                }
+            }
+        }
     }
     return $names
 }

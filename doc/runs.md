@@ -74,6 +74,42 @@ The slow edge stays at or below 5.10 V at every corner. `make cross BLOCK=stack_
 
 In the .ci/run of 0eab29b, where the engine first took its device roles from the specification and every device table was made afresh, the counts, netlists and reports of both blocks came out byte-identical to those of the 6f023ec run.
 
+## Layout of clamp_3v3
+
+clamp_3v3 is tiled by layout/floorplan/clamp_3v3.tcl on the floorplan that it shares with block 1 (layout/single.tcl), from its thick-oxide leaves: hv_clamp_finger (two nfet_g5v0d10v5 of 20 um by 0.5 um on a 2.24 um pitch), hv_clamp_tap between blocks of at most 11 fingers for LU.2, hv_ring pieces, hv_inv_unit, hv_restorer and hv_cap_unit (nfet_g5v0d10v5 of 20 um by 10 um). The timer resistor uses block 1's res_segment.
+
+Two findings of the first tilings shaped the leaves:
+
+- The kit's deck found one hvi.2a error (0.7 um spacing of the thick-oxide marker) at the end of the shorter row of a row pair. The marker that Magic grows from a finger's diffusion reaches 0.185 um past the leaf's paint, while the marker property over the gate strap stopped at the paint, so the row's end left a notch 0.415 um tall. The finger's marker property now reaches 0.185 um past its paint on both sides.
+- A marker drawn over the whole ring first cleared that error, but it also covered a finger drawn with thin-oxide types, which then came out of the GDS as a thick-oxide device and passed LVS, so the fault thin_oxide_finger was not caught. The marker stays with the leaves.
+
+The grown marker also reached 0.07 um below the block's box and 0.1 um past its right side, so the sign-off's area was 18 um2 above the tiler's. The block's edge margin is 0.4 um, against block 1's 0.3.
+
+The port-to-port resistance with the clamp shorted (the method of the section below) of the tilings of tests/cases/sizing/clamp_3v3_80.tcl and clamp_3v3_130.tcl at commit 63fe5c9's floorplan, extracted by the `signoff` lvs and pex items of a configuration that differs from signoff/clamp_3v3.toml only in its layout and schematic paths, both DRC and LVS clean:
+
+| clamp leaves | block (um) | area (um2) | port to port (ohm) |
+|---|---|---|---|
+| 80 | 87.90 x 111.40 | 9,792 | 0.1330 |
+| 130 | 119.90 x 111.40 | 13,357 | 0.1146 |
+
+A line through them gives 0.0851 ohm of wiring and 3.838 ohm per leaf, the bus entry of spec/clamp_3v3.tcl. The engine had sized with block 1's entry until then, which put the 101 leaf block 4.7% under the 0.1224 ohm of its extracted netlist; the engine then sized 102 leaves.
+
+`signoff run signoff/clamp_3v3.toml` on 2026-12-25 under `taskset -c 2,3`, on the build of commit e46a142's tree (102 clamp leaves, 11 timer segments, 12 capacitor units, one stage of 11 inverter units), ended in SIGNOFF PASS in 3 min 9 s: 175 s of spec check on the extracted netlist and 14 s for the fault thin_oxide_finger, caught by lvs, within the 12 minutes that the budget gives the block on 2 cores. Every row was met at the five corners:
+
+| row | worst figure | where | limit |
+|---|---|---|---|
+| standby_current | 1.04 uA | ff_cold corner at 125 C | at most 5 uA |
+| hbm_2kv_peak_vdd | 4.90 V | ss_hot | at most 6.0 V |
+| on_time | 1.63 us | ff_cold | at least 1 us |
+| on_time_mismatch | 1.90 us | tt, sample 21 of 30 | at least 1 us |
+| ramp_clamp_current | 0.0014 mA | ff_hot | at most 1 mA |
+| timer_with_leak | 3.280 V | ss_hot | at least 3.2 V |
+| area | 11,574 um2 | | at most 30,000 um2 |
+| standby_current_typical (stretch) | 0.0034 uA | tt | at most 1 uA |
+| hbm_4kv_peak_vdd (stretch) | 6.15 V | ss_hot | at most 7.0 V |
+
+The block is 103.90 um by 111.40 um. `make cross BLOCK=clamp_3v3` on the extracted netlist of that run passed all 38 figures (doc/cross_clamp_3v3.md), and `make mc BLOCK=clamp_3v3 RUNS=30` gave an on-time of 1.974 us with a sigma of 18 ns and a switching threshold of 1.544 V with a sigma of 1.2 mV.
+
 ## Bus resistance of the layout
 
 The discharge path matters because 1 ohm in series with the clamp costs about 1.3 V at 2 kV. tests/after/extracted.test measures it on every `make test`: in the extracted netlist of the `signoff` run, every clamp device is replaced by a 1 milliohm resistor, the other devices and the capacitors are left out, and ngspice drives 1 A from the VDD port to the VSS port. Two findings from such runs, made with the same method before the test existed, shaped the layout:
