@@ -51,9 +51,11 @@ proc real_tables {} {
         return $real_folder
     }
     set folder [makeDirectory real_tables]
-    foreach {corner table} {rescap resistor tt_27 capacitor ff_m40 inv_pfet_summary} {
+    foreach {corner table spec} {rescap resistor clamp_1v2 tt_27 capacitor clamp_1v2 ff_m40 inv_pfet_summary clamp_1v2
+            tt_27 hv_capacitor clamp_3v3 ff_m40 hv_inv_pfet_summary clamp_3v3 tt_27 hv_inverter clamp_3v3} {
         exec [info nameofexecutable] [file join $root sim table.tcl] $corner $table \
-            [file join $folder $corner $table.tsv] [file join $folder run $corner $table] 2>@1
+            [file join $folder $corner $table.tsv] [file join $folder run $corner $table] \
+            [file join $root spec $spec.tcl] 2>@1
     }
     set real_folder $folder
     return $folder
@@ -128,6 +130,40 @@ test tables-one-vds {a table with one VDS point interpolates in VGS alone} -body
     # vgs 0.5 is halfway from 0 to 1.0: (1e-9 + 4e-5) / 2
     agrees one-vds [clampsize::current inv_nfet tt_27 0.35 0.5 0.6] 2.00005e-5 1e-9
 } -result {one-vds ok}
+
+# Reach of a current table: the lesser of its greatest VGS and VDS
+test tables-reach-vgs {the reach is the greatest VGS where it lies below the greatest VDS} -body {
+    clampsize::use_tables $good
+    clampsize::current_reach inv_pfet tt_27 0.35
+} -result 1.0
+
+test tables-reach-vds {the reach is the greatest VDS where it lies below the greatest VGS} -body {
+    clampsize::use_tables [file join $cases single]
+    clampsize::current_reach inv_nfet tt_27 0.35
+} -result 0.6
+
+# Prefix of the leaf set's tables
+test tables-prefix {the thick set's prefix names the hv_ files of the single topology's tables only} -body {
+    clampsize::use_tables $good
+    clampsize::use_table_prefix hv_
+    set names [lmap name {inverter clamp_summary capacitor stack_clamp pcap} {
+        file tail [clampsize::table_path tt_27 $name]
+    }]
+    clampsize::use_table_prefix ""
+    lappend names [file tail [clampsize::table_path tt_27 inverter]]
+} -result {hv_inverter.tsv hv_clamp_summary.tsv hv_capacitor.tsv stack_clamp.tsv pcap.tsv inverter.tsv}
+
+test tables-prefix-missing {a prefixed table that is missing is named by its file} -body {
+    clampsize::use_tables $good
+    clampsize::use_table_prefix hv_
+    set message [table_error {clampsize::switching_threshold tt_27 0.35}]
+    clampsize::use_table_prefix ""
+    set message
+} -match glob -result "tables: cannot read */good/tt_27/hv_inverter.tsv"
+
+test tables-prefix-garbled {a prefix that is not a word and an underscore is refused} -body {
+    table_error {clampsize::use_table_prefix hv}
+} -result {tables: 'hv' is not a table prefix}
 
 test tables-summary {a summary field at a tabulated length} -body {
     clampsize::use_tables $good
@@ -349,6 +385,89 @@ test tables-leaf-width {the inverter pfet table is swept at the inverter leaf's 
         error "$path: no device line"
     }
     set leaf [clampsize::leaf inv_unit pfet]
+    list [expr {$model eq [dict get $leaf model]}] [expr {$width == [dict get $leaf w]}] $corner
+} -result {1 1 ff_m40}
+
+# Thick-oxide tables of clamp_3v3
+test tables-hv-capacitor {thick-oxide capacitor unit in inversion at tt 27 against oxide capacitance and an AC run} -body {
+    clampsize::use_tables [real_tables]
+    clampsize::use_table_prefix hv_
+    set table [clampsize::capacitance tt_27 3.3]
+    clampsize::use_table_prefix ""
+
+    set models [read_text [file join [kit] continuous models_fet.spice]]
+    set start [string first ".subckt  sky130_fd_pr__nfet_g5v0d10v5 " $models]
+    if {$start < 0} {
+        error "no sky130_fd_pr__nfet_g5v0d10v5 in models_fet.spice"
+    }
+    set device [string range $models $start [string first .ends $models $start]]
+    set toxe [lsort -unique -real [lmap {-> value} [regexp -all -inline {toxe = (\S+)} $device] {set value}]]
+    set epsrox [lsort -unique -real [lmap {-> value} [regexp -all -inline {epsrox = (\S+)} $device] {set value}]]
+    if {[llength $toxe] != 1 || [llength $epsrox] != 1} {
+        error "nfet_g5v0d10v5 bins differ in oxide: toxe $toxe epsrox $epsrox"
+    }
+    # W x L x eps_ox / tox of the 20 um by 10 um unit
+    set oxide [expr {20e-6 * 10e-6 * $epsrox * 8.854187817e-12 / $toxe}]
+
+    set fresh [fresh_ngspice hv_capacitor_ac tt 27 {
+Vgate gate 0 dc 3.3 ac 1
+Xcapacitor 0 gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10
+.control
+ac lin 1 1meg 1meg
+let c_farad = -imag(i(vgate)) / (2 * pi * 1e6)
+print c_farad
+.endc}]
+
+    list [format "toxe %g oxide %.4g" $toxe $oxide] [agrees oxide $table $oxide 0.15] \
+        [agrees ac $table [dict get $fresh c_farad] 0.005]
+} -result {{toxe 1.16e-08 oxide 5.954e-13} {oxide ok} {ac ok}}
+
+test tables-hv-cold-standby {off current of the thick-oxide inverter pfet at ff, -40 C and 3.3 V against an op} -body {
+    clampsize::use_tables [real_tables]
+    clampsize::use_table_prefix hv_
+    set table [clampsize::summary inv_pfet ff_m40 0.5 ioff_per_um]
+    clampsize::use_table_prefix ""
+
+    set fresh [fresh_ngspice hv_cold_standby ff -40 {
+.option gmin=1e-15
+Vsupply supply 0 3.3
+Vdrain drain 0 0
+Xpfet drain supply supply supply sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5
+.control
+op
+let ioff_per_um = i(vdrain) / 5
+print ioff_per_um
+.endc}]
+
+    agrees op $table [dict get $fresh ioff_per_um] 0.01
+} -result {op ok}
+
+test tables-hv-inverter {the thick-oxide inverter's threshold at tt 27 against a DC run of the unit on 3.3 V} -body {
+    clampsize::use_tables [real_tables]
+    clampsize::use_table_prefix hv_
+    set table [clampsize::switching_threshold tt_27 0.5]
+    clampsize::use_table_prefix ""
+
+    set fresh [fresh_ngspice hv_inverter_dc tt 27 {
+Vdd vdd 0 3.3
+Vin in 0 0
+Xpfet out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 m=2
+Xnfet out in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5
+.control
+dc vin 0 3.3 0.0005
+meas dc vm_v when v(out)=1.65
+print vm_v
+.endc}]
+
+    list [expr {$table > 1.0 && $table < 2.3}] [agrees dc $table [dict get $fresh vm_v] 0.002]
+} -result {1 {dc ok}}
+
+test tables-hv-leaf-width {the thick-oxide pfet table is swept at the thick inverter leaf's model and finger width} -body {
+    set path [file join [real_tables] ff_m40 hv_inv_pfet_summary.tsv]
+    if {![regexp {^# hv_inv_pfet (\S+) w (\S+) corner (\S+),} [read_text $path] -> model width corner]} {
+        error "$path: no device line"
+    }
+    set leaf [dict get $clampsize::leaf_sets thick leaves inv_unit pfet]
     list [expr {$model eq [dict get $leaf model]}] [expr {$width == [dict get $leaf w]}] $corner
 } -result {1 1 ff_m40}
 
