@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the plan raised nineteen findings, DR1 to DR11 in its first round and DR12 to DR19 in its second, in the design review of the architecture. This table gives each one with its failing case, how bad it would be, the fix or the reason there is none, and the test or run in this repository that covers it. Where a row names a ``signoff`` run, it means ``signoff run signoff/clamp_1v2.toml``, which ``make test`` runs. Tests are named as file, then case. Severity is high where the finding lets a block pass sign-off that would fail on silicon or on a test floor, medium where it costs a sign-off, a fault or CI time, and low where it only misreads a figure.
+The design review of the plan raised nineteen findings, DR1 to DR11 in its first round and DR12 to DR19 in its second, in the design review of the architecture. DR20 and DR21 come from the stack's layout work, DR28 and DR29 from clamp_3v3's. This table gives each one with its failing case, how bad it would be, the fix or the reason there is none, and the test or run in this repository that covers it. Where a row names a ``signoff`` run, it means ``signoff run signoff/clamp_1v2.toml``, which ``make test`` runs. Tests are named as file, then case. Severity is high where the finding lets a block pass sign-off that would fail on silicon or on a test floor, medium where it costs a sign-off, a fault or CI time, and low where it only misreads a figure.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,13 @@ The design review of the plan raised nineteen findings, DR1 to DR11 in its first
      - medium
      - the stack's bus model is fitted to its own extracted layouts, 0.1164 ohm of wiring plus 13.95 ohm per leaf for each device, through 0.385 ohm at 104 leaves and 0.295 ohm at 156; the engine then sized the stack at 109 leaves a device
      - tests/after/stack.test, bus-resistance (the model against the extracted port-to-port resistance) and peak-from-bus (the slow-edge peak against the stack's drop plus peak current through the extracted bus)
+   * - DR28
+     - on the first tiling of clamp_3v3 the kit's deck found the thick-oxide marker 0.7 um spacing broken (hvi.2a) at the end of the shorter row of a row pair, where the marker grown from a finger's diffusion reached 0.185 um past the marker drawn over its gate strap and left a notch 0.415 um tall
+     - medium
+     - hv_clamp_finger's marker property reaches 0.185 um past its paint on both sides, so a row that ends short of its neighbour leaves a straight edge; the block's edge margin is 0.4 um, so that the grown marker stays inside the block's box
+     - the drc item of ``signoff run signoff/clamp_3v3.toml`` at 102 leaves (rows of 26, 26, 26 and 24), and the tilings of 80 and 130 leaves in doc/runs.md, DRC clean; tests/after/clamp_3v3.test, clamp_3v3-tiled-area (the tiler's box against the sign-off's area)
+   * - DR29
+     - a marker drawn over the whole guard ring cleared DR28 but also covered a finger drawn with thin-oxide types, which then came out of the GDS as a thick-oxide device and passed LVS, so the fault meant to catch a thin-oxide finger was missed
+     - high
+     - the marker stays with the thick-oxide leaves, so a leaf drawn with thin-oxide types and without its marker is a thin device in the GDS
+     - the fault thin_oxide_finger of signoff/clamp_3v3.toml, caught by lvs (nfet_01v8 in the layout, nfet_g5v0d10v5 in the schematic)
