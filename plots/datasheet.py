@@ -1,4 +1,4 @@
-# Plots of the clamp_1v2 datasheet: python3 plots/datasheet.py DATASHEET_FOLDER MC_FOLDER OUT_FOLDER
+# Plots of a block's datasheet: python3 plots/datasheet.py BLOCK DATASHEET_FOLDER MC_FOLDER OUT_FOLDER
 import sys
 from pathlib import Path
 
@@ -156,25 +156,25 @@ def standby(folder, out):
     save(figure, out / "standby.png")
 
 
-def histograms(mc, out):
+def histograms(block, mc, out):
     for name, target in HISTOGRAMS.items():
         path = mc / f"{name}.tsv"
         if not path.is_file():
             fail(f"no {path}")
         mc_histogram.histogram(mc_histogram.read_values(path), mc_histogram.FIGURES[name],
-                               out / f"{target}.png", DPI)
+                               out / f"{target}.png", DPI, block)
 
 
-def main(folder, mc, out):
+def main(block, folder, mc, out):
     out.mkdir(parents=True, exist_ok=True)
     hbm(folder, out)
     step(folder, out)
     ramp(folder, out)
     standby(folder, out)
-    histograms(mc, out)
+    histograms(block, mc, out)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: python3 plots/datasheet.py DATASHEET_FOLDER MC_FOLDER OUT_FOLDER")
-    main(Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3]))
+    if len(sys.argv) != 5:
+        sys.exit("usage: python3 plots/datasheet.py BLOCK DATASHEET_FOLDER MC_FOLDER OUT_FOLDER")
+    main(sys.argv[1], Path(sys.argv[2]), Path(sys.argv[3]), Path(sys.argv[4]))

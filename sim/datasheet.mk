@@ -1,6 +1,7 @@
 # Datasheet of a block, `make datasheet BLOCK=NAME`. clamp_1v2 (the default): after make test,
-# make cross and make mc. stack_clamp_3v3: after make build BLOCKS=stack_clamp_3v3, its
-# signoff run and make cross BLOCK=stack_clamp_3v3.
+# make cross and make mc. clamp_3v3: after make build, the signoff runs of clamp_3v3 and
+# stack_clamp_3v3, make cross BLOCK=clamp_3v3 and make mc BLOCK=clamp_3v3. stack_clamp_3v3:
+# after make build BLOCKS=stack_clamp_3v3, its signoff run and make cross BLOCK=stack_clamp_3v3.
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -19,7 +20,16 @@ DATASHEET_WAVES := hbm_2kv hbm_4kv step ramp
 DATASHEET_RUNS := $(DATASHEET_WAVES:%=build/datasheet/run/%/figures.tsv)
 DATASHEET_SPEEDS := speed_model speed_schematic speed_extracted
 DATASHEET_TIMED := $(DATASHEET_SPEEDS:%=build/datasheet/run/%/figures.tsv)
-DATASHEET_PLOT = plots/datasheet.py build/datasheet build/mc doc/clamp_1v2
+DATASHEET_PLOT = plots/datasheet.py clamp_1v2 build/datasheet build/mc doc/clamp_1v2
+else ifeq ($(BLOCK),clamp_3v3)
+DATASHEET_FOLDER := build/datasheet_clamp_3v3
+DATASHEET_TCL = $(TCLSH) sim/datasheet.tcl -block clamp_3v3
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+DATASHEET_NAMES := hbm_2kv hbm_4kv step ramp \
+	$(foreach kind,op kit_op kit_hbm_2kv kit_hbm_4kv kit_step kit_leak,$(DATASHEET_CORNERS:%=$(kind)_%))
+DATASHEET_RUNS := $(DATASHEET_NAMES:%=$(DATASHEET_FOLDER)/run/%/figures.tsv)
+DATASHEET_TIMED :=
+DATASHEET_PLOT = plots/datasheet.py clamp_3v3 $(DATASHEET_FOLDER) build/mc_clamp_3v3 doc/clamp_3v3
 else ifeq ($(BLOCK),stack_clamp_3v3)
 DATASHEET_FOLDER := build/datasheet_stack_clamp_3v3
 DATASHEET_TCL = $(TCLSH) sim/datasheet.tcl -block stack_clamp_3v3
@@ -66,6 +76,9 @@ datasheet-timed: $(DATASHEET_TIMED)
 
 build/datasheet/run/%/figures.tsv:
 	$(TCLSH) sim/datasheet.tcl run $*
+
+build/datasheet_clamp_3v3/run/%/figures.tsv:
+	$(TCLSH) sim/datasheet.tcl -block clamp_3v3 run $*
 
 build/datasheet_stack_clamp_3v3/run/%/figures.tsv:
 	$(TCLSH) sim/datasheet.tcl -block stack_clamp_3v3 run $*

@@ -61,7 +61,138 @@ namespace eval datasheet {
             }
             kept layout
             topology clamp
+            leaf_set thin
+            command {make datasheet}
+            made_of "the kit's own devices"
+            mc_figures {
+                mc_on_time {bench step figure on_time_us row on_time_mismatch}
+                mc_threshold {bench trip figure threshold_v row trip_mismatch}
+            }
+            waves {
+                hbm_2kv {
+                    bench hbm row hbm_2kv_peak_vdd series {edge_uh vdd_peak_v ipeak_a timer_peak_v}
+                    edits {
+                        {tran 0.1n 1u 0 1n uic} {{tran 0.1n 1u 0 1n uic} {wrdata hbm_{$henry}.txt v(vdd) i(Lhbm) v(xdut.timer)}}
+                        {foreach henry 7.5u 1.5u} {{foreach henry 7.5u 1.5u}}
+                    }
+                }
+                hbm_4kv {
+                    bench hbm row hbm_4kv_peak_vdd series {edge_uh vdd_peak_v ipeak_a timer_peak_v}
+                    edits {
+                        {tran 0.1n 1u 0 1n uic} {{tran 0.1n 1u 0 1n uic} {wrdata hbm_{$henry}.txt v(vdd) i(Lhbm) v(xdut.timer)}}
+                        {foreach henry 7.5u 1.5u} {{foreach henry 7.5u 1.5u}}
+                    }
+                }
+                step {
+                    bench step row on_time series {on_time_us}
+                    edits {
+                        {save v(vdd) v(xdut.gate)} {{save v(vdd) v(xdut.gate) v(xdut.timer)}}
+                        {tran 5n 4u 0 10n} {{tran 5n 4u 0 10n} {wrdata step.txt v(vdd) v(xdut.timer) v(xdut.gate)}}
+                    }
+                }
+                ramp {
+                    bench ramp row ramp_clamp_current series {clamp_peak_ma}
+                    edits {
+                        {save i(Vdd)} {{save i(Vdd) v(vdd)}}
+                        {tran 0.5u 110u 0 0.5u} {{tran 0.5u 110u 0 0.5u} {wrdata ramp.txt v(vdd) i(Vdd)}}
+                    }
+                }
+            }
+            speeds {
+                speed_model {netlist model words "Verilog-A view"}
+                speed_schematic {netlist schematic words schematic}
+                speed_extracted {netlist extracted words "extracted block"}
+            }
             sections {opening devices nets signoff specification standby on_time hbm step_ramp mismatch cross area view not_run}
+        }
+        clamp_3v3 {
+            inputs {
+                values build/signoff/clamp_3v3/spec/values.csv
+                table build/signoff/clamp_3v3/spec/table.md
+                signoff build/signoff/clamp_3v3/report.json
+                hbm_logs build/signoff/clamp_3v3/spec/hbm
+                extracted build/signoff/clamp_3v3/netlists/clamp_3v3.spice
+                report build/clamp_3v3/report.md
+                sizing build/clamp_3v3/sizing.tcl
+                counts build/clamp_3v3/counts.tcl
+                predicted build/clamp_3v3/predicted.tcl
+                schematic build/clamp_3v3/clamp_3v3.spice
+                layout build/layout/clamp_3v3.mag
+                cross build/cross_clamp_3v3/results.tsv
+                mc build/mc_clamp_3v3/summary.md
+                mc_on_time build/mc_clamp_3v3/on_time.tsv
+                mc_threshold build/mc_clamp_3v3/threshold.tsv
+                stack_values build/signoff/stack_clamp_3v3/spec/values.csv
+                stack_table build/signoff/stack_clamp_3v3/spec/table.md
+                stack_signoff build/signoff/stack_clamp_3v3/report.json
+                stack_hbm_logs build/signoff/stack_clamp_3v3/spec/hbm
+            }
+            makers {
+                values {signoff run signoff/clamp_3v3.toml} table {signoff run signoff/clamp_3v3.toml}
+                signoff {signoff run signoff/clamp_3v3.toml} hbm_logs {signoff run signoff/clamp_3v3.toml}
+                extracted {signoff run signoff/clamp_3v3.toml}
+                report {make build BLOCKS=clamp_3v3} sizing {make build BLOCKS=clamp_3v3}
+                counts {make build BLOCKS=clamp_3v3} predicted {make build BLOCKS=clamp_3v3}
+                schematic {make build BLOCKS=clamp_3v3} layout {make build BLOCKS=clamp_3v3}
+                cross {make cross BLOCK=clamp_3v3}
+                mc {make mc BLOCK=clamp_3v3 RUNS=N} mc_on_time {make mc BLOCK=clamp_3v3 RUNS=N}
+                mc_threshold {make mc BLOCK=clamp_3v3 RUNS=N}
+                stack_values {signoff run signoff/stack_clamp_3v3.toml} stack_table {signoff run signoff/stack_clamp_3v3.toml}
+                stack_signoff {signoff run signoff/stack_clamp_3v3.toml} stack_hbm_logs {signoff run signoff/stack_clamp_3v3.toml}
+            }
+            limits signoff/clamp_3v3.limits.toml
+            config signoff/clamp_3v3.toml
+            folder build/datasheet_clamp_3v3
+            output doc/clamp_3v3.md
+            plots doc/clamp_3v3
+            pictures {hbm.png step.png ramp.png standby.png on_time_mismatch.png trip_mismatch.png}
+            nets {
+                VDD {port "supply; clamp drain, resistor, inverter and restorer sources"}
+                VSS {port "ground; clamp source, capacitor, inverter nfet source, resistor and nfet bodies"}
+                timer {inner "RC timer node: resistor from VDD, capacitor to VSS, inverter input, restorer drain"}
+                gate {inner "clamp gate: output of the last inverter stage, restorer gate"}
+            }
+            kept layout
+            topology clamp
+            leaf_set thick
+            command {make datasheet BLOCK=clamp_3v3}
+            made_of "the kit's thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5)"
+            mc_figures {
+                mc_on_time {bench step figure on_time_us row on_time_mismatch}
+                mc_threshold {bench trip figure threshold_v row "" unit V}
+            }
+            waves {
+                hbm_2kv {
+                    bench hbm row hbm_2kv_peak_vdd series {edge_uh vdd_peak_v ipeak_a timer_peak_v}
+                    edits {
+                        {tran 0.1n 300n 0 1n uic} {{tran 0.1n 300n 0 1n uic} {wrdata hbm_{$henry}.txt v(vdd) i(Lhbm) v(xdut.timer)}}
+                        {foreach henry 7.5u 1.5u} {{foreach henry 7.5u 1.5u}}
+                    }
+                }
+                hbm_4kv {
+                    bench hbm row hbm_4kv_peak_vdd series {edge_uh vdd_peak_v ipeak_a timer_peak_v}
+                    edits {
+                        {tran 0.1n 300n 0 1n uic} {{tran 0.1n 300n 0 1n uic} {wrdata hbm_{$henry}.txt v(vdd) i(Lhbm) v(xdut.timer)}}
+                        {foreach henry 7.5u 1.5u} {{foreach henry 7.5u 1.5u}}
+                    }
+                }
+                step {
+                    bench step row on_time series {on_time_us}
+                    edits {
+                        {save v(vdd) v(xdut.gate)} {{save v(vdd) v(xdut.gate) v(xdut.timer)}}
+                        {tran 5n 5u 0 10n} {{tran 5n 5u 0 10n} {wrdata step.txt v(vdd) v(xdut.timer) v(xdut.gate)}}
+                    }
+                }
+                ramp {
+                    bench ramp row ramp_clamp_current series {clamp_peak_ma}
+                    edits {
+                        {save i(Vdd)} {{save i(Vdd) v(vdd)}}
+                        {tran 0.5u 110u 0 0.5u} {{tran 0.5u 110u 0 0.5u} {wrdata ramp.txt v(vdd) i(Vdd)}}
+                    }
+                }
+            }
+            speeds {}
+            sections {opening devices nets signoff specification standby on_time hbm step_ramp mismatch cross area comparison views not_run}
         }
         stack_clamp_3v3 {
             inputs {
@@ -119,12 +250,6 @@ namespace eval datasheet {
         clampsize::use_block [namespace current] $blocks $name
     }
 
-    # Mismatch samples of make mc and the rows that judge them
-    variable mc_figures {
-        mc_on_time {bench step figure on_time_us row on_time_mismatch}
-        mc_threshold {bench trip figure threshold_v row trip_mismatch}
-    }
-
     # Benches of make cross and the rows they are judged against
     variable cross_benches {
         standby {row standby_current words "standby current"}
@@ -133,41 +258,12 @@ namespace eval datasheet {
         step {row on_time words "on-time after a supply step"}
     }
 
-    # Waveform runs of the plots. Each deck line named in edits must be
-    # found exactly once in the bench, trimmed, and is replaced by its
-    # list of lines, so that a changed bench stops the run. The hbm files
-    # are named after the foreach variable, so that line must stay too.
+    # Waveform runs of the plots, each block's in its waves. Each deck line
+    # named in edits must be found exactly once in the bench, trimmed, and
+    # is replaced by its list of lines, so that a changed bench stops the
+    # run. The hbm files are named after the foreach variable, so that line
+    # must stay too.
     variable wr_setup {{set num_threads=1} {set wr_singlescale} {set wr_vecnames}}
-    variable waves {
-        hbm_2kv {
-            bench hbm row hbm_2kv_peak_vdd series {edge_uh vdd_peak_v ipeak_a timer_peak_v}
-            edits {
-                {tran 0.1n 1u 0 1n uic} {{tran 0.1n 1u 0 1n uic} {wrdata hbm_{$henry}.txt v(vdd) i(Lhbm) v(xdut.timer)}}
-                {foreach henry 7.5u 1.5u} {{foreach henry 7.5u 1.5u}}
-            }
-        }
-        hbm_4kv {
-            bench hbm row hbm_4kv_peak_vdd series {edge_uh vdd_peak_v ipeak_a timer_peak_v}
-            edits {
-                {tran 0.1n 1u 0 1n uic} {{tran 0.1n 1u 0 1n uic} {wrdata hbm_{$henry}.txt v(vdd) i(Lhbm) v(xdut.timer)}}
-                {foreach henry 7.5u 1.5u} {{foreach henry 7.5u 1.5u}}
-            }
-        }
-        step {
-            bench step row on_time series {on_time_us}
-            edits {
-                {save v(vdd) v(xdut.gate)} {{save v(vdd) v(xdut.gate) v(xdut.timer)}}
-                {tran 5n 4u 0 10n} {{tran 5n 4u 0 10n} {wrdata step.txt v(vdd) v(xdut.timer) v(xdut.gate)}}
-            }
-        }
-        ramp {
-            bench ramp row ramp_clamp_current series {clamp_peak_ma}
-            edits {
-                {save i(Vdd)} {{save i(Vdd) v(vdd)}}
-                {tran 0.5u 110u 0 0.5u} {{tran 0.5u 110u 0 0.5u} {wrdata ramp.txt v(vdd) i(Vdd)}}
-            }
-        }
-    }
 
     # Verilog-A view: its source, and what each of its parameters is
     variable source models/rc_clamp.va
@@ -225,12 +321,7 @@ namespace eval datasheet {
         trip {first stage threshold, trip runs of the schematic}
     }
 
-    # Timed runs of the hbm bench at tt, one a netlist, information only
-    variable speeds {
-        speed_model {netlist model words "Verilog-A view"}
-        speed_schematic {netlist schematic words schematic}
-        speed_extracted {netlist extracted words "extracted block"}
-    }
+    # Timed runs of the hbm bench, each block's in its speeds, information only
     variable speed_bench {bench hbm hbm_kv 4 corner tt}
 
     proc read_text {path} {
@@ -263,6 +354,14 @@ namespace eval datasheet {
     proc need {name} {
         variable makers
         if {![file isfile [path $name]]} {
+            error "no [shown $name]; run [dict get $makers $name] first"
+        }
+        return [path $name]
+    }
+
+    proc need_folder {name} {
+        variable makers
+        if {![file isdirectory [path $name]]} {
             error "no [shown $name]; run [dict get $makers $name] first"
         }
         return [path $name]
@@ -367,10 +466,10 @@ namespace eval datasheet {
 
     # Records {row where value unit netlist} in file order. A block that
     # keeps some netlists drops the records of every other.
-    proc read_values {} {
+    proc read_values {{name values}} {
         variable kept
-        set shown [shown values]
-        set lines [split [read_text [need values]] \n]
+        set shown [shown $name]
+        set lines [split [read_text [need $name]] \n]
         if {[lindex $lines end] eq ""} {
             set lines [lrange $lines 0 end-1]
         }
@@ -403,18 +502,18 @@ namespace eval datasheet {
     }
 
     # Values of a row as {where value}, in file order
-    proc row_values {values row} {
+    proc row_values {values row {input values}} {
         set name [dict get $row name]
         set found {}
         foreach record $values {
             if {[dict get $record row] ne $name} continue
             if {[dict get $record unit] ne [dict get $row unit]} {
-                error "[shown values]: $name is in '[dict get $record unit]', its row in '[dict get $row unit]'"
+                error "[shown $input]: $name is in '[dict get $record unit]', its row in '[dict get $row unit]'"
             }
             lappend found [list [dict get $record where] [dict get $record value]]
         }
         if {![llength $found]} {
-            error "[shown values] has no value of $name after extraction"
+            error "[shown $input] has no value of $name after extraction"
         }
         return $found
     }
@@ -540,12 +639,12 @@ namespace eval datasheet {
     }
 
     # The sign-off's own table, row by its about text
-    proc read_signoff_table {} {
-        set shown [shown table]
+    proc read_signoff_table {{name table}} {
+        set shown [shown $name]
         set header {Row Limit Worst Unit Where Least Greatest Status}
         set rows {}
         set seen 0
-        foreach line [split [read_text [need table]] \n] {
+        foreach line [split [read_text [need $name]] \n] {
             if {![string match |* $line]} continue
             set cells [lmap cell [split [string trim [string trim $line] |] |] {string trim $cell}]
             if {!$seen} {
@@ -572,21 +671,22 @@ namespace eval datasheet {
     }
 
     # The worst of values.csv must be the one the sign-off printed
-    proc check_worst {row pairs table} {
-        return [check_worsts $row [list $pairs] $table]
+    proc check_worst {row pairs table {inputs {values table}}} {
+        return [check_worsts $row [list $pairs] $table $inputs]
     }
 
     # With the values of several netlists, the printed worst must be that of
     # one of them. A row without a limit has no worst to hold it to.
-    proc check_worsts {row groups table} {
+    proc check_worsts {row groups table {inputs {values table}}} {
+        lassign $inputs values_input table_input
         set name [dict get $row name]
         set about [dict get $row about]
         if {![dict exists $table $about]} {
-            error "[shown table] has no row '$about' ($name)"
+            error "[shown $table_input] has no row '$about' ($name)"
         }
         set printed [dict get $table $about Worst]
         if {![clampsize::plain_number $printed]} {
-            error "[shown table]: the worst of $name is '$printed', not a number"
+            error "[shown $table_input]: the worst of $name is '$printed', not a number"
         }
         if {[dict get $row sense] eq "none"} {
             return [dict get $table $about Status]
@@ -597,12 +697,13 @@ namespace eval datasheet {
                 return [dict get $table $about Status]
             }
         }
-        error "[shown values] gives [join $values { or }] as the worst of $name, [shown table] $printed"
+        error "[shown $values_input] gives [join $values { or }] as the worst of $name, [shown $table_input] $printed"
     }
 
     # The sign-off's report, which must have judged the layout and
     # schematic that are built now
     proc read_signoff {} {
+        variable makers
         set shown [shown signoff]
         set text [read_text [need signoff]]
         if {[catch {json::json2dict $text} report]} {
@@ -624,7 +725,7 @@ namespace eval datasheet {
                 error "$shown does not record $key among its inputs"
             }
             if {[sha2::sha256 -hex -file [need $name]] ne [dict get $report inputs $key]} {
-                error "$key has changed since the sign-off run of [run_date signoff]; run make test again"
+                error "$key has changed since the sign-off run of [run_date signoff]; run [dict get $makers signoff] again"
             }
         }
         return $report
@@ -738,7 +839,9 @@ namespace eval datasheet {
         set row [report_row $sections Layout "cell area,*"]
         dict set engine layout [dict create box [string range [lindex $row 0] [string length "cell area, "] end] \
             area [quantity [cell $row 1 "tiled area"] um2 "the tiled cell area"]]
-        dict set engine view [read_view_fits $text $sections]
+        if {[has_view]} {
+            dict set engine view [read_view_fits $text $sections]
+        }
         return $engine
     }
 
@@ -856,6 +959,12 @@ namespace eval datasheet {
         }
     }
 
+    # Cell that draws a leaf of the block's set
+    proc leaf_cell {name} {
+        variable leaf_set
+        return [dict get $clampsize::leaf_sets $leaf_set cells $name]
+    }
+
     # One row per device of the schematic, as {part model nets size leaves set_by}
     proc device_rows {engine devices} {
         set sizing [dict get $engine sizing]
@@ -868,7 +977,7 @@ namespace eval datasheet {
             set total [expr {$w * $m}]
             same $total [dict get $sizing clamp w] "the clamp's width"
             lappend rows [list clamp $model [join $nets ", "] \
-                "[number $total] um x $l um ($m x $w um)" "[dict get $counts clamp_finger] clamp_finger" \
+                "[number $total] um x $l um ($m x $w um)" "[dict get $counts clamp_finger] [leaf_cell clamp_finger]" \
                 [dict get $set_by clamp]]
         }
 
@@ -887,14 +996,14 @@ namespace eval datasheet {
         lappend rows [list "timer resistor" [dict get $device model] \
             "[lindex $first 0] to [lindex $last 1], body [lindex $last 2]" \
             "[number $length] um x [dict get $sizing resistor w] um ($segments x $segment um)" \
-            "$segments res_segment" [dict get $set_by {timer resistor}]]
+            "$segments [leaf_cell res_segment]" [dict get $set_by {timer resistor}]]
 
         set device [instance $devices XMcap {w l m}]
         dict with device {
             set area [expr {$w * $l * $m}]
             same $area [dict get $sizing capacitor area] "the timer capacitor's area"
             lappend rows [list "timer capacitor" $model [join $nets ", "] \
-                "[number $area] um2 ($m x $w um x $l um)" "[dict get $counts cap_unit] cap_unit" \
+                "[number $area] um2 ($m x $w um x $l um)" "[dict get $counts cap_unit] [leaf_cell cap_unit]" \
                 [dict get $set_by {timer capacitor}]]
         }
 
@@ -908,7 +1017,7 @@ namespace eval datasheet {
                     same $total [dict get $stage $type w] "the width of stage $index's $type"
                     lappend rows [list "inverter $index, $type" $model [join $nets ", "] \
                         "[number $total] um x $l um ($m x $w um)" \
-                        [expr {$type eq "pfet" ? "$units inv_unit" : "the same units"}] \
+                        [expr {$type eq "pfet" ? "$units [leaf_cell inv_unit]" : "the same units"}] \
                         [expr {$type eq "pfet" ? [dict get $set_by inverter] : "with the pfet"}]]
                 }
             }
@@ -919,7 +1028,7 @@ namespace eval datasheet {
             set multiple [expr {[dict exists $device m] ? [dict get $device m] : 1}]
             same [expr {$w * $multiple}] [dict get $sizing restorer w] "the restorer's width"
             lappend rows [list restorer $model [join $nets ", "] "$w um x $l um" \
-                "[dict get $counts restorer] restorer" [dict get $set_by restorer]]
+                "[dict get $counts restorer] [leaf_cell restorer]" [dict get $set_by restorer]]
         }
         return $rows
     }
@@ -1264,7 +1373,19 @@ namespace eval datasheet {
         error "the limits have no row $name"
     }
 
-    # All inputs of clamp_1v2
+    # A block with a Verilog-A view has its netlist among the inputs
+    proc has_view {} {
+        variable inputs
+        return [dict exists $inputs model]
+    }
+
+    # A block compared with the other 3.3 V clamps has the stack's sign-off among the inputs
+    proc has_comparison {} {
+        variable inputs
+        return [dict exists $inputs stack_values]
+    }
+
+    # All inputs of a block of the clamp topology
 
     proc clamp_load {} {
         variable root
@@ -1294,9 +1415,14 @@ namespace eval datasheet {
         set devices [device_rows $engine [read_schematic]]
         set nets [net_rows]
         set cross [cross_summary [read_cross] $rows]
-        set model [read_model [dict get $engine counts cell]]
-        set compare [read_compare $limits_path]
-        set model_table [model_rows $model]
+        set model {}
+        set compare {}
+        set model_table {}
+        if {[has_view]} {
+            set model [read_model [dict get $engine counts cell]]
+            set compare [read_compare $limits_path]
+            set model_table [model_rows $model]
+        }
 
         need mc
         check_newer mc
@@ -1304,9 +1430,15 @@ namespace eval datasheet {
         dict for {name setup} $mc_figures {
             dict set mc $name [read_samples $name]
         }
-        return [dict create corners $corners rows $rows judged $judged signoff $signoff engine $engine \
+        set dates [dict create signoff [run_date signoff] cross [run_date cross] mc [run_date mc]]
+        set data [dict create corners $corners rows $rows judged $judged signoff $signoff engine $engine \
             devices $devices nets $nets cross $cross mc $mc model $model model_table $model_table compare $compare \
-            dates [dict create signoff [run_date signoff] cross [run_date cross] mc [run_date mc]]]
+            dates $dates]
+        if {[has_comparison]} {
+            dict set data comparison [comparison_load $corners $rows $values]
+            dict set data dates stack [run_date stack_signoff]
+        }
+        return $data
     }
 
     proc judged_row {data name} {
@@ -1664,6 +1796,9 @@ namespace eval datasheet {
                 lappend cells -
             }
         }
+        if {![dict exists $row name]} {
+            return [concat $cells {"no row" -}]
+        }
         set name [dict get $row name]
         if {[dict get $row stretch] eq "true"} {
             append name ", stretch"
@@ -1801,11 +1936,14 @@ namespace eval datasheet {
 
     # Values that several sections of clamp_1v2 use
     proc clamp_common {data} {
+        variable command
+        variable makers
         set dates [dict get $data dates]
         set engine [dict get $data engine]
         return [dict create dates $dates signoff [dict get $data signoff] corners [dict get $data corners] \
             engine $engine counts [dict get $engine counts] cell [dict get $engine counts cell] \
-            signed "`signoff run`, [dict get $dates signoff]"]
+            signed "`signoff run`, [dict get $dates signoff]" datasheet $command \
+            cross_command [dict get $makers cross] mc_command [regsub { RUNS=N$} [dict get $makers mc] {}]]
     }
 
     # The document: the block's sections in order, each a list of lines
@@ -1852,16 +1990,32 @@ namespace eval datasheet {
 
     proc section_opening {data context} {
         variable generator
+        variable makers
+        variable made_of
         dict with context {}
         set vdds [lsort -unique [lmap {name corner} $corners {dict get $corner vdd}]]
         set stages [llength [dict get $counts inv_unit]]
         set lines {}
-        lappend lines "Generated by `make datasheet` with $generator from commit $commit, from the `signoff run` of [dict get $dates signoff], the `make cross` run of [dict get $dates cross], the `make mc` run of [dict get $dates mc] and the `make compare-va` run of [dict get $data compare date]. Edit the generator, not this file." ""
+        set sources [list "the `signoff run` of [dict get $dates signoff]" "the `$cross_command` run of [dict get $dates cross]" \
+            "the `$mc_command` run of [dict get $dates mc]"]
+        if {[has_view]} {
+            lappend sources "the `make compare-va` run of [dict get $data compare date]"
+        }
+        if {[has_comparison]} {
+            lappend sources "the `[dict get $makers stack_signoff]` of [dict get $dates stack]" \
+                "the runs of `$datasheet` of [join [comparison_dates $waves] { and }]"
+        }
+        lappend lines "Generated by `$datasheet` with $generator from commit $commit, from [series $sources]. Edit the generator, not this file." ""
         lappend lines "# $cell datasheet" ""
-        lappend lines "$cell is an RC-triggered ESD supply clamp with a level restorer, placed between VDD and VSS of a [join $vdds { or }] V supply on SKY130A. It is made of the kit's own devices and needs no bias or enable." ""
+        lappend lines "$cell is an RC-triggered ESD supply clamp with a level restorer, placed between VDD and VSS of a [join $vdds { or }] V supply on SKY130A. It is made of $made_of and needs no bias or enable." ""
         set chain [expr {$stages == 1 ? "The inverter" : "The chain of $stages inverters"}]
         lappend lines "A fast edge on VDD, such as an HBM discharge into the unpowered chip, finds the timer node low, because the timer capacitor holds it at VSS. $chain then drives the clamp gate high, and the wide nfet clamp carries the discharge from VDD to VSS. The timer node charges through the timer resistor, and once it passes the inverter's switching threshold the clamp turns off again. A power-up ramp is slow enough for the timer node to follow VDD, so the clamp stays off. In normal operation the clamp gate is low, and the restorer, a small pfet from VDD to the timer node gated by the clamp gate, holds the timer node at VDD against leakage across the capacitor." ""
-        lappend lines "Besides its schematic and layout, the block has a Verilog-A view for faster runs at the typical corner, which the section Verilog-A view describes." ""
+        if {[has_view]} {
+            lappend lines "Besides its schematic and layout, the block has a Verilog-A view for faster runs at the typical corner, which the section Verilog-A view describes." ""
+        }
+        if {[has_comparison]} {
+            lappend lines "It does the job of stack_clamp_3v3 without a stack, and the section Against the other 3.3 V clamps compares the two point by point, with the kit's own clamp for a high-voltage rail beside them." ""
+        }
         return $lines
     }
 
@@ -1987,11 +2141,13 @@ namespace eval datasheet {
             [list "engine, model card's R, on the schematic with the engine's bus model" "[number [dict get $plan value]] us" "the engine's report ([dict get $plan where])"] \
             [list "simulated, R without tc1, on the extracted block" [with_unit $simulated [dict get $on_row unit]] $signed]]] ""
         set cross_step [dict get $data cross step worst]
-        lappend lines "The shortest simulated on-time of the sign-off is [with_unit [dict get $on_entry value] [dict get $on_row unit]] at [dict get $on_entry where], and that of `make cross` [with_unit [lindex $cross_step 0] [dict get $on_row unit]] at [lindex $cross_step 1] ([dict get $dates cross]). Both leave tc1 out as well, which makes the cold on-times read short and the hot ones long." ""
-        set model [dict get $data model]
-        set compare [dict get $data compare]
-        set view_on_time [dict get $compare records step.on_time_us]
-        lappend lines "The timer R of the Verilog-A view carries the model card's temperature coefficient (tc1 of [number [dict get $model tc1]] /C and tc2 of [number [dict get $model tc2]] /C2 from [number [dict get $model tnom]] C), so the view's on-time falls with temperature as the model card's R does. Every other part of the view is fitted at [lindex [split $clampsize::model_corner _] 0] and [lindex [split $clampsize::model_corner _] 1] C, so the view is still a typical corner. [expr {[clampsize::plain_number [dict get $view_on_time model]] ? "Its on-time of [dict get $view_on_time model] us at [dict get $compare_va::corner process] against the schematic's [dict get $view_on_time schematic] us (`make compare-va`, [dict get $compare date]) is no figure to plan with, and the" : "The"}] figure to plan with stays the engine's at $plan_corner (DR17 of the design review)." ""
+        lappend lines "The shortest simulated on-time of the sign-off is [with_unit [dict get $on_entry value] [dict get $on_row unit]] at [dict get $on_entry where], and that of `$cross_command` [with_unit [lindex $cross_step 0] [dict get $on_row unit]] at [lindex $cross_step 1] ([dict get $dates cross]). Both leave tc1 out as well, which makes the cold on-times read short and the hot ones long." ""
+        if {[has_view]} {
+            set model [dict get $data model]
+            set compare [dict get $data compare]
+            set view_on_time [dict get $compare records step.on_time_us]
+            lappend lines "The timer R of the Verilog-A view carries the model card's temperature coefficient (tc1 of [number [dict get $model tc1]] /C and tc2 of [number [dict get $model tc2]] /C2 from [number [dict get $model tnom]] C), so the view's on-time falls with temperature as the model card's R does. Every other part of the view is fitted at [lindex [split $clampsize::model_corner _] 0] and [lindex [split $clampsize::model_corner _] 1] C, so the view is still a typical corner. [expr {[clampsize::plain_number [dict get $view_on_time model]] ? "Its on-time of [dict get $view_on_time model] us at [dict get $compare_va::corner process] against the schematic's [dict get $view_on_time schematic] us (`make compare-va`, [dict get $compare date]) is no figure to plan with, and the" : "The"}] figure to plan with stays the engine's at $plan_corner (DR17 of the design review)." ""
+        }
         return $lines
     }
 
@@ -1999,7 +2155,7 @@ namespace eval datasheet {
         dict with context {}
         set lines {}
         lappend lines "## HBM discharge" ""
-        lappend lines "The hbm bench discharges the specification's HBM network into VDD of the unpowered block, with VSS grounded, once with each series inductance, which gives the slow and the fast edge of the standard's window. For the plot below, `make datasheet` ran it again at the corner of each row's highest sign-off peak, on the signed-off extracted netlist with the same models, one single-threaded ngspice run for each level." ""
+        lappend lines "The hbm bench discharges the specification's HBM network into VDD of the unpowered block, with VSS grounded, once with each series inductance, which gives the slow and the fast edge of the standard's window. For the plot below, `$datasheet` ran it again at the corner of each row's highest sign-off peak, on the signed-off extracted netlist with the same models, one single-threaded ngspice run for each level." ""
         set predicted [dict get $engine predicted]
         set rows {}
         set remarks {}
@@ -2035,9 +2191,9 @@ namespace eval datasheet {
         set ramp_entry [judged_row $data ramp_clamp_current]
         set ramp_corner [wave_figure $waves ramp corner]
         lappend lines "## Supply step and power-up ramp" ""
-        lappend lines "The step bench raises VDD with a fast edge from a stiff source, and the on-time is the time the clamp gate spends above half the supply. `make datasheet` ran it at $step_corner, the corner of the shortest on-time in the sign-off, and measured [with_unit [wave_figure $waves step on_time_us] us] (sign-off: [with_unit [lindex [dict get $step_entry corners $step_corner] 0] [dict get $step_entry row unit]])." ""
+        lappend lines "The step bench raises VDD with a fast edge from a stiff source, and the on-time is the time the clamp gate spends above half the supply. `$datasheet` ran it at $step_corner, the corner of the shortest on-time in the sign-off, and measured [with_unit [wave_figure $waves step on_time_us] us] (sign-off: [with_unit [lindex [dict get $step_entry corners $step_corner] 0] [dict get $step_entry row unit]])." ""
         lappend lines "!\[Supply step at $step_corner with the on-time marked\]($cell/step.png)" ""
-        lappend lines "The ramp bench raises VDD as slowly as a power-up and takes the whole supply current, which bounds the clamp current from above. At $ramp_corner, the corner of the highest peak in the sign-off, the run of `make datasheet` peaked at [with_unit [wave_figure $waves ramp clamp_peak_ma] mA] (sign-off: [with_unit [lindex [dict get $ramp_entry corners $ramp_corner] 0] [dict get $ramp_entry row unit]], [limit_words [dict get $ramp_entry row]])." ""
+        lappend lines "The ramp bench raises VDD as slowly as a power-up and takes the whole supply current, which bounds the clamp current from above. At $ramp_corner, the corner of the highest peak in the sign-off, the run of `$datasheet` peaked at [with_unit [wave_figure $waves ramp clamp_peak_ma] mA] (sign-off: [with_unit [lindex [dict get $ramp_entry corners $ramp_corner] 0] [dict get $ramp_entry row unit]], [limit_words [dict get $ramp_entry row]])." ""
         lappend lines "!\[Power-up ramp at $ramp_corner: supply current\]($cell/ramp.png)" ""
         return $lines
     }
@@ -2059,12 +2215,16 @@ namespace eval datasheet {
             lappend rows [mismatch_line [dict get $row figure] $signed $row $stats]
         }
         dict for {name setup} $mc_figures {
-            set row [dict get [judged_row $data [dict get $setup row]] row]
+            if {[dict get $setup row] eq ""} {
+                set row [dict create unit [dict get $setup unit]]
+            } else {
+                set row [dict get [judged_row $data [dict get $setup row]] row]
+            }
             lappend rows [mismatch_line "[dict get $setup bench].[dict get $setup figure]" \
-                "`make mc`, [dict get $dates mc]" $row [mc::statistics [dict get $data mc $name]]]
+                "`$mc_command`, [dict get $dates mc]" $row [mc::statistics [dict get $data mc $name]]]
         }
         lappend lines "## Mismatch" ""
-        lappend lines "Device mismatch runs at [series [lsort -unique $places]] only, on the extracted block. The sign-off draws its own samples, and `make mc` draws its samples with fixed seeds on its own extraction of the layout." ""
+        lappend lines "Device mismatch runs at [series [lsort -unique $places]] only, on the extracted block. The sign-off draws its own samples, and `$mc_command` draws its samples with fixed seeds on its own extraction of the layout." ""
         lappend lines {*}[table {figure run samples mean sigma "least (sample)" "greatest (sample)" "row" met} $rows] ""
         lappend lines "!\[On-time over the mismatch samples of make mc\]($cell/on_time_mismatch.png)" ""
         lappend lines "!\[Switching threshold over the mismatch samples of make mc\]($cell/trip_mismatch.png)" ""
@@ -2133,7 +2293,7 @@ namespace eval datasheet {
         }
         lassign [cross_axes $cross] cross_processes cross_res cross_temps
         lappend lines "## Other corners" ""
-        lappend lines "The sign-off runs [series $signed_processes]. `make cross` ([dict get $dates cross]) ran the [series [lsort -unique [lmap bench [dict keys $cross] {lindex [split $bench _] 0}]]] benches on the extracted block at [series $cross_processes] with res and cap both [join $cross_res { or }], at [series $cross_temps] C, where the first inverter's threshold is highest and the restorer is hardest to engage. A cross corner is named process_res_temperature, so fs_high_m40 is fs with res and cap high at -40 C. The leak bench ran once more with twice the specification's leak, and is judged against the same row." ""
+        lappend lines "The sign-off runs [series $signed_processes]. `$cross_command` ([dict get $dates cross]) ran the [series [lsort -unique [lmap bench [dict keys $cross] {lindex [split $bench _] 0}]]] benches on the extracted block at [series $cross_processes] with res and cap both [join $cross_res { or }], at [series $cross_temps] C, where the first inverter's threshold is highest and the restorer is hardest to engage. A cross corner is named process_res_temperature, so fs_high_m40 is fs with res and cap high at -40 C. The leak bench ran once more with twice the specification's leak, and is judged against the same row." ""
         lappend lines {*}[table {bench figure row limit runs worst corner verdict} $rows] ""
         lappend lines "[expr {$bad ? "$bad of $total runs missed or failed." : "Every one of the $total runs meets its row."}] The figures of every run are in the document \"$cell at sf and fs\"." ""
         return $lines
@@ -2169,10 +2329,14 @@ namespace eval datasheet {
         lappend lines "## Not run" ""
         lappend lines "- No CDM, TLP, latch-up or system-level ESD run, and no HBM pulse of the other polarity or between other pins. The hbm bench discharges into VDD alone, with VSS grounded."
         lappend lines "- No check of the current density in the clamp and its metal during the HBM pulse, nor of the clamp's breakdown."
-        lappend lines "- Every simulated figure of the schematic and the extracted block leaves out the timer resistor's tc1, as the section On-time to plan with explains. The engine's on-time at $plan_corner includes it, and so does the Verilog-A view, which ran at [dict get $compare_va::corner temp] C only."
-        lappend lines "- The Verilog-A view is judged against the schematic alone, at [dict get $compare_va::corner process] and [dict get $compare_va::corner temp] C in `make compare-va`. It never ran at another corner, with mismatch or under a negative zap, and no bench of the sign-off runs on it."
-        lappend lines "- [series $cross_processes] run only in `make cross`, with the [series $crossed] benches. The [series $uncrossed] benches never ran there."
-        lappend lines "- Mismatch runs only at [series [lsort -unique $places]], in the sign-off and in `make mc`."
+        if {[has_view]} {
+            lappend lines "- Every simulated figure of the schematic and the extracted block leaves out the timer resistor's tc1, as the section On-time to plan with explains. The engine's on-time at $plan_corner includes it, and so does the Verilog-A view, which ran at [dict get $compare_va::corner temp] C only."
+            lappend lines "- The Verilog-A view is judged against the schematic alone, at [dict get $compare_va::corner process] and [dict get $compare_va::corner temp] C in `make compare-va`. It never ran at another corner, with mismatch or under a negative zap, and no bench of the sign-off runs on it."
+        } else {
+            lappend lines "- Every simulated figure of the schematic and the extracted block leaves out the timer resistor's tc1, as the section On-time to plan with explains. The engine's on-time at $plan_corner includes it."
+        }
+        lappend lines "- [series $cross_processes] run only in `$cross_command`, with the [series $crossed] benches. The [series $uncrossed] benches never ran there."
+        lappend lines "- Mismatch runs only at [series [lsort -unique $places]], in the sign-off and in `$mc_command`."
         set notes [dict get $signoff checks drc notes]
         if {[llength $notes]} {
             lappend lines "- DRC of the sign-off: [join $notes {; }]."
@@ -2247,11 +2411,21 @@ namespace eval datasheet {
     # The sign-off's report. Every file it records must be unchanged, and it
     # must record the schematic, and the layout once one is named.
     proc read_stack_signoff {layout} {
+        set needed [list [shown schematic]]
+        if {$layout ne ""} {
+            lappend needed [shown layout]
+        }
+        return [read_recorded_signoff signoff $needed]
+    }
+
+    # A sign-off report under the input NAME that records the files of
+    # NEEDED, every file it records unchanged since
+    proc read_recorded_signoff {name needed} {
         variable root
         variable base
         variable makers
-        set shown [shown signoff]
-        set text [read_text [need signoff]]
+        set shown [shown $name]
+        set text [read_text [need $name]]
         if {[catch {json::json2dict $text} report]} {
             error "$shown: not JSON ($report)"
         }
@@ -2270,23 +2444,19 @@ namespace eval datasheet {
                 error "$shown: no $check check with its items"
             }
         }
-        set needed [list [shown schematic]]
-        if {$layout ne ""} {
-            lappend needed [shown layout]
-        }
         foreach key $needed {
             if {![dict exists $report inputs $key]} {
                 error "$shown does not record $key among its inputs"
             }
         }
-        set date [run_date signoff]
+        set date [run_date $name]
         dict for {key sha} [dict get $report inputs] {
             set path [file join [expr {[string match build/* $key] ? $base : $root}] $key]
             if {![file isfile $path]} {
                 error "$key, which the sign-off run of $date read, is missing"
             }
             if {[sha2::sha256 -hex -file $path] ne $sha} {
-                error "$key has changed since the sign-off run of $date; run [dict get $makers signoff] again"
+                error "$key has changed since the sign-off run of $date; run [dict get $makers $name] again"
             }
         }
         return $report
@@ -3320,7 +3490,851 @@ namespace eval datasheet {
         return $lines
     }
 
-    # Commands of clamp_1v2
+    # Comparison of the 3.3 V clamps
+
+    # The kit's clamp for a high-voltage rail, which only the comparison
+    # simulates. Its netlist and LEF are read from the kit at run time and
+    # never copied. The wrapper puts its pins on VDD and VSS and joins the
+    # nodes that our benches probe to its timer and clamp gate.
+    variable kit {
+        cell sky130_fd_io__top_hvclamp
+        netlist {sky130A libs.ref sky130_fd_io spice sky130_fd_io.spice}
+        lef {sky130A libs.ref sky130_fd_io lef sky130_fd_io.lef}
+        wrapper kit_clamp
+        pins {drn_hvc VDD ogc_hvc VSS src_bdy_hvc VSS}
+        probes {timer g_pdpre gate g_nclamp}
+    }
+
+    # Runs of the comparison, each KIND_CORNER at every corner of the limits:
+    # an op of the standby bench that prints the voltage of each net it
+    # reads, on the block's extracted netlist and on the kit's clamp, and
+    # the kit's clamp on our other benches
+    variable comparison_runs {
+        op {bench standby netlist extracted figures {idd_ua v_vdd v_timer v_gate}}
+        kit_op {bench standby netlist kit figures {idd_ua v_vdd v_timer v_gate}}
+        kit_hbm_2kv {bench hbm netlist kit hbm_kv 2 figures {edge_uh vdd_peak_v ipeak_a timer_peak_v}}
+        kit_hbm_4kv {bench hbm netlist kit hbm_kv 4 figures {edge_uh vdd_peak_v ipeak_a timer_peak_v}}
+        kit_step {bench step netlist kit figures {on_time_us}}
+        kit_leak {bench leak netlist kit figures {timer_v}}
+    }
+
+    # Points of the comparison, the worse way of each, and the row of the
+    # block's specification that holds it, which holds the kit's clamp as
+    # well. A standby point takes one process at one temperature.
+    variable points {
+        area {words area unit um2 sense max row area}
+        hbm_2kv {words "peak VDD at 2 kV, worst corner and edge" unit V sense max row hbm_2kv_peak_vdd}
+        hbm_4kv {words "peak VDD at 4 kV, worst corner and edge" unit V sense max row hbm_4kv_peak_vdd}
+        on_time {words "on-time, shortest over the corners" unit us sense min row on_time}
+        standby_tt {words "standby current at tt, 27 C" unit uA sense max row standby_current_typical process tt temp 27}
+        standby_ff {words "standby current at ff, 125 C" unit uA sense max row standby_current process ff temp 125}
+        leak {words "timer node with 1 uA of leak, lowest over the corners" unit V sense min row timer_with_leak}
+        oxide {words "largest steady-state voltage across a gate oxide" unit V sense max row ""}
+    }
+
+    # Rows of the stack's sign-off for each point, a figure of its report,
+    # or what it lacks. A lack must hold in the stack's limits: no row of
+    # the figure, or none at the level.
+    variable stack_points {
+        area {figure area_um2}
+        hbm_2kv {row hbm_2kv_peak_vdd}
+        hbm_4kv {none {figure hbm.vdd_peak_v hbm_kv 4 words "no 4 kV row"}}
+        on_time {row on_time}
+        standby_tt {row standby_current}
+        standby_ff {row standby_current}
+        leak {none {figure leak.timer_v words "no leak bench and no leak row"}}
+        oxide {row oxide_stress}
+    }
+
+    proc kit_path {key} {
+        variable kit
+        return [file join [clampsize::pdk_root] {*}[dict get $kit $key]]
+    }
+
+    # A kit file as the document gives it
+    proc kit_shown {key} {
+        variable kit
+        return [file join {$PDK_ROOT} {*}[dict get $kit $key]]
+    }
+
+    # The kit's files are read and hashed once a process, since its LEF
+    # is 4 MB and tcllib takes a second or so for the sha1 of its netlist
+    variable kit_files {}
+
+    proc kit_text {key} {
+        variable kit_files
+        if {![dict exists $kit_files $key text]} {
+            set path [kit_path $key]
+            if {![file readable $path]} {
+                error "cannot read the kit's [kit_shown $key]"
+            }
+            dict set kit_files $key text [read_text $path]
+        }
+        return [dict get $kit_files $key text]
+    }
+
+    proc kit_sha1 {} {
+        variable kit_files
+        if {![dict exists $kit_files netlist sha1]} {
+            kit_text netlist
+            dict set kit_files netlist sha1 [sha1::sha1 -hex -file [kit_path netlist]]
+        }
+        return [dict get $kit_files netlist sha1]
+    }
+
+    # The kit clamp's subcircuit: its pins in order and its devices, each
+    # {name nets model parameters} with the nets and parameters in lower case
+    proc read_kit_cell {} {
+        variable kit
+        set cell [dict get $kit cell]
+        set shown [kit_shown netlist]
+        set text [kit_text netlist]
+        if {![regexp -nocase -indices -line "^\\.subckt\\s+$cell\\s" $text found]} {
+            error "$shown has no .subckt $cell"
+        }
+        set lines {}
+        foreach line [split [string range $text [lindex $found 0] end] \n] {
+            if {[string index $line 0] eq "+" && [llength $lines]} {
+                lset lines end "[lindex $lines end] [string range $line 1 end]"
+            } else {
+                lappend lines $line
+            }
+        }
+        set pins ""
+        set devices {}
+        foreach line $lines {
+            set words [regexp -all -inline {\S+} $line]
+            set first [string tolower [lindex $words 0]]
+            if {$pins eq ""} {
+                if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+                    set pins [lmap pin [lrange $words 2 end] {string tolower $pin}]
+                }
+                continue
+            }
+            if {$first eq ".ends"} {
+                break
+            }
+            if {![string match x* $first]} continue
+            set nets {}
+            set parameters {}
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^([A-Za-z_]+)=(\S+)$} $word -> key value]} {
+                    dict set parameters [string tolower $key] $value
+                } else {
+                    lappend nets [string tolower $word]
+                }
+            }
+            lappend devices [list [lindex $words 0] [lrange $nets 0 end-1] [lindex $nets end] $parameters]
+        }
+        if {$pins eq ""} {
+            error "$shown has no .subckt $cell"
+        }
+        if {![llength $devices]} {
+            error "$shown: $cell has no device"
+        }
+        foreach pin $pins {
+            if {![dict exists $kit pins $pin]} {
+                error "$shown: the pin $pin of $cell has no net of the wrapper"
+            }
+        }
+        return [list $pins $devices]
+    }
+
+    # Size of a kit device for the device table, from its parameters
+    proc kit_size {name model parameters} {
+        set multiple [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
+        foreach key {w l} {
+            if {![dict exists $parameters $key] || ![clampsize::plain_number [dict get $parameters $key]]} {
+                error "[kit_shown netlist]: $name has no number $key"
+            }
+        }
+        set w [dict get $parameters w]
+        set l [dict get $parameters l]
+        if {[regexp {_[np]fet_} $model]} {
+            return "[number [expr {$w * $multiple}]] um x [number $l] um ($multiple x [number $w] um)"
+        }
+        return "[number $l] um x [number $w] um"
+    }
+
+    # MOS devices of the kit's clamp as {instance nets written} with the
+    # nets of the wrapper in lower case, as mos_devices gives ours
+    proc kit_mos {pins devices} {
+        variable kit
+        set rename {}
+        dict for {pin net} [dict get $kit pins] {
+            dict set rename $pin [string tolower $net]
+        }
+        dict for {net node} [dict get $kit probes] {
+            dict set rename $node $net
+        }
+        set found {}
+        foreach device $devices {
+            lassign $device name nets model
+            if {![regexp {^sky130_fd_pr__[np]fet_} $model]} continue
+            if {[llength $nets] != 4} {
+                error "[kit_shown netlist]: $name has [llength $nets] nets, a MOS device has 4"
+            }
+            set renamed [lmap net $nets {
+                if {![dict exists $rename $net]} {
+                    error "[kit_shown netlist]: $name is on $net, whose voltage no run reads"
+                }
+                dict get $rename $net
+            }]
+            lappend found [list $name $renamed $nets]
+        }
+        return $found
+    }
+
+    # Width and height in um of a macro of a LEF text. The kit's LEF is
+    # large, so the lines are split from the macro on.
+    proc lef_size {text cell shown} {
+        set start [string first "MACRO $cell\n" $text]
+        if {$start < 0} {
+            error "$shown has no macro $cell"
+        }
+        set inside 0
+        foreach line [split [string range $text $start end] \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[lindex $words 0] eq "MACRO"} {
+                set inside [expr {[lindex $words 1] eq $cell}]
+                if {!$inside} break
+            } elseif {$inside && [lindex $words 0] eq "SIZE"} {
+                lassign $words - width by height
+                if {$by ne "BY" || ![clampsize::plain_number $width] || ![clampsize::plain_number $height]} {
+                    error "$shown: cannot read the size of $cell, '[string trim $line]'"
+                }
+                return [list $width $height]
+            }
+        }
+        error "$shown has no size of $cell"
+    }
+
+    # {where value} of an hbm row with the corner and edge of each value.
+    # The edges come from the sign-off's run logs, which must print the
+    # peaks of values.csv.
+    proc hbm_pairs {values row values_input logs_input} {
+        variable makers
+        set folder [need_folder $logs_input]
+        set grouped {}
+        foreach pair [row_values $values $row $values_input] {
+            dict lappend grouped [lindex $pair 0] [lindex $pair 1]
+        }
+        set pairs {}
+        dict for {where found} $grouped {
+            set run [string map {" " _ = _} $where]
+            set log [file join $folder $run run.log]
+            set shown [file join [shown $logs_input] $run run.log]
+            if {![file isfile $log]} {
+                error "no $shown; run [dict get $makers $logs_input] again"
+            }
+            set series [clampsize::printed_series [read_text $log]]
+            foreach name {edge_uh vdd_peak_v} {
+                if {![dict exists $series $name]} {
+                    error "$shown prints no $name"
+                }
+            }
+            set edges [dict get $series edge_uh]
+            set peaks [dict get $series vdd_peak_v]
+            if {[llength $edges] != [llength $found] || [llength $peaks] != [llength $found]} {
+                error "$shown prints [llength $peaks] peaks at [llength $edges] edges, [shown $values_input] has [llength $found] at $where"
+            }
+            foreach edge $edges peak $peaks value $found {
+                if {![clampsize::plain_number $edge] || ![clampsize::plain_number $peak]
+                        || abs($peak - $value) > 1e-6 * max(abs($peak), abs($value))} {
+                    error "$shown prints $peak V at $edge uH, [shown $values_input] $value at $where"
+                }
+                lappend pairs [list "[lindex $where 0], $edge uH" $value]
+            }
+        }
+        return $pairs
+    }
+
+    # The {where value} pairs of one process at one temperature, each where
+    # as "corner, temperature C". The temperature is the run's own, or the
+    # corner's when the run names none.
+    proc standby_pairs {pairs corners process temp} {
+        set found {}
+        foreach pair $pairs {
+            lassign $pair where value
+            set corner [lindex [split $where " ,"] 0]
+            if {![dict exists $corners $corner]} {
+                error "standby current at '$where' names no corner of the limits"
+            }
+            if {![regexp {\mtemp=(\S+)} $where -> at]} {
+                set at [dict get $corners $corner temp]
+            }
+            if {[dict get $corners $corner process] eq $process && $at == $temp} {
+                lappend found [list "$corner, $temp C" $value]
+            }
+        }
+        if {![llength $found]} {
+            error "no standby current at $process and $temp C"
+        }
+        return $found
+    }
+
+    # The worst of a point's {where value} pairs as {value where}; the first wins a tie
+    proc point_worst {point pairs} {
+        variable points
+        return [worst [dict get $points $point sense] $pairs]
+    }
+
+    # The stack's sign-off: its rows, the pairs of each point and what it lacks
+    proc stack_comparison {} {
+        variable root
+        variable blocks
+        variable stack_points
+        set stack [dict get $blocks stack_clamp_3v3]
+        set corners [read_corners [file join $root [dict get $stack limits]]]
+        set rows [concat [read_rows [file join $root [dict get $stack limits]]] \
+            [read_rows [file join $root [dict get $stack config]]]]
+        set needed [list [dict get $stack inputs schematic] [dict get $stack inputs layout]]
+        set report [read_recorded_signoff stack_signoff $needed]
+        set values [read_values stack_values]
+        set table [read_signoff_table stack_table]
+
+        set found {}
+        dict for {point source} $stack_points {
+            switch [lindex $source 0] {
+                figure {
+                    set key stack_clamp_3v3.[lindex $source 1]
+                    if {![dict exists $report figures $key] || ![clampsize::plain_number [dict get $report figures $key]]} {
+                        error "[shown stack_signoff] has no figure $key"
+                    }
+                    dict set found $point [dict create row {} pairs [list [list "the bounding box of stack_clamp_3v3" \
+                        [dict get $report figures $key]]]]
+                }
+                row {
+                    set row [row_named $rows [lindex $source 1]]
+                    set pairs [row_values $values $row stack_values]
+                    check_worst $row $pairs $table {stack_values stack_table}
+                    if {[string match hbm.* [dict get $row figure]]} {
+                        set pairs [hbm_pairs $values $row stack_values stack_hbm_logs]
+                    } elseif {[string match standby_* $point]} {
+                        set pairs [standby_pairs $pairs $corners {*}[point_place $point]]
+                    }
+                    dict set found $point [dict create row $row pairs $pairs]
+                }
+                none {
+                    set lack [lindex $source 1]
+                    foreach row $rows {
+                        if {[dict get $row figure] ne [dict get $lack figure]} continue
+                        if {![dict exists $lack hbm_kv] || ([dict exists $row at]
+                                && [regexp {\mhbm_kv\s*=\s*([0-9.]+)} [dict get $row at] -> level]
+                                && $level == [dict get $lack hbm_kv])} {
+                            error "the stack's row [dict get $row name] gives [dict get $lack figure], which the comparison takes as lacking ([dict get $lack words])"
+                        }
+                    }
+                    dict set found $point [dict create none [dict get $lack words]]
+                }
+            }
+        }
+        return [dict create rows $rows report $report points $found]
+    }
+
+    # Process and temperature of a standby point
+    proc point_place {point} {
+        variable points
+        return [list [dict get $points $point process] [dict get $points $point temp]]
+    }
+
+    # Everything of the comparison that is there before its runs: the
+    # block's sign-off figures of each point, the stack's and the kit's clamp
+    proc comparison_load {corners rows values} {
+        variable points
+        variable kit
+        set block {}
+        dict for {point setup} $points {
+            set name [dict get $setup row]
+            if {$name eq ""} continue
+            set row [row_named $rows $name]
+            set pairs [row_values $values $row]
+            if {[string match hbm.* [dict get $row figure]]} {
+                set pairs [hbm_pairs $values $row values hbm_logs]
+            } elseif {[string match standby_* $point]} {
+                set pairs [standby_pairs $pairs $corners {*}[point_place $point]]
+            }
+            dict set block $point [dict create row $row pairs $pairs]
+        }
+
+        # Every MOS device of the extracted netlist must be one of the
+        # schematic's on the same nets, so that the op's voltages of the
+        # schematic's devices stand for all of them
+        set schematic [read_schematic]
+        set mos [mos_devices $schematic]
+        set drawn [lsort -unique [lmap device $mos {
+            lassign [lindex $device 1] drain gate source body
+            list [dict get $schematic [lindex $device 0] model] $gate $body [lsort [list $drain $source]]
+        }]]
+        foreach device [extracted_mos] {
+            if {$device ni $drawn} {
+                error "[shown extracted] has a [lindex $device 0] on gate [lindex $device 1], body [lindex $device 2] and [join [lindex $device 3] { and }], which no device of [shown schematic] is"
+            }
+        }
+
+        lassign [read_kit_cell] pins devices
+        set kit_mos [kit_mos $pins $devices]
+        lassign [lef_size [kit_text lef] [dict get $kit cell] [kit_shown lef]] width height
+        set devices_used [concat {*}[lmap device $devices {lindex $device 1}]]
+        return [dict create block $block mos $mos stack [stack_comparison] \
+            kit [dict create pins $pins devices $devices mos $kit_mos width $width height $height \
+                unused [lmap pin $pins {expr {$pin in $devices_used ? [continue] : $pin}}]]]
+    }
+
+    # Kind and corner of a run of the comparison
+    proc comparison_run {name corners} {
+        variable comparison_runs
+        variable waves
+        foreach kind [dict keys $comparison_runs] {
+            if {[string match ${kind}_* $name]} {
+                set corner [string range $name [string length ${kind}_] end]
+                if {[dict exists $corners $corner]} {
+                    return [list $kind $corner]
+                }
+            }
+        }
+        set names {}
+        foreach kind [dict keys $comparison_runs] {
+            lappend names ${kind}_CORNER
+        }
+        error "unknown run '$name', expected one of [join [dict keys $waves] {, }] or [join $names {, }] at a corner of the limits"
+    }
+
+    # The wrapper of the kit's clamp, written into a run's folder
+    proc kit_wrapper {path pins} {
+        variable kit
+        set lines [list "* [dict get $kit cell] of the kit, on the ports and nets of our benches" \
+            ".include [kit_path netlist]" ".subckt [dict get $kit wrapper] VDD VSS" \
+            "Xkit [join [lmap pin $pins {dict get $kit pins $pin}]] [dict get $kit cell]"]
+        # A 0 V source would join them as well, but KLU then has no diagonal
+        # entry for the nodeset of the standby bench. Only the leak bench's
+        # 1 uA flows through them, which drops 1 uV.
+        dict for {net node} [dict get $kit probes] {
+            lappend lines "R$net $net xkit.$node 1"
+        }
+        lappend lines ".ends [dict get $kit wrapper]"
+        write_text $path [join $lines \n]\n
+        return $path
+    }
+
+    # Edits of the standby bench that print the voltage of each net of the
+    # op before its control block ends
+    proc op_edits {} {
+        set lines [list {let v_vdd = v(vdd)} {let v_timer = v(xdut.timer)} {let v_gate = v(xdut.gate)}]
+        foreach net {vdd timer gate} {
+            lappend lines [format {echo "v_%s = $&v_%s"} $net $net]
+        }
+        return [list .endc [concat $lines .endc]]
+    }
+
+    # The kit's ngspice initialization in a run's folder, as the sign-off
+    # starts ngspice with it
+    proc kit_initialization {run} {
+        set spinit [file join [clampsize::pdk_root] sky130A libs.tech ngspice spinit]
+        if {![file readable $spinit]} {
+            error "cannot read the kit's ngspice initialization $spinit"
+        }
+        file copy -force $spinit [file join $run .spiceinit]
+    }
+
+    proc check_initialization {run} {
+        if {![regexp -line {^Note: Compatibility modes selected: hs a} [read_text [file join $run run.log]]]} {
+            error "$run: ngspice did not take the kit's compatibility mode hsa"
+        }
+    }
+
+    # Every figure that a run's ngspice printed, one value each but the
+    # hbm bench's one an edge
+    proc run_figures {run name expected} {
+        set series [clampsize::printed_series [clampsize::bench_log $run]]
+        set count [expr {"edge_uh" in $expected ? 2 : 1}]
+        foreach figure $expected {
+            if {![dict exists $series $figure]} {
+                error "the run $name printed no $figure ([file join $run run.log])"
+            }
+            set values [dict get $series $figure]
+            if {[llength $values] != $count} {
+                error "the run $name printed [llength $values] values of $figure, expected $count ([file join $run run.log])"
+            }
+            foreach value $values {
+                if {![clampsize::plain_number $value]} {
+                    error "the run $name printed $figure = $value ([file join $run run.log])"
+                }
+            }
+        }
+        return [dict filter $series script {figure values} {expr {$figure in $expected}}]
+    }
+
+    # One run of the comparison at one corner of the sign-off, one
+    # single-threaded ngspice with the kit's initialization
+    proc run_comparison {name} {
+        variable root
+        variable block
+        variable limits
+        variable folder
+        variable kit
+        variable comparison_runs
+        set corners [read_corners [file join $root $limits]]
+        lassign [comparison_run $name $corners] kind corner
+        set setup [dict get $comparison_runs $kind]
+        set conditions [dict get $corners $corner]
+
+        set run [file join $folder run $name]
+        file delete -force $run
+        file mkdir $run
+        set edits [dict create {set num_threads=1} {{set num_threads=1}}]
+        if {[dict get $setup bench] eq "standby"} {
+            set edits [dict merge $edits [op_edits]]
+        }
+        if {[dict get $setup netlist] eq "kit"} {
+            set netlist [kit_wrapper [file join $run kit.spice] [lindex [read_kit_cell] 0]]
+            dict set edits "Xdut vdd 0 $block" [list "Xdut vdd 0 [dict get $kit wrapper]"]
+            set shown [kit_shown netlist]
+            set sha [kit_sha1]
+        } else {
+            set netlist [need extracted]
+            set shown [shown extracted]
+            set sha [sha1::sha1 -hex -file $netlist]
+        }
+        set deck [derive_deck [file join $root benches $block [dict get $setup bench].spice] \
+            [file join $run deck.spice] $edits]
+        kit_initialization $run
+        set parameters [dict create vdd [dict get $conditions vdd]]
+        if {[dict exists $setup hbm_kv]} {
+            dict set parameters hbm_kv [dict get $setup hbm_kv]
+        }
+        set ::env(OMP_NUM_THREADS) 1
+        clampsize::run_bench $deck [dict filter $conditions key process res cap temp] $parameters $netlist $run {}
+        check_initialization $run
+        set printed [run_figures $run $name [dict get $setup figures]]
+
+        set lines [list "run\t$name" "corner\t$corner" "netlist\t$shown" "sha1\t$sha" "commit\t[source_state]" \
+            "date\t[clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]"]
+        dict for {key value} $parameters {
+            lappend lines "$key\t$value"
+        }
+        dict for {key values} $printed {
+            lappend lines "$key\t$values"
+        }
+        write_text [file join $run figures.tsv] [join $lines \n]\n
+        return "$name: [join [lmap {key values} $printed {string cat $key " = " $values}] {, }]"
+    }
+
+    # The runs of the comparison, each checked against its netlist as it
+    # is now: run name -> figures
+    proc comparison_figures {corners} {
+        variable comparison_runs
+        variable folder
+        variable command
+        set extracted_sha [sha1::sha1 -hex -file [need extracted]]
+        set found {}
+        dict for {kind setup} $comparison_runs {
+            if {[dict get $setup netlist] eq "kit"} {
+                set sha [kit_sha1]
+                set shown [kit_shown netlist]
+            } else {
+                set sha $extracted_sha
+                set shown [shown extracted]
+            }
+            foreach corner [dict keys $corners] {
+                set name ${kind}_$corner
+                set run [read_wave $name]
+                set path [file join $folder run $name figures.tsv]
+                foreach key [concat {corner sha1 commit date} [dict get $setup figures]] {
+                    if {![dict exists $run $key]} {
+                        error "$path: no $key"
+                    }
+                }
+                foreach figure [dict get $setup figures] {
+                    foreach value [dict get $run $figure] {
+                        if {![clampsize::plain_number $value]} {
+                            error "$path: $figure is '[dict get $run $figure]', not a number"
+                        }
+                    }
+                }
+                if {[dict get $run corner] ne $corner} {
+                    error "$path: a run at [dict get $run corner], not at $corner"
+                }
+                if {[dict get $run sha1] ne $sha} {
+                    error "the run $name was made on another $shown (sha1 [dict get $run sha1]) than the one there now (sha1 $sha); run $command again"
+                }
+                dict set found $name $run
+            }
+        }
+        return $found
+    }
+
+    # Dates of the comparison's runs, first to last
+    proc comparison_dates {figures} {
+        return [lsort -unique [lmap {name run} $figures {
+            expr {[dict exists $run date] ? [dict get $run date] : [continue]}
+        }]]
+    }
+
+    # Voltages of an op run by net, the ports as vdd and vss
+    proc op_voltages {run} {
+        set voltages [dict create vss 0.0]
+        foreach net {vdd timer gate} {
+            dict set voltages $net [dict get $run v_$net]
+        }
+        return $voltages
+    }
+
+    # MOS devices of the extracted netlist on the labelled nets, each as
+    # {model gate body drain-and-source}; a device on an unlabelled net fails
+    proc extracted_mos {} {
+        set found {}
+        foreach line [split [read_text [need extracted]] \n] {
+            if {![string match X* $line]} continue
+            set words [regexp -all -inline {\S+} $line]
+            set model [lindex [lmap word $words {expr {[string match *=* $word] ? [continue] : $word}}] end]
+            if {![regexp {^sky130_fd_pr__[np]fet_} $model]} continue
+            set nets [lrange $words 1 4]
+            set labelled [lmap net $nets {
+                if {![regexp {^(\w+?)__label\d+} $net -> base]} {
+                    error "[shown extracted]: [lindex $words 0] is on $net, which has no label, so no op reads its voltage"
+                }
+                string tolower $base
+            }]
+            lassign $labelled drain gate source body
+            lappend found [list $model $gate $body [lsort [list $drain $source]]]
+        }
+        if {![llength $found]} {
+            error "[shown extracted]: no MOS device"
+        }
+        return [lsort -unique $found]
+    }
+
+    # Every column's pairs of each point, as column -> point -> {row pairs}
+    # or {none words}, and the oxide of each MOS device at each corner of
+    # our block and of the kit's clamp, as column -> {instance part nets
+    # oxide-by-corner}. The op runs of our block must give the sign-off's
+    # standby current at the same corner and temperature.
+    proc comparison_columns {data figures} {
+        variable points
+        set corners [dict get $data corners]
+        set comparison [dict get $data comparison]
+        set rows [dict get $data rows]
+
+        set mos [dict get $comparison mos]
+        set standby [dict get [judged_row $data standby_current] pairs]
+        set oxide {}
+        set biases {}
+        foreach corner [dict keys $corners] {
+            set run [dict get $figures op_$corner]
+            set temp [dict get $corners $corner temp]
+            set signed [lsearch -inline -index 0 -exact $standby "$corner temp=$temp"]
+            if {$signed eq ""} {
+                set signed [lsearch -inline -index 0 -exact $standby $corner]
+            }
+            if {$signed eq ""} {
+                error "[shown values] has no standby current at $corner and $temp C to hold the op run op_$corner to"
+            }
+            set signed [lindex $signed 1]
+            if {abs($signed - [dict get $run idd_ua]) > 1e-5 * abs($signed) + 1e-12} {
+                error "the run op_$corner gives idd_ua [dict get $run idd_ua], the sign-off [format %g $signed] at $corner and $temp C on the same netlist"
+            }
+            set found [device_bias $mos [op_voltages $run]]
+            lappend oxide [list $corner [lindex [largest_bias $found] 0]]
+            dict set biases block $corner $found
+        }
+        set block [dict get $comparison block]
+        dict set block oxide [dict create row {} pairs $oxide]
+
+        set kit_data [dict get $comparison kit]
+        set pairs [dict create area [list [list \
+            "[number [dict get $kit_data width]] um x [number [dict get $kit_data height]] um, its LEF" \
+            [expr {[dict get $kit_data width] * [dict get $kit_data height]}]]]]
+        foreach corner [dict keys $corners] {
+            foreach point {hbm_2kv hbm_4kv} {
+                set run [dict get $figures kit_${point}_$corner]
+                foreach edge [dict get $run edge_uh] peak [dict get $run vdd_peak_v] {
+                    dict lappend pairs $point [list "$corner, $edge uH" $peak]
+                }
+            }
+            foreach {point kind figure} {on_time kit_step on_time_us leak kit_leak timer_v} {
+                dict lappend pairs $point [list $corner [dict get $figures ${kind}_$corner $figure]]
+            }
+            set run [dict get $figures kit_op_$corner]
+            dict lappend pairs standby [list $corner [dict get $run idd_ua]]
+            set found [device_bias [dict get $kit_data mos] [op_voltages $run]]
+            dict lappend pairs oxide [list $corner [lindex [largest_bias $found] 0]]
+            dict set biases kit $corner $found
+        }
+        foreach point {standby_tt standby_ff} {
+            dict set pairs $point [standby_pairs [dict get $pairs standby] $corners {*}[point_place $point]]
+        }
+        set kit {}
+        dict for {point setup} $points {
+            set row {}
+            if {[dict get $setup row] ne ""} {
+                set row [row_named $rows [dict get $setup row]]
+            }
+            dict set kit $point [dict create row $row pairs [dict get $pairs $point]]
+        }
+        return [dict create columns [dict create block $block stack [dict get $comparison stack points] kit $kit] \
+            biases $biases]
+    }
+
+    # A column's cell of a point: its worst with its place, "miss" after a
+    # figure past its row, or what the column lacks
+    proc comparison_cell {point entry} {
+        variable points
+        if {[dict exists $entry none]} {
+            return "none, [dict get $entry none]"
+        }
+        lassign [point_worst $point [dict get $entry pairs]] value where
+        set text "[with_unit $value [dict get $points $point unit]] ($where)"
+        if {[llength [dict get $entry row]] && [verdict [dict get $entry row] $value] eq "miss"} {
+            append text " miss"
+        }
+        return $text
+    }
+
+    # A row of a column as the document names it
+    proc row_reference {entry} {
+        if {[dict exists $entry none]} {
+            return "none, [dict get $entry none]"
+        }
+        set row [dict get $entry row]
+        if {![llength $row]} {
+            return "no row"
+        }
+        set words "[dict get $row name], [limit_words $row]"
+        if {[dict get $row stretch] eq "true"} {
+            append words " (stretch)"
+        }
+        return $words
+    }
+
+    proc section_comparison {data context} {
+        variable makers
+        variable points
+        variable kit
+        dict with context {}
+        set comparison [dict get $data comparison]
+        set assembled [comparison_columns $data $waves]
+        set columns [dict get $assembled columns]
+        set biases [dict get $assembled biases]
+        set stack [dict get $comparison stack]
+        set cell_name [dict get $kit cell]
+        set kit_data [dict get $comparison kit]
+        set stack_signed "`[dict get $makers stack_signoff]` of [dict get $dates stack]"
+        set dated [join [comparison_dates [dict filter $waves key op_* kit_*]] { and }]
+        set lines {}
+
+        lappend lines "## Against the other 3.3 V clamps" ""
+        lappend lines "stack_clamp_3v3 does the same job with two 1.8 V pfets in a stack, and the kit's $cell_name is the I/O library's own clamp for a high-voltage rail. The kit's clamp is simulated here only for this comparison and is no part of our blocks. The table gives each one's worst figure over the sign-off corners with its place, and marks a figure past the row of its own specification with miss. The kit's clamp is held to the rows of $cell, because it would do the same job on the same rail." ""
+        set rows {}
+        dict for {point setup} $points {
+            set cells [list [dict get $setup words]]
+            foreach column {block stack kit} {
+                lappend cells [comparison_cell $point [dict get $columns $column $point]]
+            }
+            lappend rows $cells
+        }
+        lappend lines {*}[table [list point $cell stack_clamp_3v3 $cell_name] $rows] ""
+        lappend lines "The rows that judge each point:" ""
+        set rows {}
+        dict for {point setup} $points {
+            lappend rows [list [dict get $setup words] [row_reference [dict get $columns block $point]] \
+                [row_reference [dict get $columns stack $point]]]
+        }
+        lappend lines {*}[table [list point "$cell and the kit's clamp" stack_clamp_3v3] $rows] ""
+
+        lappend lines "The figures of $cell but its oxide voltage come from the sign-off of the rest of this document ($signed). Each peak names the edge whose run printed it, from the sign-off's run logs of the hbm bench. The standby current at tt and 27 C is its [dict get $points standby_tt row] row, and the one at ff and 125 C the worst of its [dict get $points standby_ff row] row at 125 C over the ff corners." ""
+        lappend lines "Every figure of stack_clamp_3v3 comes from its $stack_signed on its extracted layout, which ended in SIGNOFF [dict get $stack report verdict]. The area is the bounding box that the run measured, as for $cell. Its oxide voltage is the bias bench's oxide_max_v, which the document \"stack_clamp_3v3 datasheet\", section Steady-state bias, gives device by device. The stack has no leak bench and no 4 kV row, so the table gives no figure of either." ""
+        lappend lines "The oxide voltage of $cell and every figure of the kit's clamp but its area come from the runs of `$datasheet` of $dated, one single-threaded ngspice each, started with the kit's ngspice initialization as the sign-off starts it and with the sign-off's models at each of its corners. The kit's clamp runs on its schematic, so its figures carry none of the wiring that the extracted netlists of our blocks carry. Its area is the size in its LEF, [kit_shown lef]." ""
+
+        lappend lines "### The kit's clamp" ""
+        set device_rows {}
+        foreach device [dict get $kit_data devices] {
+            lassign $device name nets model parameters
+            lappend device_rows [list $name $model [join $nets ", "] [kit_size $name $model $parameters]]
+        }
+        lappend lines "$cell_name is read from [kit_shown netlist] at run time, and its devices are these (nets as the kit names them, MOS nets as drain, gate, source and body):" ""
+        lappend lines {*}[table {device model nets size} $device_rows] ""
+        set mapped {}
+        set unused {}
+        foreach pin [dict get $kit_data pins] {
+            if {$pin in [dict get $kit_data unused]} {
+                lappend unused "$pin, which no device uses, on [dict get $kit pins $pin]"
+            } else {
+                lappend mapped "$pin on [dict get $kit pins $pin]"
+            }
+        }
+        set probed [lmap {net node} [dict get $kit probes] {string cat "$net to $node"}]
+        lappend lines "Each run includes that file and wraps the subcircuit in [dict get $kit wrapper], with [series [concat $mapped $unused]]. One ohm joins [series $probed], so that the benches probe the timer node and the clamp gate, and inject the leak, as they do on our blocks. Only the leak bench's 1 uA flows through them, which drops 1 uV. It has no restorer, so its timer node sits at VDD less the leak times its timer resistor." ""
+        set rows {}
+        foreach {label kind figure unit} {
+            "peak VDD at 2 kV, the higher edge" kit_hbm_2kv vdd_peak_v V
+            "peak VDD at 4 kV, the higher edge" kit_hbm_4kv vdd_peak_v V
+            "on-time" kit_step on_time_us us
+            "timer node with 1 uA of leak" kit_leak timer_v V
+            "standby current" kit_op idd_ua uA
+        } {
+            set cells [list "$label ($unit)"]
+            foreach corner [dict keys $corners] {
+                lappend cells [number [tcl::mathfunc::max {*}[dict get $waves ${kind}_$corner $figure]]]
+            }
+            lappend rows $cells
+        }
+        lappend lines "Its figures at each corner, one run each:" ""
+        lappend lines {*}[table [concat figure [dict keys $corners]] $rows] ""
+
+        lappend lines "### Gate oxide in steady state" ""
+        lappend lines "The larger of the gate-source and gate-drain voltage of each MOS device in V, from an op of the standby bench at each corner, with the clamp latched off. The op of $cell runs on its extracted netlist and reads the labelled nets VDD, VSS, timer and gate, on which every MOS device of that netlist sits. That of the kit's clamp reads the same nets through the wrapper. No row of the specification limits the oxide voltage of the thick-oxide devices." ""
+        set rows {}
+        set schematic [read_schematic]
+        foreach device [mos_devices $schematic] {
+            lassign $device name - written
+            set cells [list $cell $name [dict get $schematic $name model] [join $written ", "]]
+            foreach corner [dict keys $corners] {
+                set bias [lsearch -inline -index 0 -exact [dict get $biases block $corner] $name]
+                lappend cells [format %.3f [lindex $bias 1]]
+            }
+            lappend rows $cells
+        }
+        foreach device [dict get $kit_data mos] {
+            lassign $device name - written
+            set model [lindex [lsearch -inline -index 0 -exact [dict get $kit_data devices] $name] 2]
+            set cells [list $cell_name $name $model [join $written ", "]]
+            foreach corner [dict keys $corners] {
+                set bias [lsearch -inline -index 0 -exact [dict get $biases kit $corner] $name]
+                lappend cells [format %.3f [lindex $bias 1]]
+            }
+            lappend rows $cells
+        }
+        lappend lines {*}[table [concat [list block device model "drain, gate, source, body"] [dict keys $corners]] $rows] ""
+        return $lines
+    }
+
+    proc section_views {data context} {
+        dict with context {}
+        set rows {}
+        foreach {view file checks} [list schematic [shown schematic] {lvs} layout [shown layout] {drc pex} \
+                "LEF abstract" views/$cell.lef {lef rebuilt}] {
+            set statuses {}
+            set results {}
+            foreach check $checks {
+                if {![dict exists $signoff checks $check status] || ![dict exists $signoff checks $check items]} {
+                    error "[shown signoff]: no $check check with its status and items"
+                }
+                lappend statuses "$check [dict get $signoff checks $check status]"
+                lappend results [check_text $signoff $check]
+            }
+            lappend rows [list $view $file [join $statuses ", "] [join $results "; "]]
+        }
+        lappend rows [list "Verilog-A" "none yet" - -]
+        set lines {}
+        lappend lines "## Views" ""
+        lappend lines "The views of $cell and the checks of the $signed that hold them:" ""
+        lappend lines {*}[table {view file check result} $rows] ""
+        lappend lines "$cell has no Verilog-A view yet, so every run of it, those of this document included, simulates the transistor-level netlist." ""
+        return $lines
+    }
+
+    # Commands of the clamp topology
 
     proc clamp_check {} {
         variable folder
@@ -3328,15 +4342,26 @@ namespace eval datasheet {
         file mkdir $folder
         write_plot_data $data
         set dates [dict get $data dates]
-        puts "datasheet: inputs read, from the sign-off run of [dict get $dates signoff], make cross of [dict get $dates cross], make mc of [dict get $dates mc] and make compare-va of [dict get $data compare date]"
+        set sources [list "the sign-off run of [dict get $dates signoff]" "make cross of [dict get $dates cross]" \
+            "make mc of [dict get $dates mc]"]
+        if {[has_view]} {
+            lappend sources "make compare-va of [dict get $data compare date]"
+        }
+        if {[has_comparison]} {
+            lappend sources "the stack's sign-off run of [dict get $dates stack]"
+        }
+        puts "datasheet: inputs read, from [series $sources]"
     }
 
     proc clamp_run {name} {
         variable speeds
+        variable waves
         if {[dict exists $speeds $name]} {
             puts "datasheet: [run_speed $name]"
-        } else {
+        } elseif {[dict exists $waves $name] || ![has_comparison]} {
             puts "datasheet: [run_wave $name]"
+        } else {
+            puts "datasheet: [run_comparison $name]"
         }
     }
 
@@ -3346,6 +4371,9 @@ namespace eval datasheet {
         set figures {}
         foreach wave [concat [dict keys $waves] [dict keys $speeds]] {
             dict set figures $wave [read_wave $wave]
+        }
+        if {[has_comparison]} {
+            set figures [dict merge $figures [comparison_figures [dict get $data corners]]]
         }
         return $figures
     }

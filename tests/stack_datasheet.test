@@ -452,6 +452,6 @@ test stack-unknown-block {an unknown block is refused by name} -body {
     set message [failure {datasheet::use_block nokit}]
     datasheet::use_block stack_clamp_3v3
     set message
-} -result {unknown block 'nokit', expected one of clamp_1v2, stack_clamp_3v3}
+} -result {unknown block 'nokit', expected one of clamp_1v2, clamp_3v3, stack_clamp_3v3}
 
 cleanupTests
