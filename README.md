@@ -6,7 +6,7 @@ ankle-clamp builds RC-triggered ESD supply clamps on SKY130. A Tcl sizing engine
 |---|---|---|
 | clamp_1v2 | 1.2 V clamp: nfet_01v8 clamp, res_xhigh_po and MOS-capacitor timer, lvt inverter and level restorer | sized by the engine from spec/clamp_1v2.tcl for 2 kV and 4 kV with both HBM edges, laid out and signed off by `make test`, with its LEF abstract in views/clamp_1v2.lef, its Verilog-A view of the typical corner (models/rc_clamp.va with the parameters that `make build` fits, held to the schematic by `make compare-va`) and its datasheet in doc/clamp_1v2.md (`make datasheet`) |
 | stack_clamp_3v3 | two-stack single-RC clamp of 1.8 V devices on a 3.3 V rail: two pfet_01v8 clamp devices in their own wells, one RC timer in the upper half, an nbias divider at half the rail | sized by the engine from spec/stack_clamp_3v3.tcl, closed with its hbm and step benches on the schematic, laid out by layout/floorplan/stack_clamp_3v3.tcl and signed off on its extracted layout by `make test`, with its LEF abstract in views/stack_clamp_3v3.lef; `make cross BLOCK=stack_clamp_3v3` runs its bias bench beyond the sign-off corners; its datasheet, with the equal-width result of its clamp devices from the engine's tables and the sign-off's width-ratio sweep and the steady-state bias of every device, is in doc/stack_clamp_3v3.md (`make datasheet BLOCK=stack_clamp_3v3`); no Verilog-A view |
-| clamp_3v3 | block 1's topology on the kit's thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5, res_xhigh_po timer) on a 3.3 V rail | spec/clamp_3v3.tcl is read and checked by the engine's tests; no tables, leaves, sizing or layout yet, and it is not in BLOCKS |
+| clamp_3v3 | block 1's topology on the kit's thick-oxide devices (nfet_g5v0d10v5 and pfet_g5v0d10v5, res_xhigh_po timer) on a 3.3 V rail | sized by the engine from spec/clamp_3v3.tcl, laid out by layout/floorplan/clamp_3v3.tcl on layout/single.tcl and signed off on its extracted layout by `signoff run signoff/clamp_3v3.toml`, with its LEF abstract in views/clamp_3v3.lef; `make cross BLOCK=clamp_3v3` and `make mc BLOCK=clamp_3v3` run it beyond the sign-off; its datasheet, which compares it with stack_clamp_3v3 and the kit's sky130_fd_io__top_hvclamp, is in doc/clamp_3v3.md (`make datasheet BLOCK=clamp_3v3`); no Verilog-A view yet |
 
 What is not met or not built yet is listed in signoff/pending, one row each.
 
@@ -25,6 +25,7 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 | `make compare-va` | runs the step, ramp and leak benches and the hbm bench at 2 and 4 kV on the schematic and on the Verilog-A view of clamp_1v2, at tt with the specification's VDD, CLAMPSIZE_JOBS runs at a time. The view must give the schematic's on-time within 10%, its peak VDD within 0.15 V at each level and edge and its timer node under leak within 20 mV, and the ramp current of both views must stay under the ramp row of the limits. Prints the table and writes build/compare_va/compare.md; refuses to run when either netlist or models/rc_clamp.va is missing, or the .osdi that the view loads is missing or older than models/rc_clamp.va |
 | `make datasheet` | for clamp_1v2, the default BLOCK: writes doc/clamp_1v2.md and its plots in doc/clamp_1v2/ from the sign-off run that `make test` left, the engine's sizing and Verilog-A view, `make compare-va`, `make cross` and `make mc`, after runs of its own in build/datasheet: waveform runs on the extracted block, then one timed hbm run at 4 kV and tt on each of the Verilog-A view, the schematic and the extracted block, one at a time. Fails naming any input that is missing, garbled, or older than the layout or schematic it was made from (outside CI) |
 | `make datasheet BLOCK=stack_clamp_3v3` | writes doc/stack_clamp_3v3.md and its plot doc/stack_clamp_3v3/sweep.png from the engine's build of the stack, its last `signoff run` and `make cross BLOCK=stack_clamp_3v3`, after an op of the bias bench of its own at each sign-off corner on the sign-off's netlist (the extracted one once signoff/stack_clamp_3v3.toml names a layout), in build/datasheet_stack_clamp_3v3, one single-threaded ngspice each with the kit's ngspice initialization, as the sign-off runs it. It gives the devices and sizes, the nets, the rows with the netlist of each figure, Nbias and mid, the gate oxide and drain-source voltage of every MOS device at each corner, the width study against the sweep bench, the runs of `make cross` and the area once there is a layout. Fails naming any input that is missing or garbled, a file changed since the sign-off run read it, a sweep whose printed figures its own sweep file does not give, a `make cross` on another netlist, a bias run whose largest device voltage is not the bench's own or whose Nbias ratio and oxide voltage are not the sign-off's, and, once the configuration names a layout, a missing layout or extraction (outside CI) |
+| `make datasheet BLOCK=clamp_3v3` | writes doc/clamp_3v3.md and its plots in doc/clamp_3v3/ from its `signoff run`, the engine's build, `make cross BLOCK=clamp_3v3`, `make mc BLOCK=clamp_3v3` and the last `signoff run signoff/stack_clamp_3v3.toml`, after runs of its own in build/datasheet_clamp_3v3, one single-threaded ngspice each: block 1's waveform runs on the extracted block, an op of the standby bench at each sign-off corner on the extracted block that reads the labelled nets around every device, and the kit's sky130_fd_io__top_hvclamp on the hbm bench at 2 and 4 kV, the step and leak benches and the same op at each sign-off corner. The kit's subcircuit is included from $PDK_ROOT at run time, in a wrapper that puts its pins on VDD and VSS and joins g_pdpre and g_nclamp to timer and gate. The comparison and the op runs start ngspice with the kit's initialization, as the sign-off does. Fails naming any input that is missing, garbled or older than what it was made from, either sign-off's report when a file it read has changed, a run on another netlist than the one there now, and an op run whose standby current is not the sign-off's (outside CI) |
 | `bin/clampsize spec/clamp_1v2.tcl` | sizes the block: build/clamp_1v2/sizing.tcl, counts.tcl, clamp_1v2.spice and report.md; its closing runs use as many cores as `nproc` gives, or CLAMPSIZE_JOBS. For spec/clamp_1v2.tcl it then fits the Verilog-A view's parameters to the tt tables and to trip and AC runs of the schematic and writes build/clamp_1v2/clamp_1v2_va.spice (a subcircuit clamp_1v2 with the same ports and internal node names, so every bench runs on it), the fits' residuals in model_fits.tcl (a fit past its bound is printed and makes `make compare-va` refuse the view, while the build goes on so that a fault's sign-off still runs) and their section of report.md. For spec/stack_clamp_3v3.tcl it writes the same files and no Verilog-A view, and `--sizing` reads block 1's sizing files only |
 | `make check-guard-ring` | checks build/layout/NAME.mag of every block in LAYOUT_BLOCKS against layout/rings/NAME.tcl: every cell that a ring of the table surrounds must lie inside a closed ring of its tap layer, at least as wide as drawn and on its net. An entry may list several nets, and then each ring must be on exactly one of them and every net listed must have a ring. For clamp_1v2 that is a p+ ring on VSS, 1 um wide, around every clamp finger. The table of stack_clamp_3v3 asks for a p+ ring on VSS around both clamp devices and n+ rings on VDD and mid, one round each device's fingers |
 
