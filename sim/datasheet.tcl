@@ -2352,6 +2352,9 @@ namespace eval datasheet {
         }
         lappend lines "- The engine's figures (its on-time, predicted peaks and currents) come from its own runs on the schematic with its bus model, not from the extracted block."
         lappend lines "- Each waveform plot shows one corner."
+        if {[has_comparison]} {
+            lappend lines "- The kit's clamp ran on its schematic alone, at the sign-off's corners, with the hbm, step and leak benches and an op of the standby bench. It never ran with mismatch, at sf or fs, or with its layout's wiring."
+        }
         lappend lines "- Nothing here was measured on silicon."
         return $lines
     }
@@ -4242,7 +4245,7 @@ namespace eval datasheet {
         }
         lappend lines {*}[table [list point "$cell and the kit's clamp" stack_clamp_3v3] $rows] ""
 
-        lappend lines "The figures of $cell but its oxide voltage come from the sign-off of the rest of this document ($signed). Each peak names the edge whose run printed it, from the sign-off's run logs of the hbm bench. The standby current at tt and 27 C is its [dict get $points standby_tt row] row, and the one at ff and 125 C the worst of its [dict get $points standby_ff row] row at 125 C over the ff corners." ""
+        lappend lines "Every figure of $cell but its oxide voltage comes from the sign-off that the rest of this document reads ($signed). Each peak names the edge whose run printed it, from the sign-off's run logs of the hbm bench. The standby current at tt and 27 C is its [dict get $points standby_tt row] row, and the one at ff and 125 C the worst of its [dict get $points standby_ff row] row at 125 C over the ff corners." ""
         lappend lines "Every figure of stack_clamp_3v3 comes from its $stack_signed on its extracted layout, which ended in SIGNOFF [dict get $stack report verdict]. The area is the bounding box that the run measured, as for $cell. Its oxide voltage is the bias bench's oxide_max_v, which the document \"stack_clamp_3v3 datasheet\", section Steady-state bias, gives device by device. The stack has no leak bench and no 4 kV row, so the table gives no figure of either." ""
         lappend lines "The oxide voltage of $cell and every figure of the kit's clamp but its area come from the runs of `$datasheet` of $dated, one single-threaded ngspice each, started with the kit's ngspice initialization as the sign-off starts it and with the sign-off's models at each of its corners. The kit's clamp runs on its schematic, so its figures carry none of the wiring that the extracted netlists of our blocks carry. Its area is the size in its LEF, [kit_shown lef]." ""
 
