@@ -17,7 +17,7 @@ include sim/cross.mk
 include sim/compare_va.mk
 include sim/datasheet.mk
 
-.PHONY: all build check-guard-ring signoff unit compare test pending clean
+.PHONY: all build check-guard-ring signoff $(addprefix signoff-,$(BLOCKS)) unit compare test pending clean
 
 # Steps of all and test run in order even under make -j
 all:
@@ -70,8 +70,14 @@ check-guard-ring:
 		$(MAGIC) layout/check_guard_ring.tcl layout/rings/$$block.tcl build/layout/$$block.mag </dev/null || status=1; \
 	done; exit $$status
 
+# The blocks' sign-offs run side by side, each report kept whole in the
+# log, because each spends minutes in single-threaded DRC, LVS and
+# extraction while the others can use the remaining cores
 signoff:
-	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+	$(MAKE) --no-print-directory -j$(words $(BLOCKS)) --output-sync=target $(addprefix signoff-,$(BLOCKS))
+
+$(addprefix signoff-,$(BLOCKS)): signoff-%:
+	signoff run signoff/$*.toml
 
 unit:
 	$(TCLSH) tests/all.tcl

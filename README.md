@@ -14,7 +14,7 @@ What is not met or not built yet is listed in signoff/pending, one row each.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and layouts, then signs every block off |
+| `make` | builds the netlists and layouts, then signs every block off, the blocks side by side with the output of each kept together |
 | `make test` | runs the unit tests, builds, runs the guard ring check on the built layout, signs every block off, holds the engine's predictions against the benches on the extracted block (`make compare`), holds the Verilog-A view against the schematic (`make compare-va`), and prints signoff/pending |
 | `make build` | device tables, sizing, netlists, Verilog-A views, layouts and LEF abstracts of every block, into build/, without signing off. Each is a file target that is remade only when one of its inputs is newer: the sizing (build/NAME/counts.tcl and the files written with it) depends on the specification, the engine, the block's benches, the device tables, the leaf cells and models/rc_clamp.va; the layout on the counts, the floorplan, the drawing code and the leaf cells; the LEF on the layout. A fault whose patch touches only the layout therefore redraws it without sizing the block again. Every block in LAYOUT_BLOCKS in the Makefile (all three) is laid out; a block outside it would stop at the netlist. OpenVAF compiles models/rc_clamp.va into build/osdi/rc_clamp.osdi when the model is newer than it. The abstract (build/views/NAME.lef, Magic's `lef write -pinonly`) has VDD and VSS as power and ground pins on metal 4 at the trunk edges; the sign-off's rebuilt check holds views/NAME.lef equal to it, so copy it there after any change that moves the layout |
 | `make build BLOCKS=NAME` | the same for one block, leaving the others as they are; every fault of the sign-off builds this way |
