@@ -24,10 +24,15 @@ The budget is 50 minutes for .ci/run on 2 cores and 20 minutes on 8.
 | the same with the device roles read from the specification, every device table made afresh | 2 cores | 29 min 11 s | 2026-12-24 | 0eab29b |
 | the same with `make build` remaking only what each input changed, so that a fault whose patch touches only the layout redraws it without sizing its block again | 2 cores | 26 min 48 s | 2026-12-25 | d92f707 |
 | the same with clamp_3v3 sized, laid out and signed off, three blocks | 2 cores | 34 min 44 s | 2026-12-25 | fc9a7f4 |
+| .ci/run on a clean clone, HOME pointing at no folder, three blocks | 8 cores | 20 min 15 s | 2026-12-25 | 4c0fe50 |
+| the same with the blocks' sign-offs side by side | 8 cores | 17 min 34 s | 2026-12-25 | 6b80824 |
+| the same under `taskset -c 0,1` | 2 cores | 30 min 55 s | 2026-12-25 | 6b80824 |
 
 The first four rows signed the layout off with the standby bench alone. In the 4b2add4 rows, the spec check takes 2 minutes on 8 cores and under 7 minutes on 2, about 90 transients and 35 operating points on the extracted block. In the last two rows the hbm bench runs two edges for 1 us at two levels and the extracted block holds 7,090 wiring resistors, and all benches run on KLU. The sign-off of clamp_1v2 took 100 s of spec check and 70 s of faults on 8 cores, and 323 s and 119 s under `taskset -c 0,1`, within the 15 minutes that the budget gives it on 2 cores. Commit f3d30e5 differs from 51053e2 only in a refactoring of the engine's closing round that changes no sizing and in a test comment. In the 1daf640 run the spec check took 763 s and the eight faults 332 s; each fault's build now also fits the Verilog-A view, about 20 s of Tcl, and two faults run `make compare-va`. No run on 8 cores was made at that commit. In the fafa541 run, the device tables of both blocks, the stack's closing runs and the stack's sign-off on its schematic came in; clamp_1v2's spec check took 566 s and its faults 526 s, and the stack's sign-off 66 s of spec check, against its budget of 10 minutes on 2 cores, with another session's runs on the other cores.
 
 In the d92f707 run the faults of clamp_1v2 took 188 s and those of the stack 73 s, against 495 s and 338 s in the .ci/run at aa7225b that sized the block again in every fault's build; clamp_1v2's spec check took 338 s and the stack's 417 s. In the fc9a7f4 run, with other sign-off and datasheet runs on the other six cores, clamp_1v2's spec check took 380 s and its faults 240 s, the stack's 493 s and 89 s, and clamp_3v3's 161 s and 15 s, within the 12 minutes that the budget gives each block on 2 cores.
+
+The 4c0fe50 run on 8 cores took 15 s more than the budget, because the three sign-offs ran one after the other and each spends minutes in single-threaded DRC, LVS and extraction, so `make signoff` runs them side by side since 6b80824. In the 6b80824 run on 2 cores the three sign-offs shared the two cores: clamp_3v3's ended after 500 s of spec check and 28 s of faults, the stack's after 1011 s and 136 s, and clamp_1v2's after 1030 s and 232 s, so each block's time there is not its own. Alone under `taskset -c 2,3`, clamp_3v3's sign-off took 3 min 9 s (section Layout of clamp_3v3).
 
 The sign-off of stack_clamp_3v3 at ec539fc, with the sweep bench and the fault sweep_max_at_wrong_end, took 157 s under `taskset -c 0,1` (38 s of spec check and 119 s for the fault, whose build sizes the stack again), within the 10 minutes that the budget gives it on 2 cores. The `make build BLOCKS=stack_clamp_3v3` before it took 125 s the same way. .ci/run was not run at that commit.
 
