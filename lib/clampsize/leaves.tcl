@@ -119,8 +119,8 @@ namespace eval clampsize {
         set model [dict get $chosen clamp model]
         set found ""
         set drawn {}
-        dict for {name set} $leaf_sets {
-            set clamp [dict get $set leaves clamp_finger clamp model]
+        dict for {name entry} $leaf_sets {
+            set clamp [dict get $entry leaves clamp_finger clamp model]
             lappend drawn $clamp
             if {$clamp eq $model} {
                 set found $name
