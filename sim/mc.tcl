@@ -206,12 +206,13 @@ namespace eval mc {
                 lappend pairs [list [lindex $row 0] [lindex $row 2]]
             }
             set stats [statistics $pairs]
+            set figures [format "| %s.%s | %d | %.5g | %.3g | %.5g (%d) | %.5g (%d) |" \
+                $bench [dict get $setup figure] [dict get $stats count] \
+                [dict get $stats mean] [dict get $stats sigma] \
+                [dict get $stats least] [dict get $stats least_sample] \
+                [dict get $stats greatest] [dict get $stats greatest_sample]]
             if {[dict get $setup row] eq ""} {
-                lappend lines [format "| %s.%s | %d | %.5g | %.3g | %.5g (%d) | %.5g (%d) | %s | %s |" \
-                    $bench [dict get $setup figure] [dict get $stats count] \
-                    [dict get $stats mean] [dict get $stats sigma] \
-                    [dict get $stats least] [dict get $stats least_sample] \
-                    [dict get $stats greatest] [dict get $stats greatest_sample] "no row" -]
+                lappend lines "$figures no row | - |"
                 continue
             }
             set row [spec_row [file join $root $limits] [dict get $setup row]]
@@ -221,12 +222,7 @@ namespace eval mc {
             }
             foreach bound [judge $row $stats] {
                 lassign $bound words met
-                lappend lines [format "| %s.%s | %d | %.5g | %.3g | %.5g (%d) | %.5g (%d) | %s (%s) | %s |" \
-                    $bench [dict get $setup figure] [dict get $stats count] \
-                    [dict get $stats mean] [dict get $stats sigma] \
-                    [dict get $stats least] [dict get $stats least_sample] \
-                    [dict get $stats greatest] [dict get $stats greatest_sample] \
-                    $words $name [expr {$met ? "yes" : "no"}]]
+                lappend lines "$figures $words ($name) | [expr {$met ? "yes" : "no"}] |"
             }
         }
         set summary [join $lines \n]
