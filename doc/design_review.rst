@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The design review of the plan raised nineteen findings, DR1 to DR11 in its first round and DR12 to DR19 in its second, in the design review of the architecture. DR20 and DR21 come from the stack's layout work, DR28 and DR29 from clamp_3v3's. This table gives each one with its failing case, how bad it would be, the fix or the reason there is none, and the test or run in this repository that covers it. Where a row names a ``signoff`` run, it means ``signoff run signoff/clamp_1v2.toml``, which ``make test`` runs. Tests are named as file, then case. Severity is high where the finding lets a block pass sign-off that would fail on silicon or on a test floor, medium where it costs a sign-off, a fault or CI time, and low where it only misreads a figure.
+The design review of the plan raised nineteen findings, DR1 to DR11 in its first round and DR12 to DR19 in its second, in the design review of the architecture. DR20 and DR21 come from the stack's layout work, DR28 and DR29 from clamp_3v3's, and DR30 from runs that read the stack's datasheet against a power-up. This table gives each one with its failing case, how bad it would be, the fix or the reason there is none, and the test or run in this repository that covers it. Where a row names a ``signoff`` run, it means ``signoff run signoff/clamp_1v2.toml``, which ``make test`` runs. Tests are named as file, then case. Severity is high where the finding lets a block pass sign-off that would fail on silicon or on a test floor, medium where it costs a sign-off, a fault or CI time, and low where it only misreads a figure.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,8 @@ The design review of the plan raised nineteen findings, DR1 to DR11 in its first
      - high
      - the marker stays with the thick-oxide leaves, so a leaf drawn with thin-oxide types and without its marker is a thin device in the GDS
      - the fault thin_oxide_finger of signoff/clamp_3v3.toml, caught by lvs (nfet_01v8 in the layout, nfet_g5v0d10v5 in the schematic)
+   * - DR30
+     - the stack's datasheet said Nbias follows a power-up, but it lags, so devices between VDD and Nbias exceed 1.98 V until it settles
+     - low
+     - the datasheet says so; oxide_stress holds in steady state only
+     - none; no bench reads it

@@ -337,8 +337,8 @@ namespace eval clampsize {
     }
 
     # The divider and the worst corners both ways must keep Nbias within
-    # its ratio; mid follows nbias through the tie, so every gate-source
-    # and gate-drain voltage is nbias or VDD less nbias
+    # its ratio; in steady state mid follows nbias through the tie, so every
+    # gate-source and gate-drain voltage is nbias or VDD less nbias
     proc check_bias {spec counts} {
         set low [dict get $spec nbias_ratio min]
         set high [dict get $spec nbias_ratio max]
