@@ -27,6 +27,9 @@ The budget is 50 minutes for .ci/run on 2 cores and 20 minutes on 8.
 | .ci/run on a clean clone, HOME pointing at no folder, three blocks | 8 cores | 20 min 15 s | 2026-12-25 | 4c0fe50 |
 | the same with the blocks' sign-offs side by side | 8 cores | 17 min 34 s | 2026-12-25 | 6b80824 |
 | the same under `taskset -c 0,1` | 2 cores | 30 min 55 s | 2026-12-25 | 6b80824 |
+| the same after a variable rename in the engine | 8 cores | 15 min 44 s | 2026-12-25 | af8dd76 |
+| the same with the stack's datasheet regenerated on the power-up lag | 8 cores | 14 min 25 s | 2026-12-25 | 74c3d0d |
+| the same under `taskset -c 0,1` | 2 cores | 29 min 56 s | 2026-12-25 | 74c3d0d |
 
 The first four rows signed the layout off with the standby bench alone. In the 4b2add4 rows, the spec check takes 2 minutes on 8 cores and under 7 minutes on 2, about 90 transients and 35 operating points on the extracted block. In the last two rows the hbm bench runs two edges for 1 us at two levels and the extracted block holds 7,090 wiring resistors, and all benches run on KLU. The sign-off of clamp_1v2 took 100 s of spec check and 70 s of faults on 8 cores, and 323 s and 119 s under `taskset -c 0,1`, within the 15 minutes that the budget gives it on 2 cores. Commit f3d30e5 differs from 51053e2 only in a refactoring of the engine's closing round that changes no sizing and in a test comment. In the 1daf640 run the spec check took 763 s and the eight faults 332 s; each fault's build now also fits the Verilog-A view, about 20 s of Tcl, and two faults run `make compare-va`. No run on 8 cores was made at that commit. In the fafa541 run, the device tables of both blocks, the stack's closing runs and the stack's sign-off on its schematic came in; clamp_1v2's spec check took 566 s and its faults 526 s, and the stack's sign-off 66 s of spec check, against its budget of 10 minutes on 2 cores, with another session's runs on the other cores.
 
