@@ -27,7 +27,7 @@ The budget is 50 minutes for .ci/run on 2 cores and 20 minutes on 8.
 | .ci/run on a clean clone, HOME pointing at no folder, three blocks | 8 cores | 20 min 15 s | 2026-12-25 | 4c0fe50 |
 | the same with the blocks' sign-offs side by side | 8 cores | 17 min 34 s | 2026-12-25 | 6b80824 |
 | the same under `taskset -c 0,1` | 2 cores | 30 min 55 s | 2026-12-25 | 6b80824 |
-| the same after a variable rename in the engine | 8 cores | 15 min 44 s | 2026-12-25 | af8dd76 |
+| .ci/run on a clean clone, HOME pointing at no folder, three blocks, sign-offs side by side, after a variable rename in the engine | 8 cores | 15 min 44 s | 2026-12-25 | af8dd76 |
 | the same with the stack's datasheet regenerated on the power-up lag | 8 cores | 14 min 25 s | 2026-12-25 | 74c3d0d |
 | the same under `taskset -c 0,1` | 2 cores | 29 min 56 s | 2026-12-25 | 74c3d0d |
 
